@@ -1,0 +1,30 @@
+* function bench
+.include ../ip/ishel_top.spice
+.include stim/function_1k.inc
+.include stim/function_10k.inc
+
+* supplies
+vdd vdd 0 {vdd}
+vbuf vbuf 0 {vdd}
+
+* detector models
+rdet_1k function_1k env_1k 100k
+cenv_1k env_1k 0 1p
+rdet_10k function_10k env_10k 100k
+cenv_10k env_10k 0 1p
+
+* chains, SPD low and high
+xdut_1k vdd 0 env_1k 0 data_1k ishel_top
+xdut_10k vdd 0 env_10k vdd data_10k ishel_top
+xbuf_1k data_1k 0 0 vbuf vbuf out_1k sky130_fd_sc_hd__buf_1
+xbuf_10k data_10k 0 0 vbuf vbuf out_10k sky130_fd_sc_hd__buf_1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(data_1k) v(data_10k)
+tran 1u 44m 0 2u
+wrdata function.txt v(data_1k) v(data_10k)
+.endc
+.end

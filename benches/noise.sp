@@ -1,0 +1,27 @@
+* input-referred noise bench at 1k
+.include ../ip/ishel_top.spice
+
+* supplies
+vdd vdd 0 {vdd}
+vbuf vbuf 0 {vdd}
+
+* detector model, silent
+vdet det 0 dc 0 ac 1
+rdet det env 100k
+cenv env 0 1p
+
+xdut vdd 0 env 0 data ishel_top
+xbuf data 0 0 vbuf vbuf out sky130_fd_sc_hd__buf_1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+ac dec 20 0.1 1e6
+wrdata gain.txt v(xdut.vout)
+noise v(xdut.vout) vdet dec 20 1 1e6
+setplot noise1
+wrdata noise.txt onoise_spectrum
+.endc
+.end

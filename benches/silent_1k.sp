@@ -1,0 +1,34 @@
+* silent input bench at 1k
+* The blocks are wired as in ishel_top, with an ammeter on IPRE for the start-state check.
+
+* supplies
+vdd vdd 0 {vdd}
+vbuf vbuf 0 {vdd}
+
+* detector model, silent
+vdet det 0 0
+rdet det env 100k
+cenv env 0 1p
+
+* chain
+xbias vdd 0 0 vcm ipre_bias icmp ith rdy ishel_bias
+vipre ipre ipre_bias 0
+xpre vdd 0 env vcm ipre 0 rdy vout ishel_preamp
+xth vdd 0 vout ith rdy vth ishel_threshold
+xcmp vdd 0 vth vout icmp 0 data ishel_comparator
+xbuf data 0 0 vbuf vbuf out sky130_fd_sc_hd__buf_1
+cw_vout vout 0 5f
+cw_vth vth 0 3f
+
+* DATA-low state
+.nodeset v(xcmp.out1p)=0.3 v(xcmp.out1n)=0.15
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(data) i(vipre)
+tran 5u 32m 0 5u
+wrdata silent.txt v(data) i(vipre)
+.endc
+.end

@@ -1,0 +1,117 @@
+* ISHEL bias reference
+
+.subckt ishel_bias VDD VSS SPD VCM IPRE ICMP ITH RDY
+
+* beta multiplier
+* The K = 4 side sits in its own well at rs, so the resistor sees n UT ln K.
+* 32/4 keeps the pair in weak inversion
+XMP3 pg pg VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* four unit copies of XMP3
+XMP4A ng pg rs rs sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMP4B ng pg rs rs sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMP4C ng pg rs rs sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMP4D ng pg rs rs sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* 4/8 long for matching
+XMN1 pg ng VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN2 ng ng VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* reference resistor
+* The pair's slope factor is near 1.6 here, so 4 nA needs 15.5 MOhm rather than 12.
+* 2.2 MOhm segments of moderate length
+XR1 VDD res1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=300
+XR2 res1 res2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=300
+XR3 res2 res3 VSS sky130_fd_pr__res_xhigh_po_0p35 l=300
+XR4 res3 res4 VSS sky130_fd_pr__res_xhigh_po_0p35 l=300
+XR5 res4 res5 VSS sky130_fd_pr__res_xhigh_po_0p35 l=300
+XR6 res5 res6 VSS sky130_fd_pr__res_xhigh_po_0p35 l=300
+XR7 res6 rs VSS sky130_fd_pr__res_xhigh_po_0p35 l=300
+
+* start-up leg
+* The start node begins at VSS with the supply, and XMS2 charges it to VDD once the
+* reference runs, which leaves XMS1 with zero gate drive and XMS2 with zero VDS.
+* two 0.6/16 in series limit the kick
+XMS1 ng start start_mid VDD sky130_fd_pr__pfet_01v8 w=0.6 l=16 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMS1B start_mid start VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=16 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* 1/4 of XMP3 ramps the start node
+XMS2 start pg VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 0.5 pF sets the start ramp
+XCS start VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+
+* ready detector and latch
+* XCD holds sense at VDD through the supply ramp. Once XMD1 lets go, XMD2 discharges
+* XCD, which delays RDY by about 300 us so the preamplifier reset can settle.
+* 4/1 lets go only after XMS1 is off
+XMD1 sense start VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 0.5 nA discharges XCD
+XMD2 sense ng VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* 0.16 pF sets the RDY delay
+XCD sense VDD sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+* weak latch, loses to XMD1 during the ramp
+XMD3 sense settled VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ready buffer
+* long to cut crowbar on the slow sense edge
+XMI1P settled sense VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMI1N settled sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* small, low leakage
+XMI2P settled_b settled VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMI2N settled_b settled VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* drives the switch gates of other blocks
+XMI3P RDY settled_b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMI3N RDY settled_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* common-mode follower
+* 1/4 of XMP3, 1 nA into the stack
+XMV1 vcm_gate pg VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* level shift, twice the follower density
+XMV2 vcm_gate vcm_gate vcm_mid VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* narrow and long puts VCM near 0.5 V
+XMV3 vcm_mid vcm_mid VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* wide follower charges the load fast
+XMV4 VDD vcm_gate VCM VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 2 nA sink, sets how fast VCM recovers from the kick
+XMV5 VCM ng VSS VSS sky130_fd_pr__nfet_01v8 w=2.2 l=8 ad=0.638 as=0.638 pd=4.98 ps=4.98
+
+* output sinks, base share
+* Widths are trimmed against the reference because narrow devices carry less per um.
+* 2 nA
+XMO1 IPRE ng VSS VSS sky130_fd_pr__nfet_01v8 w=2.2 l=8 ad=0.638 as=0.638 pd=4.98 ps=4.98
+* 1 nA
+XMO2 ICMP ng VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=8 ad=0.348 as=0.348 pd=2.98 ps=2.98
+* 0.25 nA, longer for the small ratio
+XMO3 ITH ng VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* output sinks, fast share
+* 17 nA
+XMF1 ipre_fast ng VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=8 ad=4.35 as=4.35 pd=30.58 ps=30.58
+* 5 nA
+XMF2 icmp_fast ng VSS VSS sky130_fd_pr__nfet_01v8 w=4.7 l=8 ad=1.363 as=1.363 pd=9.98 ps=9.98
+* 2.25 nA
+XMF3 ith_fast ng VSS VSS sky130_fd_pr__nfet_01v8 w=2.45 l=8 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+* 1/1 switch, low off leakage
+XMW1 IPRE SPD ipre_fast VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMW2 ICMP SPD icmp_fast VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMW3 ITH SPD ith_fast VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* wire loads
+cw_pg pg VSS 5f
+cw_ng ng VSS 5f
+cw_rs rs VSS 2f
+cw_res1 res1 VSS 2f
+cw_res2 res2 VSS 2f
+cw_res3 res3 VSS 2f
+cw_res4 res4 VSS 2f
+cw_res5 res5 VSS 2f
+cw_res6 res6 VSS 2f
+cw_start start VSS 3f
+cw_start_mid start_mid VSS 1f
+cw_sense sense VSS 3f
+cw_settled settled VSS 3f
+cw_settled_b settled_b VSS 3f
+cw_vcm_gate vcm_gate VSS 3f
+cw_vcm_mid vcm_mid VSS 2f
+cw_ipre_fast ipre_fast VSS 2f
+cw_icmp_fast icmp_fast VSS 2f
+cw_ith_fast ith_fast VSS 2f
+
+.ends ishel_bias

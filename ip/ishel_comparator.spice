@@ -1,0 +1,66 @@
+* ISHEL hysteresis comparator
+
+.subckt ishel_comparator VDD VSS INP INN ICMP SPD DATA
+
+* tail mirror from ICMP
+* Unit copies set the ratio, because the narrow-width shift of pfet_01v8 spoils W ratios.
+xbias_diode ICMP ICMP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail_1 tail ICMP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail_2 tail ICMP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail_3 tail ICMP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail_4 tail ICMP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail_5 tail ICMP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail_6 tail ICMP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail_7 tail ICMP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail_8 tail ICMP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* input pair in its own well
+* 15% wider, centres the trip points near +5 mV
+xinput_p first_p INP tail tail sky130_fd_pr__pfet_01v8 w=46 l=1.5 ad=13.34 as=13.34 pd=92.58 ps=92.58
+* W/L 27 keeps the tail saturated at ss
+xinput_n first_n INN tail tail sky130_fd_pr__pfet_01v8 w=40 l=1.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* diode loads and cross-coupled pair
+* 14 um2, kept small for speed
+xload_p first_p first_p VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=4 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xload_n first_n first_n VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=4 ad=1.015 as=1.015 pd=7.58 ps=7.58
+* 1.17 times the load sets the hysteresis
+xcross_p first_p first_n VSS VSS sky130_fd_pr__nfet_01v8 w=4.1 l=4 ad=1.189 as=1.189 pd=8.78 ps=8.78
+xcross_n first_n first_p VSS VSS sky130_fd_pr__nfet_01v8 w=4.1 l=4 ad=1.189 as=1.189 pd=8.78 ps=8.78
+
+* second stage
+* The loads are copied rather than driving a tailed pair, because a tail under that pair would keep under 100 mV at ss.
+* small copies, about a third of the load current
+xcopy_p mirror first_p VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcopy_n second first_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmirror_diode mirror mirror VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmirror_out second mirror VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* current-starved inverter
+* about 4 times ICMP, only while switching
+xhead head ICMP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xstarve_p starved second head VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xstarve_n starved second VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* regenerating inverters
+* long to limit crowbar on the slow node
+xinvert_p inverted starved VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinvert_n inverted starved VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 0.5 long to cut leakage at ff and 70 C
+xdrive_p DATA inverted VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdrive_n DATA inverted VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* DATA kicks the starved node past the inverter threshold, so its slow ramp ends in a fast edge.
+xkick starved DATA sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+
+* wire loads
+cw_tail tail VSS 5f
+cw_first_p first_p VSS 3f
+cw_first_n first_n VSS 3f
+cw_mirror mirror VSS 2f
+cw_second second VSS 2f
+cw_head head VSS 1f
+cw_starved starved VSS 2f
+cw_inverted inverted VSS 2f
+
+.ends ishel_comparator

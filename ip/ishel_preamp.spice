@@ -1,0 +1,103 @@
+* ishel preamplifier
+.subckt ishel_preamp VDD VSS ENV VCM IPRE SPD RDY VOUT
+* SPD unused: the fast-mode share already arrives through IPRE
+
+* input and feedback capacitors
+XCIN1 ENV summing sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCIN2 ENV summing sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCIN3 ENV summing sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCIN4 ENV summing sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCIN5 ENV summing sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCIN6 ENV summing sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCIN7 ENV summing sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCIN8 ENV summing sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCIN9 ENV summing sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCIN10 ENV summing sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCIN11 ENV summing sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCIN12 ENV summing sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCIN13 ENV summing sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCIN14 ENV summing sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCIN15 ENV summing sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCIN16 ENV summing sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCIN17 ENV summing sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCIN18 ENV summing sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCIN19 ENV summing sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCIN20 ENV summing sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCIN21 ENV summing sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCIN22 ENV summing sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCIN23 ENV summing sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCIN24 ENV summing sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCIN25 ENV summing sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCIN26 ENV summing sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCIN27 ENV summing sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCIN28 ENV summing sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCIN29 ENV summing sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCIN30 ENV summing sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCIN31 ENV summing sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCIN32 ENV summing sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCF VOUT summing sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* feedback pseudo-resistor and reset
+XMFB VOUT summing summing summing sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum size for least charge injection
+XMRST VOUT reset summing VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* filtered common mode
+XMCM VCM reference reference reference sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMBYP VCM reset reference VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCCM1 reference VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCCM2 reference VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCCM3 reference VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCCM4 reference VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCCM5 reference VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+
+* reset driver
+XMIP reset RDY VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMIN reset RDY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* bias from IPRE
+* wide units keep the 10 kb/s current in weak inversion
+XMBD IPRE IPRE VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMTAIL tail IPRE VDD VDD sky130_fd_pr__pfet_01v8 w=248 l=1 ad=71.92 as=71.92 pd=496.6 ps=496.6
+XMBN nbias IPRE VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMND nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* cascode gate one long-diode drop below the tail
+* a weak long device sets the pair's drain about 150 mV under the tail at every corner
+XMCB cascode cascode tail tail sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMCS cascode nbias VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* input pair
+XMIN1 drain_out summing tail tail sky130_fd_pr__pfet_01v8 w=200 l=0.5 ad=58 as=58 pd=400.6 ps=400.6
+XMIN2 drain_ref reference tail tail sky130_fd_pr__pfet_01v8 w=200 l=0.5 ad=58 as=58 pd=400.6 ps=400.6
+
+* input cascodes
+XMPC1 VOUT cascode drain_out drain_out sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XMPC2 mirror cascode drain_ref drain_ref sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+
+* second pole near four times the loop crossover widens the closed-loop band
+* Tied to the cascode gate, not to VSS, so that noise on that gate does not reach the drains through them.
+XCP1 drain_out cascode sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XCP2 drain_ref cascode sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+
+* self-cascode mirror
+* upper devices 30 times the lower ones hold the lower drains near 3.4 UT
+XMNU1 mirror mirror mid_ref VSS sky130_fd_pr__nfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XMNL1 mid_ref mirror VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMNU2 VOUT mirror mid_out VSS sky130_fd_pr__nfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XMNL2 mid_out mirror VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* wire loads
+cw_summing summing VSS 10f
+cw_reference reference VSS 4f
+cw_reset reset VSS 2f
+cw_tail tail VSS 4f
+cw_nbias nbias VSS 2f
+cw_cascode cascode VSS 2f
+cw_drain_out drain_out VSS 3f
+cw_drain_ref drain_ref VSS 3f
+cw_mirror mirror VSS 3f
+cw_mid_ref mid_ref VSS 2f
+cw_mid_out mid_out VSS 2f
+cw_vout VOUT VSS 4f
+.ends ishel_preamp

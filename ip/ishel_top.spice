@@ -1,0 +1,16 @@
+* ISHEL baseband top level
+.subckt ishel_top VDD VSS ENV SPD DATA
+xbias VDD VSS SPD VCM IPRE ICMP ITH RDY ishel_bias
+xpre VDD VSS ENV VCM IPRE SPD RDY VOUT ishel_preamp
+xth VDD VSS VOUT ITH RDY VTH ishel_threshold
+xcmp VDD VSS VTH VOUT ICMP SPD DATA ishel_comparator
+
+* wire loads
+cw_vcm VCM VSS 3f
+cw_ipre IPRE VSS 3f
+cw_icmp ICMP VSS 3f
+cw_ith ITH VSS 3f
+cw_rdy RDY VSS 5f
+cw_vout VOUT VSS 5f
+cw_vth VTH VSS 3f
+.ends ishel_top

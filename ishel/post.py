@@ -1,0 +1,239 @@
+"""Bench figures from the waveforms that a deck wrote."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, stimulus
+from .manchester import edge_delays, judge
+from .waves import WaveError, crossings, read, read_complex
+
+REFERENCE_NOMINAL = {"1k": 2e-9, "10k": 19e-9}
+
+
+def figure(name, value):
+    """Print a figure under its name within the bench, as signoff reads it."""
+    print(f"{name.split('.')[-1]} = {value:.6g}")
+    sys.stdout.flush()
+
+
+def note(text):
+    print(f"post: {text}")
+    sys.stdout.flush()
+
+
+def supply(args):
+    if args.vdd is not None:
+        return args.vdd
+    if "SIGNOFF_VDD" not in os.environ:
+        raise WaveError("no supply voltage: give --vdd or run under signoff")
+    return float(os.environ["SIGNOFF_VDD"])
+
+
+def run_call(args):
+    """Bit errors of one call."""
+    schedule = stimulus.calls()[args.call]
+    waves = read(args.dir / args.file)
+    time, data = waves.scale, waves[args.data]
+    errors, delay, received = judge(schedule, time, data, supply(args))
+    sent = "".join(str(bit) for bit in (schedule.chips[2 * b] for b in schedule.judged))
+    got = "".join("x" if pair[0] == pair[1] else str(pair[0]) for pair in received)
+    note(f"{args.call}: chain delay {delay * 1e6:.1f} us, sent {sent}, received {got}")
+    figure(args.figure, errors)
+
+
+def run_silent(args):
+    """DATA edges over 32 bit times from the operating point, after the start-state check."""
+    vdd = supply(args)
+    waves = read(args.dir / args.file)
+    time, data = waves.scale, waves[args.data]
+    start_level = measure.near_rail(data[0], vdd)
+    if start_level is None:
+        raise WaveError(f"DATA starts at {data[0]:.3f} V, within 10% of neither rail")
+    current = float(np.mean(np.abs(waves[args.current][:5])))
+    nominal = REFERENCE_NOMINAL[args.speed]
+    if abs(current - nominal) > 0.3 * nominal:
+        raise WaveError(f"reference output {current * 1e9:.3f} nA is not within 30% of {nominal * 1e9:g} nA")
+    window = 32 * stimulus.BIT_TIME[args.speed]
+    edges = measure.count_edges(time, data, vdd / 2, 0.0, window)
+    note(f"DATA starts at {data[0]:.3f} V, reference output {current * 1e9:.3f} nA, {edges} edges in {window * 1e3:g} ms")
+    figure(args.figure, edges)
+
+
+def run_delay(args):
+    """Worse of the two edges of a one-bit step after the preamble, 50% to 50%."""
+    vdd = supply(args)
+    schedule = stimulus.calls()[args.call]
+    waves = read(args.dir / args.file)
+    time, data = waves.scale, waves[args.data]
+    step = 2 * schedule.judged.start + 2
+    edges = schedule.edges(step, step + 2)
+    if len(edges) != 2:
+        raise WaveError(f"{args.call}: expected two step edges, found {len(edges)}")
+    window = 2 * schedule.chip_time
+    delays = edge_delays(edges, time, data, vdd / 2, window)
+    for (instant, sense), delay in zip(edges, delays):
+        text = "none" if delay is None else f"{delay * 1e6:.2f} us"
+        note(f"{'rising' if sense > 0 else 'falling'} envelope edge at {instant * 1e3:.3f} ms: DATA after {text}")
+    worst = measure.worse(delays)
+    if worst is None:
+        note(f"a DATA edge is missing, so the figure is the window of {window * 1e6:g} us, a lower bound")
+        worst = window
+    figure(args.figure, worst * 1e6)
+
+
+def run_idd(args):
+    """Supply current averaged over the judged pattern."""
+    schedule = stimulus.calls()[args.call]
+    waves = read(args.dir / args.file)
+    time, current = waves.scale, -waves[args.current]
+    errors, _, _ = judge(schedule, time, waves[args.data], supply(args))
+    start = schedule.chip_start(2 * schedule.judged.start)
+    stop = schedule.chip_start(2 * schedule.judged.stop)
+    inside = (time >= start) & (time <= stop)
+    average = np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+    note(f"{args.call}: {errors} bit errors while the current was averaged")
+    figure(args.figure, average * 1e9)
+
+
+def run_noise(args):
+    """Output noise over 1 Hz to 1 MHz, divided by midband gain."""
+    spectrum = read_complex(args.dir / args.noise)
+    response = read_complex(args.dir / args.ac)
+    gain = measure.midband_gain(response.scale, response[args.gain])
+    rms = measure.integrate_noise(spectrum.scale, spectrum["onoise_spectrum"])
+    note(f"midband gain {gain:.2f} ({20 * np.log10(gain):.2f} dB), output noise {rms * 1e6:.1f} uVrms")
+    figure(args.figure, rms / gain * 1e6)
+
+
+def trips(path, vdd):
+    waves = read(path)
+    difference = waves["inp"] - waves["inn"]
+    return measure.trip_points(waves.scale, difference, waves["data"], vdd)
+
+
+def run_offset(args):
+    """Centre of the trip points of a triangle sweep."""
+    rise, fall = trips(args.dir / args.file, supply(args))
+    width, centre = measure.hysteresis_and_offset(rise, fall)
+    note(f"trip points {rise * 1e3:.3f} and {fall * 1e3:.3f} mV, hysteresis {width * 1e3:.3f} mV")
+    figure(args.figure, centre * 1e3)
+
+
+def run_hysteresis(args):
+    """Hysteresis width over rms noise at the comparator input, at each speed."""
+    vdd = supply(args)
+    for speed in ("1k", "10k"):
+        rise, fall = trips(args.dir / f"trip_{speed}.txt", vdd)
+        width, centre = measure.hysteresis_and_offset(rise, fall)
+        spectrum = read_complex(args.dir / f"noise_{speed}.txt")
+        rms = measure.integrate_noise(spectrum.scale, spectrum["onoise_spectrum"])
+        note(f"{speed}: trips {rise * 1e3:.3f} / {fall * 1e3:.3f} mV, width {width * 1e3:.3f} mV, "
+             f"centre {centre * 1e3:.3f} mV, input noise {rms * 1e3:.3f} mVrms")
+        figure(f"hysteresis.width_{speed}_mv", width * 1e3)
+        figure(f"hysteresis.noise_{speed}_uvrms", rms * 1e6)
+        figure(f"hysteresis.ratio_{speed}", width / rms)
+
+
+def run_startup(args):
+    """Time from the end of the supply ramp to 90% of the final reference current."""
+    waves = read(args.dir / args.file)
+    current = np.abs(waves[args.current])
+    settle, final = measure.settle_time(waves.scale, current, args.ramp_end, REFERENCE_NOMINAL["1k"])
+    note(f"final reference output {final * 1e9:.3f} nA")
+    figure(args.figure, settle * 1e3)
+    ready = crossings(waves.scale, waves["v(rdy)"], supply(args) / 2, +1)
+    if ready.size != 1:
+        raise WaveError(f"RDY rose {ready.size} times")
+    figure("startup.rdy_ms", (ready[0] - args.ramp_end) * 1e3)
+
+
+def run_stability(args):
+    """Phase margin of the preamplifier loop at each speed."""
+    for speed in ("1k", "10k"):
+        voltage = read_complex(args.dir / f"loopv_{speed}.txt")
+        current = read_complex(args.dir / f"loopi_{speed}.txt")
+        gain = measure.loop_gain(
+            (voltage["v(driver)"], voltage["v(load)"]),
+            (current["i(vbreak)"], 1 - current["i(vbreak)"]),
+        )
+        margin, unity = measure.phase_margin(voltage.scale, gain)
+        note(f"{speed}: loop gain {abs(gain[0]):.1f} at {voltage.scale[0]:g} Hz, unity at {unity:.4g} Hz")
+        figure(f"stability.pm_{speed}_deg", margin)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Compute a bench's figures from its waveforms.")
+    parser.add_argument("--dir", type=Path, default=Path(os.environ.get("SIGNOFF_DIR", ".")))
+    parser.add_argument("--vdd", type=float)
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    each = commands.add_parser("call")
+    each.add_argument("call")
+    each.add_argument("figure")
+    each.add_argument("--file", required=True)
+    each.add_argument("--data", default="v(data)")
+    each.set_defaults(run=run_call)
+
+    each = commands.add_parser("silent")
+    each.add_argument("speed", choices=sorted(REFERENCE_NOMINAL))
+    each.add_argument("figure")
+    each.add_argument("--file", required=True)
+    each.add_argument("--data", default="v(data)")
+    each.add_argument("--current", default="i(vipre)")
+    each.set_defaults(run=run_silent)
+
+    each = commands.add_parser("delay")
+    each.add_argument("call")
+    each.add_argument("figure")
+    each.add_argument("--file", required=True)
+    each.add_argument("--data", default="v(data)")
+    each.set_defaults(run=run_delay)
+
+    each = commands.add_parser("idd")
+    each.add_argument("call")
+    each.add_argument("figure")
+    each.add_argument("--file", required=True)
+    each.add_argument("--data", default="v(data)")
+    each.add_argument("--current", default="i(vdd)")
+    each.set_defaults(run=run_idd)
+
+    each = commands.add_parser("noise")
+    each.add_argument("figure")
+    each.add_argument("--noise", default="noise.txt")
+    each.add_argument("--ac", default="gain.txt")
+    each.add_argument("--gain", default="v(vout)")
+    each.set_defaults(run=run_noise)
+
+    each = commands.add_parser("offset")
+    each.add_argument("figure")
+    each.add_argument("--file", default="trip.txt")
+    each.set_defaults(run=run_offset)
+
+    each = commands.add_parser("hysteresis")
+    each.set_defaults(run=run_hysteresis)
+
+    each = commands.add_parser("startup")
+    each.add_argument("figure")
+    each.add_argument("--file", default="startup.txt")
+    each.add_argument("--current", default="i(vipre)")
+    each.add_argument("--ramp-end", type=float, default=100e-6)
+    each.set_defaults(run=run_startup)
+
+    each = commands.add_parser("stability")
+    each.set_defaults(run=run_stability)
+
+    args = parser.parse_args(argv)
+    try:
+        args.run(args)
+    except (WaveError, KeyError, OSError) as error:
+        print(f"post: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,100 @@
+"""Bench post scripts on waveform files with known answers."""
+
+import numpy as np
+import pytest
+
+from conftest import write_table
+from ishel import post, stimulus
+from test_manchester import ideal_data
+
+VDD = 1.8
+
+
+def run(capsys, *argv):
+    code = post.main(["--vdd", str(VDD), *argv])
+    return code, capsys.readouterr()
+
+
+def figures(text):
+    result = {}
+    for line in text.splitlines():
+        if " = " in line and not line.startswith("post"):
+            name, value = line.split(" = ")
+            result.setdefault(name, []).append(float(value))
+    assert all("." not in name for name in result)
+    return result
+
+
+def test_call_counts_errors(tmp_path, capsys):
+    schedule = stimulus.calls()["detect_1k"]
+    time, data = ideal_data(schedule, 100e-6)
+    first = 2 * schedule.judged.start
+    _, bad = ideal_data(schedule, 100e-6, flip={first + 4})
+    write_table(tmp_path / "good.txt", ["time", "v(data)"], [time, data])
+    write_table(tmp_path / "bad.txt", ["time", "v(data)"], [time, bad])
+    code, out = run(capsys, "--dir", str(tmp_path), "call", "detect_1k", "detect_1k.bit_errors", "--file", "good.txt")
+    assert code == 0 and figures(out.out) == {"bit_errors": [0.0]}
+    code, out = run(capsys, "--dir", str(tmp_path), "call", "detect_1k", "detect_1k.bit_errors", "--file", "bad.txt")
+    assert code == 0 and figures(out.out) == {"bit_errors": [1.0]}
+
+
+def test_call_fails_on_garbled_file(tmp_path, capsys):
+    (tmp_path / "w.txt").write_text("time v(data)\n0 0\n1e-3 oops\n")
+    code, out = run(capsys, "--dir", str(tmp_path), "call", "detect_1k", "x.bit_errors", "--file", "w.txt")
+    assert code == 1 and "bit_errors" not in out.out
+
+
+def step_response(schedule, rising_delay, falling_delay, step=1e-6):
+    time = np.arange(0.0, schedule.stop + step, step)
+    data = np.zeros_like(time)
+    (on, _), (off, _) = schedule.edges(2 * schedule.judged.start + 2, 2 * schedule.judged.start + 4)
+    data[(time >= on + rising_delay) & (time < off + falling_delay)] = VDD
+    return time, data
+
+
+@pytest.mark.parametrize("rising, falling", [(30e-6, 50e-6), (50e-6, 30e-6)])
+def test_delay_takes_the_worse_edge(tmp_path, capsys, rising, falling):
+    schedule = stimulus.calls()["delay_1k"]
+    time, data = step_response(schedule, rising, falling)
+    write_table(tmp_path / "d.txt", ["time", "v(data)"], [time, data])
+    code, out = run(capsys, "--dir", str(tmp_path), "delay", "delay_1k", "delay_1k.delay_us", "--file", "d.txt")
+    assert code == 0
+    assert figures(out.out)["delay_us"][0] == pytest.approx(50.0, abs=1.5)
+
+
+def test_delay_without_falling_edge_is_a_lower_bound(tmp_path, capsys):
+    schedule = stimulus.calls()["delay_1k"]
+    time, data = step_response(schedule, 30e-6, 10.0)
+    write_table(tmp_path / "d.txt", ["time", "v(data)"], [time, data])
+    code, out = run(capsys, "--dir", str(tmp_path), "delay", "delay_1k", "delay_1k.delay_us", "--file", "d.txt")
+    assert code == 0
+    assert figures(out.out)["delay_us"][0] == pytest.approx(2 * schedule.chip_time * 1e6)
+
+
+def silent_file(tmp_path, start_level, current):
+    time = np.linspace(0, 40e-3, 4001)
+    data = np.full_like(time, start_level)
+    write_table(tmp_path / "s.txt", ["time", "v(data)", "i(vipre)"], [time, data, np.full_like(time, current)])
+
+
+def test_silent_counts_nothing_on_a_quiet_line(tmp_path, capsys):
+    silent_file(tmp_path, 0.01, 2e-9)
+    code, out = run(capsys, "--dir", str(tmp_path), "silent", "1k", "silent_1k.data_edges", "--file", "s.txt")
+    assert code == 0 and figures(out.out) == {"data_edges": [0.0]}
+
+
+@pytest.mark.parametrize("level, current", [(0.9, 2e-9), (0.0, 0.5e-9), (0.0, 4e-9)])
+def test_silent_refuses_a_bad_start(tmp_path, capsys, level, current):
+    silent_file(tmp_path, level, current)
+    code, out = run(capsys, "--dir", str(tmp_path), "silent", "1k", "silent_1k.data_edges", "--file", "s.txt")
+    assert code == 1 and "data_edges" not in out.out
+
+
+def test_noise_divides_by_gain(tmp_path, capsys):
+    frequency = np.logspace(0, 6, 601)
+    write_table(tmp_path / "noise.txt", ["frequency", "onoise_spectrum"], [frequency, np.full_like(frequency, 31.6e-8)])
+    response = [complex(v) for v in np.where(True, -31.6 + 0j, 0) * np.ones_like(frequency)]
+    write_table(tmp_path / "gain.txt", ["frequency", "v(vout)"], [frequency, response])
+    code, out = run(capsys, "--dir", str(tmp_path), "noise", "noise.input_uvrms")
+    assert code == 0
+    assert figures(out.out)["input_uvrms"][0] == pytest.approx(1e-8 * np.sqrt(1e6 - 1) * 1e6, rel=1e-3)
