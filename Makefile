@@ -26,6 +26,7 @@ signoff: build
 
 demo: build
 	signoff sim signoff/ishel.toml function --corner tt
+	@grep "^post" build/signoff/ishel.sim.function/spec/function/tt/post.log
 
 clean:
 	rm -rf build

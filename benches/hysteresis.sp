@@ -1,5 +1,6 @@
 * hysteresis over comparator-input noise bench
 * Trip points come from a triangle on the comparator alone, noise from the whole chain's .noise.
+.include ../ip/ishel_top.spice
 
 * supplies
 vdd vdd 0 {vdd}
@@ -18,7 +19,8 @@ xdut_10k vdd 0 env_10k vdd data_10k ishel_top
 xbuf_10k data_10k 0 0 vbuf vbuf out_10k sky130_fd_sc_hd__buf_1
 
 * comparators for the trip points, each with its own bias block
-vtri tri 0 pwl(0 0.04 2m 0.04 22m -0.04 42m 0.04)
+* 0.4 mV/ms keeps the delay error of each trip point near 0.1 mV
+vtri tri 0 pwl(0 0.02 2m 0.02 102m -0.02 202m 0.02)
 xbias_t1 vdd 0 0 vcm_t1 ipre_t1 icmp_t1 ith_t1 rdy_t1 ishel_bias
 vipre_t1 vdd ipre_t1 0
 vith_t1 vdd ith_t1 0
@@ -54,7 +56,7 @@ noise v(xdut_10k.vth, xdut_10k.vout) vdet_10k dec 20 1 1e6
 setplot noise3
 wrdata noise_10k.txt onoise_spectrum
 save v(inp_t1) v(inn_t1) v(dt1) v(inp_t10) v(inn_t10) v(dt10)
-tran 5u 42m 0 5u
+tran 5u 202m 0 5u
 let inp = v(inp_t1)
 let inn = v(inn_t1)
 let data = v(dt1)

@@ -21,7 +21,7 @@ cw_vout vout 0 5f
 cw_vth vth 0 3f
 
 * DATA-low state
-.nodeset v(xcmp.out1p)=0.3 v(xcmp.out1n)=0.15
+.nodeset v(xcmp.first_p)=0.45 v(xcmp.first_n)=0.05
 
 .control
 set num_threads=1

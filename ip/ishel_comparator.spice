@@ -1,6 +1,9 @@
 * ISHEL hysteresis comparator
 
+* The first stage is the complement of the two-stage comparator in Characterization of a comparator
+* for wake-up radios with IoT application, section 3: a PMOS pair on NMOS diode and cross-coupled loads.
 .subckt ishel_comparator VDD VSS INP INN ICMP SPD DATA
+* SPD unused: the fast-mode share already arrives through ICMP
 
 * tail mirror from ICMP
 * Unit copies set the ratio, because the narrow-width shift of pfet_01v8 spoils W ratios.
@@ -30,7 +33,7 @@ xcross_n first_n first_p VSS VSS sky130_fd_pr__nfet_01v8 w=4.1 l=4 ad=1.189 as=1
 
 * second stage
 * The loads are copied rather than driving a tailed pair, because a tail under that pair would keep under 100 mV at ss.
-* small copies, about a third of the load current
+* small copies, about a quarter of the load current
 xcopy_p mirror first_p VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcopy_n second first_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmirror_diode mirror mirror VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58

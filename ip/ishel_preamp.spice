@@ -1,8 +1,16 @@
-* ishel preamplifier
+* ISHEL preamplifier
+
+* The amplifier is drawn with its loop open at the inverting gate, so that a bench can inject there.
 .subckt ishel_preamp VDD VSS ENV VCM IPRE SPD RDY VOUT
+xloop VDD VSS ENV VCM IPRE SPD RDY VOUT summing summing ishel_preamp_loop
+.ends ishel_preamp
+
+.subckt ishel_preamp_loop VDD VSS ENV VCM IPRE SPD RDY VOUT summing gate
 * SPD unused: the fast-mode share already arrives through IPRE
 
 * input and feedback capacitors
+* 10/10 units, 33 to 1, 6.8 pF in
+* The 33rd unit makes up the 0.4 dB that the threshold element costs across the OTA's output resistance.
 XCIN1 ENV summing sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCIN2 ENV summing sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCIN3 ENV summing sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -35,9 +43,11 @@ XCIN29 ENV summing sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCIN30 ENV summing sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCIN31 ENV summing sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCIN32 ENV summing sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCIN33 ENV summing sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCF VOUT summing sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * feedback pseudo-resistor and reset
+* 0.42/10 keeps the high-pass corner under 5 Hz at ff and 70 C
 XMFB VOUT summing summing summing sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * minimum size for least charge injection
 XMRST VOUT reset summing VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -45,6 +55,7 @@ XMRST VOUT reset summing VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 * filtered common mode
 XMCM VCM reference reference reference sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMBYP VCM reset reference VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 6.25 pF, corner far below 1 Hz
 XCCM1 reference VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCCM2 reference VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCCM3 reference VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
@@ -52,11 +63,15 @@ XCCM4 reference VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCCM5 reference VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * reset driver
+* The release is slowed to about 0.2 ms by a nanoampere pull-down into XCR, so that the OTA has
+* settled as a follower, after the threshold lets go of VOUT, before Cf opens.
 XMIP reset RDY VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMIN reset RDY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMIN reset RDY reset_foot VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRF reset_foot nbias VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCR reset VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * bias from IPRE
-* wide units keep the 10 kb/s current in weak inversion
+* tail ten times the diode, cascode-bias branch about a third
 XMBD IPRE IPRE VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XMTAIL tail IPRE VDD VDD sky130_fd_pr__pfet_01v8 w=248 l=1 ad=71.92 as=71.92 pd=496.6 ps=496.6
 XMBN nbias IPRE VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -64,11 +79,14 @@ XMND nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58
 
 * cascode gate one long-diode drop below the tail
 * a weak long device sets the pair's drain about 150 mV under the tail at every corner
-XMCB cascode cascode tail tail sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* two 0.42/10 in series as one 0.42/20: the kit's single 0.42/20 bin fails its parameter check at ss
+XMCB1 cascode_mid cascode tail tail sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMCB2 cascode cascode cascode_mid tail sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMCS cascode nbias VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input pair
-XMIN1 drain_out summing tail tail sky130_fd_pr__pfet_01v8 w=200 l=0.5 ad=58 as=58 pd=400.6 ps=400.6
+* 200/0.5 stays below IC 0.3 at 95 nA a side
+XMIN1 drain_out gate tail tail sky130_fd_pr__pfet_01v8 w=200 l=0.5 ad=58 as=58 pd=400.6 ps=400.6
 XMIN2 drain_ref reference tail tail sky130_fd_pr__pfet_01v8 w=200 l=0.5 ad=58 as=58 pd=400.6 ps=400.6
 
 * input cascodes
@@ -76,9 +94,12 @@ XMPC1 VOUT cascode drain_out drain_out sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=8.7
 XMPC2 mirror cascode drain_ref drain_ref sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * second pole near four times the loop crossover widens the closed-loop band
-* Tied to the cascode gate, not to VSS, so that noise on that gate does not reach the drains through them.
-XCP1 drain_out cascode sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-XCP2 drain_ref cascode sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+* Floating between the drains so that only the differential signal sees it; caps to VSS would pass the cascode-gate noise to the output.
+XCP drain_out drain_ref sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+
+* output load
+* 75 fF centres the upper corner in its window over corners, and lowers the thermal noise with it
+XCL VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * self-cascode mirror
 * upper devices 30 times the lower ones hold the lower drains near 3.4 UT
@@ -91,13 +112,15 @@ XMNL2 mid_out mirror VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=
 cw_summing summing VSS 10f
 cw_reference reference VSS 4f
 cw_reset reset VSS 2f
+cw_reset_foot reset_foot VSS 1f
 cw_tail tail VSS 4f
 cw_nbias nbias VSS 2f
 cw_cascode cascode VSS 2f
+cw_cascode_mid cascode_mid VSS 1f
 cw_drain_out drain_out VSS 3f
 cw_drain_ref drain_ref VSS 3f
 cw_mirror mirror VSS 3f
 cw_mid_ref mid_ref VSS 2f
 cw_mid_out mid_out VSS 2f
 cw_vout VOUT VSS 4f
-.ends ishel_preamp
+.ends ishel_preamp_loop

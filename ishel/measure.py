@@ -65,25 +65,28 @@ def integrate_noise(frequency, density, low=1.0, high=1e6):
     return float(np.sqrt(np.trapezoid(density[inside] ** 2, frequency[inside])))
 
 
-def midband_gain(frequency, response):
-    """Largest magnitude of a band-pass response."""
-    return float(np.max(np.abs(np.asarray(response))))
+def gain_at(frequency, response, at):
+    """Magnitude of a response at one frequency, interpolated on a log scale."""
+    frequency = np.asarray(frequency, dtype=float)
+    if not frequency[0] <= at <= frequency[-1]:
+        raise WaveError(f"{at:g} Hz lies outside the sweep")
+    return float(10 ** np.interp(np.log10(at), np.log10(frequency), np.log10(np.abs(np.asarray(response)))))
 
 
-def corners(frequency, response):
-    """Lower and upper 3 dB frequencies around the peak of a band-pass response."""
+def corners(frequency, response, at=None):
+    """Lower and upper 3 dB frequencies about the gain at the frequency at (default: the peak)."""
     frequency = np.asarray(frequency, dtype=float)
     magnitude = np.abs(np.asarray(response))
-    peak = int(np.argmax(magnitude))
-    level = magnitude[peak] / np.sqrt(2)
+    centre = int(np.argmax(magnitude)) if at is None else int(np.searchsorted(frequency, at))
+    level = (magnitude[centre] if at is None else gain_at(frequency, response, at)) / np.sqrt(2)
     logf = np.log10(frequency)
-    below = np.nonzero(magnitude[:peak] < level)[0]
-    above = np.nonzero(magnitude[peak:] < level)[0]
+    below = np.nonzero(magnitude[:centre] < level)[0]
+    above = np.nonzero(magnitude[centre:] < level)[0]
     if not below.size or not above.size:
-        raise WaveError("response does not fall 3 dB on both sides of its peak")
+        raise WaveError("response does not fall 3 dB on both sides of midband")
     i = below[-1]
     lower = 10 ** np.interp(level, [magnitude[i], magnitude[i + 1]], [logf[i], logf[i + 1]])
-    j = peak + above[0]
+    j = centre + above[0]
     upper = 10 ** np.interp(-level, [-magnitude[j - 1], -magnitude[j]], [logf[j - 1], logf[j]])
     return float(lower), float(upper)
 

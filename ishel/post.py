@@ -14,6 +14,22 @@ from .waves import WaveError, crossings, read, read_complex
 REFERENCE_NOMINAL = {"1k": 2e-9, "10k": 19e-9}
 
 
+def reference_nominal(speed, temperature):
+    """The IPRE output at 27 C, scaled as the beta multiplier's PTAT current to the run's temperature."""
+    return REFERENCE_NOMINAL[speed] * (temperature + 273.15) / 300.15
+
+
+def temperature(args):
+    if args.temp is not None:
+        return args.temp
+    if "SIGNOFF_TEMP" not in os.environ:
+        raise WaveError("no temperature: give --temp or run under signoff")
+    return float(os.environ["SIGNOFF_TEMP"])
+
+# Midband is taken at a tenth of the bit rate, above the threshold's corner and below the upper corner.
+MIDBAND = {"1k": 100.0, "10k": 1000.0}
+
+
 def figure(name, value):
     """Print a figure under its name within the bench, as signoff reads it."""
     print(f"{name.split('.')[-1]} = {value:.6g}")
@@ -45,6 +61,23 @@ def run_call(args):
     figure(args.figure, errors)
 
 
+def run_powerup(args):
+    """Bit errors of a call that starts soon after a supply ramp, and the time to its first correct bit."""
+    schedule = stimulus.calls()[args.call]
+    waves = read(args.dir / args.file)
+    errors, delay, received = judge(schedule, waves.scale, waves[args.data], supply(args))
+    first = None
+    for index, pair in zip(schedule.judged, received):
+        if pair == schedule.chips[2 * index:2 * index + 2]:
+            first = schedule.chip_start(2 * index + 2) + delay - args.ramp_end
+            break
+    note(f"{args.call}: {errors} bit errors, chain delay {delay * 1e6:.1f} us")
+    figure("bit_errors", errors)
+    if first is None:
+        raise WaveError("no payload bit was received correctly")
+    figure("first_bit_ms", first * 1e3)
+
+
 def run_silent(args):
     """DATA edges over 32 bit times from the operating point, after the start-state check."""
     vdd = supply(args)
@@ -54,7 +87,7 @@ def run_silent(args):
     if start_level is None:
         raise WaveError(f"DATA starts at {data[0]:.3f} V, within 10% of neither rail")
     current = float(np.mean(np.abs(waves[args.current][:5])))
-    nominal = REFERENCE_NOMINAL[args.speed]
+    nominal = reference_nominal(args.speed, temperature(args))
     if abs(current - nominal) > 0.3 * nominal:
         raise WaveError(f"reference output {current * 1e9:.3f} nA is not within 30% of {nominal * 1e9:g} nA")
     window = 32 * stimulus.BIT_TIME[args.speed]
@@ -91,9 +124,7 @@ def run_idd(args):
     waves = read(args.dir / args.file)
     time, current = waves.scale, -waves[args.current]
     errors, _, _ = judge(schedule, time, waves[args.data], supply(args))
-    start = schedule.chip_start(2 * schedule.judged.start)
-    stop = schedule.chip_start(2 * schedule.judged.stop)
-    inside = (time >= start) & (time <= stop)
+    inside = judged_window(schedule, time)
     average = np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0])
     note(f"{args.call}: {errors} bit errors while the current was averaged")
     figure(args.figure, average * 1e9)
@@ -103,7 +134,7 @@ def run_noise(args):
     """Output noise over 1 Hz to 1 MHz, divided by midband gain."""
     spectrum = read_complex(args.dir / args.noise)
     response = read_complex(args.dir / args.ac)
-    gain = measure.midband_gain(response.scale, response[args.gain])
+    gain = measure.gain_at(response.scale, response[args.gain], MIDBAND["1k"])
     rms = measure.integrate_noise(spectrum.scale, spectrum["onoise_spectrum"])
     note(f"midband gain {gain:.2f} ({20 * np.log10(gain):.2f} dB), output noise {rms * 1e6:.1f} uVrms")
     figure(args.figure, rms / gain * 1e6)
@@ -142,7 +173,7 @@ def run_startup(args):
     """Time from the end of the supply ramp to 90% of the final reference current."""
     waves = read(args.dir / args.file)
     current = np.abs(waves[args.current])
-    settle, final = measure.settle_time(waves.scale, current, args.ramp_end, REFERENCE_NOMINAL["1k"])
+    settle, final = measure.settle_time(waves.scale, current, args.ramp_end, reference_nominal("1k", temperature(args)))
     note(f"final reference output {final * 1e9:.3f} nA")
     figure(args.figure, settle * 1e3)
     ready = crossings(waves.scale, waves["v(rdy)"], supply(args) / 2, +1)
@@ -157,18 +188,90 @@ def run_stability(args):
         voltage = read_complex(args.dir / f"loopv_{speed}.txt")
         current = read_complex(args.dir / f"loopi_{speed}.txt")
         gain = measure.loop_gain(
-            (voltage["v(driver)"], voltage["v(load)"]),
-            (current["i(vbreak)"], 1 - current["i(vbreak)"]),
+            (voltage["driver"], voltage["load"]),
+            (current["ibreak"], 1 - current["ibreak"]),
         )
         margin, unity = measure.phase_margin(voltage.scale, gain)
         note(f"{speed}: loop gain {abs(gain[0]):.1f} at {voltage.scale[0]:g} Hz, unity at {unity:.4g} Hz")
         figure(f"stability.pm_{speed}_deg", margin)
 
 
+def judged_window(schedule, time):
+    start = schedule.chip_start(2 * schedule.judged.start)
+    stop = schedule.chip_start(2 * schedule.judged.stop)
+    return (time >= start) & (time <= stop)
+
+
+def run_threshold(args):
+    """VTH against the mean of VOUT over the judged bits, at 2 mV and 8 mV."""
+    waves = read(args.dir / args.file)
+    time = waves.scale
+    for amplitude, call in (("2", "detect_1k"), ("8", "threshold_8mv_1k")):
+        inside = judged_window(stimulus.calls()[call], time)
+        vout, vth = waves[f"vout_{amplitude}"][inside], waves[f"vth_{amplitude}"][inside]
+        span = time[inside][-1] - time[inside][0]
+        error = (np.trapezoid(vth, time[inside]) - np.trapezoid(vout, time[inside])) / span
+        note(f"{amplitude} mV: mean VOUT {np.trapezoid(vout, time[inside]) / span:.4f} V, VTH peak to peak "
+             f"{np.ptp(vth) * 1e3:.2f} mV")
+        figure(f"tracking_{amplitude}mv_mv", error * 1e3)
+    inside = judged_window(stimulus.calls()["detect_1k"], time)
+    figure("ripple_mv", np.ptp(waves["vth_2"][inside]) * 1e3)
+
+
+def run_preamp(args):
+    """Midband gain and both corners at each speed."""
+    response = read_complex(args.dir / args.file)
+    for speed in ("1k", "10k"):
+        gain = response[f"gain_{speed}"]
+        lower, upper = measure.corners(response.scale, gain, MIDBAND[speed])
+        peak = np.max(np.abs(gain))
+        note(f"{speed}: peak gain {20 * np.log10(peak):.3f} dB")
+        figure(f"gain_{speed}_db", 20 * np.log10(measure.gain_at(response.scale, gain, MIDBAND[speed])))
+        figure(f"low_{speed}_hz", lower)
+        figure(f"up_{speed}_khz", upper / 1e3)
+
+
+def run_aftercall(args):
+    """DATA edges in the silence after a call, and whether DATA ends high."""
+    vdd = supply(args)
+    schedule = stimulus.calls()[args.call]
+    waves = read(args.dir / args.file)
+    time, data = waves.scale, waves["data"]
+    start = schedule.chip_start(len(schedule.chips)) + schedule.chip_time
+    edges = measure.count_edges(time, data, vdd / 2, start, time[-1])
+    final = measure.near_rail(data[-1], vdd)
+    if final is None:
+        raise WaveError(f"DATA ends at {data[-1]:.3f} V, within 10% of neither rail")
+    gap = waves["vout"][-1] - waves["vth"][-1]
+    note(f"{args.call}: {edges} edges after {start * 1e3:g} ms, DATA ends {'high' if final else 'low'}, "
+         f"VOUT - VTH at the end {gap * 1e3:.2f} mV")
+    figure("data_edges", edges)
+    figure("data_high", final)
+
+
+def run_headroom(args):
+    """Smallest VDS among the ones that the deck printed, and which it is."""
+    text = (args.dir / args.file).read_text()
+    found = {}
+    for line in text.splitlines():
+        parts = line.split("=")
+        if len(parts) == 2 and parts[0].strip().startswith("vds_"):
+            try:
+                found[parts[0].strip()] = float(parts[1])
+            except ValueError:
+                raise WaveError(f"unparsed headroom line: {line}") from None
+    if len(found) < args.expect:
+        raise WaveError(f"{len(found)} VDS lines in {args.file}, expected {args.expect}")
+    name = min(found, key=found.get)
+    note(f"smallest VDS is {name} at {found[name] * 1e3:.0f} mV of {len(found)}")
+    figure("min_v", found[name])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Compute a bench's figures from its waveforms.")
     parser.add_argument("--dir", type=Path, default=Path(os.environ.get("SIGNOFF_DIR", ".")))
     parser.add_argument("--vdd", type=float)
+    parser.add_argument("--temp", type=float)
     commands = parser.add_subparsers(dest="command", required=True)
 
     each = commands.add_parser("call")
@@ -177,6 +280,13 @@ def main(argv=None):
     each.add_argument("--file", required=True)
     each.add_argument("--data", default="v(data)")
     each.set_defaults(run=run_call)
+
+    each = commands.add_parser("powerup")
+    each.add_argument("call")
+    each.add_argument("--file", default="powerup.txt")
+    each.add_argument("--data", default="v(data)")
+    each.add_argument("--ramp-end", type=float, default=100e-6)
+    each.set_defaults(run=run_powerup)
 
     each = commands.add_parser("silent")
     each.add_argument("speed", choices=sorted(REFERENCE_NOMINAL))
@@ -225,6 +335,24 @@ def main(argv=None):
 
     each = commands.add_parser("stability")
     each.set_defaults(run=run_stability)
+
+    each = commands.add_parser("threshold")
+    each.add_argument("--file", default="threshold.txt")
+    each.set_defaults(run=run_threshold)
+
+    each = commands.add_parser("preamp")
+    each.add_argument("--file", default="preamp.txt")
+    each.set_defaults(run=run_preamp)
+
+    each = commands.add_parser("aftercall")
+    each.add_argument("call")
+    each.add_argument("--file", default="aftercall.txt")
+    each.set_defaults(run=run_aftercall)
+
+    each = commands.add_parser("headroom")
+    each.add_argument("--file", default="run.log")
+    each.add_argument("--expect", type=int, default=30)
+    each.set_defaults(run=run_headroom)
 
     args = parser.parse_args(argv)
     try:

@@ -72,7 +72,12 @@ def test_corners_and_gain():
     lower, upper = measure.corners(frequency, response)
     assert lower == pytest.approx(5.0, rel=0.02)
     assert upper == pytest.approx(3000.0, rel=0.02)
-    assert measure.midband_gain(frequency, response) == pytest.approx(31.6, rel=0.01)
+    lower, upper = measure.corners(frequency, response, 100.0)
+    assert (lower, upper) == (pytest.approx(5.0, rel=0.02), pytest.approx(3000.0, rel=0.02))
+    assert measure.gain_at(frequency, response, 100.0) == pytest.approx(31.6, rel=0.01)
+    assert measure.gain_at(frequency, response, 3000.0) == pytest.approx(31.6 / np.sqrt(2), rel=0.02)
+    with pytest.raises(WaveError):
+        measure.gain_at(frequency, response, 1e7)
 
 
 def triangle_run(rise, fall, vdd=1.8):

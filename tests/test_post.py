@@ -11,7 +11,7 @@ VDD = 1.8
 
 
 def run(capsys, *argv):
-    code = post.main(["--vdd", str(VDD), *argv])
+    code = post.main(["--vdd", str(VDD), "--temp", "27", *argv])
     return code, capsys.readouterr()
 
 
@@ -93,8 +93,40 @@ def test_silent_refuses_a_bad_start(tmp_path, capsys, level, current):
 def test_noise_divides_by_gain(tmp_path, capsys):
     frequency = np.logspace(0, 6, 601)
     write_table(tmp_path / "noise.txt", ["frequency", "onoise_spectrum"], [frequency, np.full_like(frequency, 31.6e-8)])
-    response = [complex(v) for v in np.where(True, -31.6 + 0j, 0) * np.ones_like(frequency)]
+    response = [complex(-31.6) for _ in frequency]
     write_table(tmp_path / "gain.txt", ["frequency", "v(vout)"], [frequency, response])
     code, out = run(capsys, "--dir", str(tmp_path), "noise", "noise.input_uvrms")
     assert code == 0
     assert figures(out.out)["input_uvrms"][0] == pytest.approx(1e-8 * np.sqrt(1e6 - 1) * 1e6, rel=1e-3)
+
+
+def test_silent_reference_check_follows_temperature(tmp_path, capsys):
+    silent_file(tmp_path, 0.0, 2.7e-9)
+    argv = ["--dir", str(tmp_path), "silent", "1k", "silent_1k.data_edges", "--file", "s.txt"]
+    assert post.main(["--vdd", "1.98", "--temp", "70", *argv]) == 0
+    assert post.main(["--vdd", "1.98", "--temp", "0", *argv]) == 1
+    capsys.readouterr()
+
+
+def startup_file(tmp_path, rises):
+    time = np.linspace(0, 3e-3, 3001)
+    current = np.where(time < 100e-6, 0.0, 2e-9 * (1 - np.exp(-(time - 100e-6) / 50e-6)))
+    ready = np.zeros_like(time)
+    for start, stop in rises:
+        ready[(time >= start) & (time < stop)] = VDD
+    write_table(tmp_path / "startup.txt", ["time", "v(rdy)", "i(vipre)"], [time, ready, current])
+
+
+def test_startup_settles_and_reports_ready(tmp_path, capsys):
+    startup_file(tmp_path, [(700e-6, 1.0)])
+    code, out = run(capsys, "--dir", str(tmp_path), "startup", "startup.settle_ms")
+    assert code == 0
+    values = figures(out.out)
+    assert values["settle_ms"][0] == pytest.approx(50e-3 * np.log(10), rel=0.03)
+    assert values["rdy_ms"][0] == pytest.approx(0.6, abs=0.002)
+
+
+def test_startup_refuses_a_ready_that_toggles(tmp_path, capsys):
+    startup_file(tmp_path, [(700e-6, 900e-6), (1.2e-3, 1.0)])
+    code, _ = run(capsys, "--dir", str(tmp_path), "startup", "startup.settle_ms")
+    assert code == 1

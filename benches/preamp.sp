@@ -1,0 +1,32 @@
+* preamplifier gain and corners bench, with its real loads
+.include ../ip/ishel_top.spice
+
+* supplies
+vdd vdd 0 {vdd}
+vbuf vbuf 0 {vdd}
+
+* detector models, silent
+vdet_1k det_1k 0 dc 0 ac 1
+rdet_1k det_1k env_1k 100k
+cenv_1k env_1k 0 1p
+vdet_10k det_10k 0 dc 0 ac 1
+rdet_10k det_10k env_10k 100k
+cenv_10k env_10k 0 1p
+
+xdut_1k vdd 0 env_1k 0 data_1k ishel_top
+xdut_10k vdd 0 env_10k vdd data_10k ishel_top
+xbuf_1k data_1k 0 0 vbuf vbuf out_1k sky130_fd_sc_hd__buf_1
+xbuf_10k data_10k 0 0 vbuf vbuf out_10k sky130_fd_sc_hd__buf_1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+print v(xdut_1k.vout) v(xdut_10k.vout)
+ac dec 40 1e-5 1e7
+let gain_1k = v(xdut_1k.vout)
+let gain_10k = v(xdut_10k.vout)
+wrdata preamp.txt gain_1k gain_10k
+.endc
+.end

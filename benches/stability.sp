@@ -1,0 +1,58 @@
+* preamplifier loop stability bench
+* The loop is opened at the inverting gate and measured by series voltage and shunt current injection.
+
+* supplies
+vdd vdd 0 {vdd}
+vbuf vbuf 0 {vdd}
+
+* detector models, silent
+vdet_1k det_1k 0 0
+rdet_1k det_1k env_1k 100k
+cenv_1k env_1k 0 1p
+vdet_10k det_10k 0 0
+rdet_10k det_10k env_10k 100k
+cenv_10k env_10k 0 1p
+
+* chains with the preamplifier loop open
+xbias_1k vdd 0 0 vcm_1k ipre_1k icmp_1k ith_1k rdy_1k ishel_bias
+xpre_1k vdd 0 env_1k vcm_1k ipre_1k 0 rdy_1k vout_1k sum_1k gate_1k ishel_preamp_loop
+xth_1k vdd 0 vout_1k ith_1k rdy_1k vth_1k ishel_threshold
+xcmp_1k vdd 0 vth_1k vout_1k icmp_1k 0 data_1k ishel_comparator
+xbuf_1k data_1k 0 0 vbuf vbuf out_1k sky130_fd_sc_hd__buf_1
+vbreak_1k gate_1k sum_1k dc 0 ac 1
+ibreak_1k 0 gate_1k dc 0 ac 0
+xbias_10k vdd 0 vdd vcm_10k ipre_10k icmp_10k ith_10k rdy_10k ishel_bias
+xpre_10k vdd 0 env_10k vcm_10k ipre_10k vdd rdy_10k vout_10k sum_10k gate_10k ishel_preamp_loop
+xth_10k vdd 0 vout_10k ith_10k rdy_10k vth_10k ishel_threshold
+xcmp_10k vdd 0 vth_10k vout_10k icmp_10k vdd data_10k ishel_comparator
+xbuf_10k data_10k 0 0 vbuf vbuf out_10k sky130_fd_sc_hd__buf_1
+vbreak_10k gate_10k sum_10k dc 0 ac 1
+ibreak_10k 0 gate_10k dc 0 ac 0
+cw_vout_1k vout_1k 0 5f
+cw_vth_1k vth_1k 0 3f
+cw_vout_10k vout_10k 0 5f
+cw_vth_10k vth_10k 0 3f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+ac dec 40 1 1e7
+let driver = v(sum_1k)
+let load = v(gate_1k)
+wrdata loopv_1k.txt driver load
+let driver = v(sum_10k)
+let load = v(gate_10k)
+wrdata loopv_10k.txt driver load
+alter vbreak_1k acmag = 0
+alter vbreak_10k acmag = 0
+alter ibreak_1k acmag = 1
+alter ibreak_10k acmag = 1
+ac dec 40 1 1e7
+let ibreak = i(vbreak_1k)
+wrdata loopi_1k.txt ibreak
+let ibreak = i(vbreak_10k)
+wrdata loopi_10k.txt ibreak
+.endc
+.end

@@ -1,0 +1,36 @@
+* threshold tracking bench at 1k
+* Two chains take the 2 mV call and an 8 mV call, the largest envelope tried.
+.include ../ip/ishel_top.spice
+.include stim/detect_1k.inc
+.include stim/threshold_8mv_1k.inc
+
+* supplies
+vdd vdd 0 {vdd}
+vbuf vbuf 0 {vdd}
+
+* detector models
+rdet_2 detect_1k env_2 100k
+cenv_2 env_2 0 1p
+rdet_8 threshold_8mv_1k env_8 100k
+cenv_8 env_8 0 1p
+
+xdut_2 vdd 0 env_2 0 data_2 ishel_top
+xdut_8 vdd 0 env_8 0 data_8 ishel_top
+xbuf_2 data_2 0 0 vbuf vbuf out_2 sky130_fd_sc_hd__buf_1
+xbuf_8 data_8 0 0 vbuf vbuf out_8 sky130_fd_sc_hd__buf_1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(xdut_2.vout) v(xdut_2.vth) v(xdut_8.vout) v(xdut_8.vth) v(data_2) v(data_8)
+tran 2u 116m 0 2u
+let vout_2 = v(xdut_2.vout)
+let vth_2 = v(xdut_2.vth)
+let vout_8 = v(xdut_8.vout)
+let vth_8 = v(xdut_8.vth)
+let data_2 = v(data_2)
+let data_8 = v(data_8)
+wrdata threshold.txt vout_2 vth_2 vout_8 vth_8 data_2 data_8
+.endc
+.end

@@ -1,0 +1,82 @@
+"""Datasheet plots from the runs of signoff sim at tt."""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from ishel import stimulus  # noqa: E402
+from ishel.waves import read, read_complex  # noqa: E402
+
+RUNS = Path("build/signoff")
+OUT = Path("doc")
+
+
+def run_file(bench, name, corner="tt"):
+    path = RUNS / f"ishel.sim.{bench}" / "spec" / bench / corner / name
+    if not path.is_file():
+        sys.exit(f"plots: {path} is missing; run signoff sim signoff/ishel.toml {bench} --corner {corner} first")
+    return path
+
+
+def detection():
+    waves = read(run_file("threshold", "threshold.txt"))
+    time = waves.scale * 1e3
+    schedule = stimulus.calls()["detect_1k"]
+    start = schedule.chip_start(2 * schedule.judged.start) * 1e3 - 4
+    keep = (time >= start) & (time <= start + 16)
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 3.6))
+    top.plot(time[keep], waves["vout_2"][keep] * 1e3, label="VOUT")
+    top.plot(time[keep], waves["vth_2"][keep] * 1e3, label="VTH")
+    top.set_ylabel("mV")
+    top.legend(loc="lower right", fontsize=8)
+    bottom.plot(time[keep], waves["data_2"][keep], color="black")
+    bottom.set_ylabel("DATA (V)")
+    bottom.set_xlabel("time (ms)")
+    figure.suptitle("2 mV call at 1 kb/s, tt", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(OUT / "detection_1k.png", dpi=90)
+    print(f"plots: wrote {OUT / 'detection_1k.png'}")
+
+
+def response():
+    waves = read_complex(run_file("preamp", "preamp.txt"))
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    for speed in ("1k", "10k"):
+        axis.semilogx(waves.scale, 20 * np.log10(np.abs(waves[f"gain_{speed}"])), label=f"{speed}b/s")
+    axis.set_xlim(1e-3, 1e6)
+    axis.set_ylim(0, 35)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("gain (dB)")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=8)
+    axis.set_title("preamplifier with its loads, tt", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(OUT / "preamp_response.png", dpi=90)
+    print(f"plots: wrote {OUT / 'preamp_response.png'}")
+
+
+def hysteresis():
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    for speed in ("1k", "10k"):
+        waves = read(run_file("hysteresis", f"trip_{speed}.txt"))
+        axis.plot((waves["inp"] - waves["inn"]) * 1e3, waves["data"], label=f"{speed}b/s")
+    axis.set_xlabel("INP - INN (mV)")
+    axis.set_ylabel("DATA (V)")
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=8)
+    axis.set_title("comparator trip points, slow triangle, tt", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(OUT / "comparator_hysteresis.png", dpi=90)
+    print(f"plots: wrote {OUT / 'comparator_hysteresis.png'}")
+
+
+if __name__ == "__main__":
+    detection()
+    response()
+    hysteresis()

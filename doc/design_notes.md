@@ -1,0 +1,51 @@
+# Design notes
+
+Each note records a failure met while the first cut of the chain was designed, with its cause and fix. Figures come from schematic simulations at the corner named.
+
+## Reference current too high with 12 MOhm
+
+The beta multiplier gave 7.4 nA a branch with the planned 12 MOhm at tt. The pair's slope factor is near 1.6 rather than 1.3, and the pair is not in deep weak inversion. The resistor is 15.5 MOhm (seven 300 um segments of res_xhigh_po_0p35), which gives about 4 nA a branch. Note that res_xhigh_po gave the same resistance at the plain tt, ss and ff model corners, so the reference's spread comes mostly from temperature and from the res corners that the sign-off configuration selects.
+
+## IPRE check failed at the fast corner
+
+The silent and start-up benches refused the ff corner, because the IPRE output was 2.73 nA against a fixed 2 nA nominal with a 30% band. The reference is PTAT by design, so at 70 C it runs 14% high before the low res corner adds its share. The benches now scale the nominal with absolute temperature, and the 30% band then holds at every corner (0.91 of nominal at ss and 0 C, 1.19 at ff and 70 C).
+
+## Comparator second stage had no headroom
+
+An NMOS tailed second stage, driven from the first stage's diode loads, kept only 103 to 114 mV on its tail even at tt. The second stage now copies the two diode loads into a PMOS mirror and has no tail, so no headroom limit remains there, and it draws nothing while DATA is high.
+
+## Hysteresis band straddled zero
+
+With trip points symmetric about zero, an ordinary offset lets DATA rise while VTH recovers in the silence after a call. The INP device of the input pair is 15% wider than the INN device, which puts the trip points near +11 mV and -1 mV of INP minus INN at tt. Silence then holds DATA low after a call at every corner (aftercall benches). The cost is that the band still contains zero, so at a silent power-up the comparator is bistable, and the silent benches set its state by a nodeset. A reset of the comparator by RDY is the open fix for this.
+
+## Comparator delay at 10 kb/s through the preamplifier's output resistance
+
+Through the preamplifier's output resistance of about 10 MOhm at 10 kb/s, the comparator's rising delay was 15.5 us at tt against the 12 us share in the plan, because the first stage's node capacitance grows with load area. The diode loads were kept at 14 um2 instead of about 30 um2. The whole-chain delay at 10 kb/s is 21 us at ss (limit 25 us).
+
+## Threshold element walked off the mean on large envelopes
+
+The first element, with its gate set only by the ITH replica, settled 31 mV from the mean of VOUT on an 8 mV envelope, because the middle node swings by most of the envelope each chip and the two devices then conduct unequally. A 3.2 pF capacitor now holds the gate on the middle node, and the replica sets only its average. On an 8 mV envelope the element still saturates in both directions, so VTH has almost no pull toward the mean anywhere inside the swing and drifts slowly. This stays open (threshold bench, 8 mV row). Detection is not affected at that level, because VTH stays well inside the swing.
+
+## Preamplifier gain short at 10 kb/s
+
+The threshold element across the OTA's closed-loop output resistance cost about 0.4 dB, so the midband gain at 10 kb/s was 29.45 dB against 29.5 dB. A 33rd input unit (Cin of 6.8 pF) brings it to 29.8 dB.
+
+## Upper corner above its window at ff
+
+The upper corner at 1 kb/s was 6.5 kHz at ff and 70 C against 2 to 6 kHz, because the OTA's current follows the PTAT reference. A 75 fF MIM load at VOUT brings it to 5.2 kHz at ff, with 3.2 kHz at ss, and lowers the thermal noise a little.
+
+## pfet_01v8 of 0.42/20 fails its model check at ss
+
+A pfet_01v8 of W = 0.42 um and L = 20 um fails BSIM4's parameter check at ss (negative pclm), and ngspice then leaves the operating point empty. The cascode-bias diode of the preamplifier is two 0.42/10 devices in series.
+
+## Ringing current in the start-up bench
+
+With trapezoidal integration the IPRE current of the start-up bench alternated between 1.79 and 2.35 nA from one time step to the next, so the settling band was never entered. Every bench now runs with gear integration.
+
+## Trip points widened by a fast triangle
+
+A triangle of 4 mV/ms widened the measured hysteresis by about 1.5 mV at 1 kb/s, because the comparator's delay near its trip point is a few hundred microseconds. That flatters the hysteresis-to-noise rows. The hysteresis bench sweeps at 0.4 mV/ms.
+
+## Receiver deaf after power-up
+
+A call that began 1.9 ms after a 100 us supply ramp from 0 V gave 16 bit errors in 16 at tt and ss, and 8 at ff, although every bench that starts from the operating point passed. Two causes were found. The threshold element's gate sits on a 3.2 pF capacitor to the middle node, which the replica charges at ITH/8, about 30 pA at 1 kb/s, so the element stayed off for about 30 ms after RDY rose. Meanwhile the middle node, which has no DC path of its own, was pulled up with the charging gate, and the current that it then pushed into VOUT shifted the preamplifier's rest level by 25 mV, which the reset had stored on Cf. The fix has three parts. While RDY is low the threshold ties its middle node to VOUT and charges the gate capacitor through a replica 32 times wider at 32 times the current, so it ends the reset at its operating gate-source voltage. The preamplifier releases Cf about 0.2 ms after RDY rises, through a nanoampere pull-down on its reset node, so the OTA settles as a follower once the precharge current stops. RDY rises about 0.9 ms after the ramp instead of 0.56 ms. The power-up bench now gives no bit error at tt, ss and ff. A first attempt that ran the replica at the full ITH instead of a reset-time precharge worsened VTH's tracking to 6.6 mV at ss, and was dropped.
