@@ -48,7 +48,7 @@ def response():
     waves = read_complex(run_file("preamp", "preamp.txt"))
     figure, axis = plt.subplots(figsize=(6, 3.2))
     for speed in ("1k", "10k"):
-        axis.semilogx(waves.scale, 20 * np.log10(np.abs(waves[f"gain_{speed}"])), label=f"{speed}b/s")
+        axis.semilogx(waves.scale, 20 * np.log10(np.abs(waves[f"gain_{speed}"])), label=speed.replace("k", " kb/s"))
     axis.set_xlim(1e-3, 1e6)
     axis.set_ylim(0, 35)
     axis.set_xlabel("frequency (Hz)")
@@ -65,7 +65,7 @@ def hysteresis():
     figure, axis = plt.subplots(figsize=(6, 3.2))
     for speed in ("1k", "10k"):
         waves = read(run_file("hysteresis", f"trip_{speed}.txt"))
-        axis.plot((waves["inp"] - waves["inn"]) * 1e3, waves["data"], label=f"{speed}b/s")
+        axis.plot((waves["inp"] - waves["inn"]) * 1e3, waves["data"], label=speed.replace("k", " kb/s"))
     axis.set_xlabel("INP - INN (mV)")
     axis.set_ylabel("DATA (V)")
     axis.grid(True, alpha=0.3)

@@ -43,12 +43,12 @@ Figures come from `signoff sim signoff/ishel.toml BENCH --corner CORNER` runs of
 | propagation delay, 10 kb/s | 25 us | 23.2 us | worst at ss |
 | supply current, 1 kb/s | 60 nA | 45.1 nA | tt |
 | supply current, 10 kb/s | 400 nA | 287 nA | tt |
-| input-referred noise, 1 kb/s | 60 uVrms (stretch 40) | 39.8 uVrms | tt |
+| input-referred noise, 1 kb/s | 60 uVrms (stretch 40) | 39.7 uVrms | tt |
 | comparator offset, mean plus 3 sigma, 30 samples | 12 mV | 9.8 mV | tt |
 | hysteresis over input noise, 1 kb/s | at least 6 | 8.7 | worst at ff |
 | hysteresis over input noise, 10 kb/s | at least 6 | 10.3 | worst at ff |
 | start-up to within 10% of final current | 1 ms | 0.17 ms | worst at ss |
-| preamplifier phase margin, 1 kb/s and 10 kb/s | 60 deg | 79 deg | worst at ss |
+| preamplifier phase margin, 1 kb/s and 10 kb/s | 60 deg | 79.4 deg | worst at ss |
 
 The comparator's offset row includes a designed skew of about +5 mV of its trip points, which keeps DATA low in silence. The datasheet in doc/datasheet.md gives the block figures, and signoff/pending lists what is not met or not built yet.
 
