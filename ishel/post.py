@@ -273,86 +273,37 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--temp", type=float)
     commands = parser.add_subparsers(dest="command", required=True)
-
-    each = commands.add_parser("call")
-    each.add_argument("call")
-    each.add_argument("figure")
-    each.add_argument("--file", required=True)
-    each.add_argument("--data", default="v(data)")
-    each.set_defaults(run=run_call)
-
-    each = commands.add_parser("powerup")
-    each.add_argument("call")
-    each.add_argument("--file", default="powerup.txt")
-    each.add_argument("--data", default="v(data)")
-    each.add_argument("--ramp-end", type=float, default=100e-6)
-    each.set_defaults(run=run_powerup)
-
-    each = commands.add_parser("silent")
-    each.add_argument("speed", choices=sorted(REFERENCE_NOMINAL))
-    each.add_argument("figure")
-    each.add_argument("--file", required=True)
-    each.add_argument("--data", default="v(data)")
-    each.add_argument("--current", default="i(vipre)")
-    each.set_defaults(run=run_silent)
-
-    each = commands.add_parser("delay")
-    each.add_argument("call")
-    each.add_argument("figure")
-    each.add_argument("--file", required=True)
-    each.add_argument("--data", default="v(data)")
-    each.set_defaults(run=run_delay)
-
-    each = commands.add_parser("idd")
-    each.add_argument("call")
-    each.add_argument("figure")
-    each.add_argument("--file", required=True)
-    each.add_argument("--data", default="v(data)")
-    each.add_argument("--current", default="i(vdd)")
-    each.set_defaults(run=run_idd)
-
-    each = commands.add_parser("noise")
-    each.add_argument("figure")
-    each.add_argument("--noise", default="noise.txt")
-    each.add_argument("--ac", default="gain.txt")
-    each.add_argument("--gain", default="v(vout)")
-    each.set_defaults(run=run_noise)
-
-    each = commands.add_parser("offset")
-    each.add_argument("figure")
-    each.add_argument("--file", default="trip.txt")
-    each.set_defaults(run=run_offset)
-
-    each = commands.add_parser("hysteresis")
-    each.set_defaults(run=run_hysteresis)
-
-    each = commands.add_parser("startup")
-    each.add_argument("figure")
-    each.add_argument("--file", default="startup.txt")
-    each.add_argument("--current", default="i(vipre)")
-    each.add_argument("--ramp-end", type=float, default=100e-6)
-    each.set_defaults(run=run_startup)
-
-    each = commands.add_parser("stability")
-    each.set_defaults(run=run_stability)
-
-    each = commands.add_parser("threshold")
-    each.add_argument("--file", default="threshold.txt")
-    each.set_defaults(run=run_threshold)
-
-    each = commands.add_parser("preamp")
-    each.add_argument("--file", default="preamp.txt")
-    each.set_defaults(run=run_preamp)
-
-    each = commands.add_parser("aftercall")
-    each.add_argument("call")
-    each.add_argument("--file", default="aftercall.txt")
-    each.set_defaults(run=run_aftercall)
-
-    each = commands.add_parser("headroom")
-    each.add_argument("--file", default="run.log")
-    each.add_argument("--expect", type=int, default=30)
-    each.set_defaults(run=run_headroom)
+    data = ("--data", {"default": "v(data)"})
+    ramp = ("--ramp-end", {"type": float, "default": 100e-6})
+    for name, run, positional, options in (
+        ("call", run_call, ["call", "figure"], [("--file", {"required": True}), data]),
+        ("powerup", run_powerup, ["call"], [("--file", {"default": "powerup.txt"}), data, ramp]),
+        ("silent", run_silent, ["speed", "figure"],
+         [("--file", {"required": True}), data, ("--current", {"default": "i(vipre)"})]),
+        ("delay", run_delay, ["call", "figure"], [("--file", {"required": True}), data]),
+        ("idd", run_idd, ["call", "figure"],
+         [("--file", {"required": True}), data, ("--current", {"default": "i(vdd)"})]),
+        ("noise", run_noise, ["figure"], [("--noise", {"default": "noise.txt"}), ("--ac", {"default": "gain.txt"}),
+                                           ("--gain", {"default": "v(vout)"})]),
+        ("offset", run_offset, ["figure"], [("--file", {"default": "trip.txt"})]),
+        ("hysteresis", run_hysteresis, [], []),
+        ("startup", run_startup, ["figure"],
+         [("--file", {"default": "startup.txt"}), ("--current", {"default": "i(vipre)"}), ramp]),
+        ("stability", run_stability, [], []),
+        ("threshold", run_threshold, [], [("--file", {"default": "threshold.txt"})]),
+        ("preamp", run_preamp, [], [("--file", {"default": "preamp.txt"})]),
+        ("aftercall", run_aftercall, ["call"], [("--file", {"default": "aftercall.txt"})]),
+        ("headroom", run_headroom, [], [("--file", {"default": "run.log"}), ("--expect", {"type": int, "default": 30})]),
+    ):
+        command = commands.add_parser(name)
+        for argument in positional:
+            if argument == "speed":
+                command.add_argument(argument, choices=sorted(REFERENCE_NOMINAL))
+            else:
+                command.add_argument(argument)
+        for flag, settings in options:
+            command.add_argument(flag, **settings)
+        command.set_defaults(run=run)
 
     args = parser.parse_args(argv)
     try:

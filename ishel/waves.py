@@ -30,14 +30,20 @@ class Waves:
         return next(iter(self.columns.values()))
 
 
-def read(path):
-    """Read a file written by wrdata with wr_singlescale and wr_vecnames."""
+def _lines(path):
+    """The non-blank lines of a waveform file: a header and at least two rows."""
     path = Path(path)
     if not path.is_file():
         raise WaveError(f"{path}: no such waveform file")
     lines = [line for line in path.read_text().splitlines() if line.strip()]
     if len(lines) < 3:
         raise WaveError(f"{path}: fewer than two data rows")
+    return path, lines
+
+
+def read(path):
+    """Read a file written by wrdata with wr_singlescale and wr_vecnames."""
+    path, lines = _lines(path)
     names = [name.lower() for name in lines[0].split()]
     if len(set(names)) != len(names):
         raise WaveError(f"{path}: repeated vector names {names}")
@@ -59,12 +65,7 @@ def read(path):
 
 def read_complex(path):
     """Read a wrdata file of an ac run, where a complex vector's name heads its real and imaginary columns."""
-    path = Path(path)
-    if not path.is_file():
-        raise WaveError(f"{path}: no such waveform file")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise WaveError(f"{path}: fewer than two data rows")
+    path, lines = _lines(path)
     header = [name.lower() for name in lines[0].split()]
     try:
         table = np.array([[float(field) for field in line.split()] for line in lines[1:]])
