@@ -1,6 +1,6 @@
 * ISHEL preamplifier
 
-* The amplifier is drawn with its loop open at the inverting gate, so that a bench can inject there.
+* The amplifier is written with its loop open at the inverting gate, so that a bench can inject there.
 .subckt ishel_preamp VDD VSS ENV VCM IPRE SPD RDY VOUT
 xloop VDD VSS ENV VCM IPRE SPD RDY VOUT summing summing ishel_preamp_loop
 .ends ishel_preamp

@@ -13,21 +13,30 @@ from .waves import WaveError, crossings, read, read_complex
 
 REFERENCE_NOMINAL = {"1k": 2e-9, "10k": 19e-9}
 
+# Midband is taken at a tenth of the bit rate, above the threshold's corner and below the upper corner.
+MIDBAND = {"1k": 100.0, "10k": 1000.0}
+
 
 def reference_nominal(speed, temperature):
     """The IPRE output at 27 C, scaled as the beta multiplier's PTAT current to the run's temperature."""
     return REFERENCE_NOMINAL[speed] * (temperature + 273.15) / 300.15
 
 
-def temperature(args):
-    if args.temp is not None:
-        return args.temp
-    if "SIGNOFF_TEMP" not in os.environ:
-        raise WaveError("no temperature: give --temp or run under signoff")
-    return float(os.environ["SIGNOFF_TEMP"])
+def corner_value(given, variable, what):
+    """A corner's value from the command line, or else from the variable that signoff sets."""
+    if given is not None:
+        return given
+    if variable not in os.environ:
+        raise WaveError(f"no {what}: give it on the command line or run under signoff")
+    return float(os.environ[variable])
 
-# Midband is taken at a tenth of the bit rate, above the threshold's corner and below the upper corner.
-MIDBAND = {"1k": 100.0, "10k": 1000.0}
+
+def supply(args):
+    return corner_value(args.vdd, "SIGNOFF_VDD", "supply voltage")
+
+
+def temperature(args):
+    return corner_value(args.temp, "SIGNOFF_TEMP", "temperature")
 
 
 def figure(name, value):
@@ -39,14 +48,6 @@ def figure(name, value):
 def note(text):
     print(f"post: {text}")
     sys.stdout.flush()
-
-
-def supply(args):
-    if args.vdd is not None:
-        return args.vdd
-    if "SIGNOFF_VDD" not in os.environ:
-        raise WaveError("no supply voltage: give --vdd or run under signoff")
-    return float(os.environ["SIGNOFF_VDD"])
 
 
 def run_call(args):
