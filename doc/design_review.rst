@@ -45,8 +45,8 @@ simulation in the first cut of the chain. Bench names are those of ``signoff/ish
        minutes after power-up.
      - dead receiver after power-up
      - Pseudo-resistor well on the input node, gmin 1e-15 in every deck, reset across Cf while RDY is
-       low. The high-pass corner rises to 9 Hz at ff and 70 C with the default gmin, which confirms
-       the case.
+       low. A block test deck, not kept in the project, gave a high-pass corner of 9 Hz at ff and
+       70 C with the default gmin, which confirms the case.
      - ``preamp`` (corner at every corner), ``powerup_1k`` (a call 1.9 ms after a supply ramp from 0 V)
    * - R6
      - With no mismatch the cross-coupled first stage has a symmetric unstable solution at zero input.

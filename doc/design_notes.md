@@ -1,6 +1,6 @@
 # Design notes
 
-Each note records a failure met while the first cut of the chain was designed, with its cause and fix. Figures come from schematic simulations at the corner named.
+Each note records a failure met while the first cut of the chain was designed, with its cause and fix. Every figure comes from a schematic simulation at the corner named. Figures of the whole chain come from the project's benches, named where they appear. Figures of a single block come from block test decks that were run while the block was designed and are not kept in the project.
 
 ## Reference current too high with 12 MOhm
 
