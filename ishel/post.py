@@ -171,7 +171,7 @@ def run_hysteresis(args):
 
 
 def run_startup(args):
-    """Time from the end of the supply ramp to 90% of the final reference current."""
+    """Time from the end of the supply ramp until the reference current stays within 10% of its final value."""
     waves = read(args.dir / args.file)
     current = np.abs(waves[args.current])
     settle, final = measure.settle_time(waves.scale, current, args.ramp_end, reference_nominal("1k", temperature(args)))
@@ -211,10 +211,10 @@ def run_threshold(args):
         inside = judged_window(stimulus.calls()[call], time)
         vout, vth = waves[f"vout_{amplitude}"][inside], waves[f"vth_{amplitude}"][inside]
         span = time[inside][-1] - time[inside][0]
-        error = (np.trapezoid(vth, time[inside]) - np.trapezoid(vout, time[inside])) / span
-        note(f"{amplitude} mV: mean VOUT {np.trapezoid(vout, time[inside]) / span:.4f} V, VTH peak to peak "
-             f"{np.ptp(vth) * 1e3:.2f} mV")
-        figure(f"tracking_{amplitude}mv_mv", error * 1e3)
+        mean_vout = np.trapezoid(vout, time[inside]) / span
+        mean_vth = np.trapezoid(vth, time[inside]) / span
+        note(f"{amplitude} mV: mean VOUT {mean_vout:.4f} V, VTH peak to peak {np.ptp(vth) * 1e3:.2f} mV")
+        figure(f"tracking_{amplitude}mv_mv", (mean_vth - mean_vout) * 1e3)
     inside = judged_window(stimulus.calls()["detect_1k"], time)
     figure("ripple_mv", np.ptp(waves["vth_2"][inside]) * 1e3)
 
