@@ -24,7 +24,7 @@ vtri tri 0 pwl(0 0.02 2m 0.02 102m -0.02 202m 0.02)
 xbias_t1 vdd 0 0 vcm_t1 ipre_t1 icmp_t1 ith_t1 rdy_t1 ishel_bias
 vipre_t1 vdd ipre_t1 0
 vith_t1 vdd ith_t1 0
-xcmp_t1 vdd 0 inp_t1 inn_t1 icmp_t1 0 dt1 ishel_comparator
+xcmp_t1 vdd 0 inp_t1 inn_t1 icmp_t1 0 rdy_t1 dt1 ishel_comparator
 xbuf_t1 dt1 0 0 vbuf vbuf ot1 sky130_fd_sc_hd__buf_1
 ecopy_t1 src_t1 0 vcm_t1 0 1
 esum_t1 sum_t1 src_t1 tri 0 1
@@ -35,7 +35,7 @@ cinn_t1 inn_t1 0 0.5p
 xbias_t10 vdd 0 vdd vcm_t10 ipre_t10 icmp_t10 ith_t10 rdy_t10 ishel_bias
 vipre_t10 vdd ipre_t10 0
 vith_t10 vdd ith_t10 0
-xcmp_t10 vdd 0 inp_t10 inn_t10 icmp_t10 vdd dt10 ishel_comparator
+xcmp_t10 vdd 0 inp_t10 inn_t10 icmp_t10 vdd rdy_t10 dt10 ishel_comparator
 xbuf_t10 dt10 0 0 vbuf vbuf ot10 sky130_fd_sc_hd__buf_1
 ecopy_t10 src_t10 0 vcm_t10 0 1
 esum_t10 sum_t10 src_t10 tri 0 1

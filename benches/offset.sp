@@ -9,7 +9,7 @@ vbuf vbuf 0 {vdd}
 xbias vdd 0 0 vcm ipre icmp ith rdy ishel_bias
 vipre vdd ipre 0
 vith vdd ith 0
-xcmp vdd 0 inp inn icmp 0 data ishel_comparator
+xcmp vdd 0 inp inn icmp 0 rdy data ishel_comparator
 xbuf data 0 0 vbuf vbuf out sky130_fd_sc_hd__buf_1
 
 * sources, INN from 40 mV above INP to 40 mV below and back

@@ -15,7 +15,7 @@ xbias vdd 0 0 vcm ipre_bias icmp ith rdy ishel_bias
 vipre ipre ipre_bias 0
 xpre vdd 0 env vcm ipre 0 rdy vout ishel_preamp
 xth vdd 0 vout ith rdy vth ishel_threshold
-xcmp vdd 0 vth vout icmp 0 data ishel_comparator
+xcmp vdd 0 vth vout icmp 0 rdy data ishel_comparator
 xbuf data 0 0 vbuf vbuf out sky130_fd_sc_hd__buf_1
 cw_vout vout 0 5f
 cw_vth vth 0 3f

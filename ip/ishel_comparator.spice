@@ -2,7 +2,7 @@
 
 * The first stage is the complement of the two-stage comparator in Characterization of a comparator
 * for wake-up radios with IoT application, section 3: a PMOS pair on NMOS diode and cross-coupled loads.
-.subckt ishel_comparator VDD VSS INP INN ICMP SPD DATA
+.subckt ishel_comparator VDD VSS INP INN ICMP SPD RDY DATA
 * SPD unused: the fast-mode share already arrives through ICMP
 
 * tail mirror from ICMP
@@ -30,6 +30,12 @@ xload_n first_n first_n VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=4 ad=1.015 as=1.
 * 1.17 times the load sets the hysteresis
 xcross_p first_p first_n VSS VSS sky130_fd_pr__nfet_01v8 w=4.1 l=4 ad=1.189 as=1.189 pd=8.78 ps=8.78
 xcross_n first_n first_p VSS VSS sky130_fd_pr__nfet_01v8 w=4.1 l=4 ad=1.189 as=1.189 pd=8.78 ps=8.78
+
+* hold DATA low while RDY is low
+* The band of trip points contains zero, so the state at the release is kept until a call.
+xready_p ready_b RDY VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xready_n ready_b RDY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhold first_n ready_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * second stage
 * The loads are copied rather than driving a tailed pair, because a tail under that pair would keep under 100 mV at ss.
@@ -65,5 +71,6 @@ cw_second second VSS 2f
 cw_head head VSS 1f
 cw_starved starved VSS 2f
 cw_inverted inverted VSS 2f
+cw_ready_b ready_b VSS 1f
 
 .ends ishel_comparator

@@ -3,7 +3,7 @@
 xbias VDD VSS SPD VCM IPRE ICMP ITH RDY ishel_bias
 xpre VDD VSS ENV VCM IPRE SPD RDY VOUT ishel_preamp
 xth VDD VSS VOUT ITH RDY VTH ishel_threshold
-xcmp VDD VSS VTH VOUT ICMP SPD DATA ishel_comparator
+xcmp VDD VSS VTH VOUT ICMP SPD RDY DATA ishel_comparator
 
 * wire loads
 cw_vcm VCM VSS 3f
