@@ -107,6 +107,14 @@ def chain_delay(schedule, time, data, threshold):
     return float(np.median(delays))
 
 
+def judged_span(schedule, delay):
+    """First and last sample instants of the judged bits, and the envelope edges between them."""
+    first, last = 2 * schedule.judged.start, 2 * schedule.judged.stop - 1
+    start = schedule.chip_start(first) + schedule.chip_time / 2 + delay
+    stop = schedule.chip_start(last) + schedule.chip_time / 2 + delay
+    return start, stop, len(schedule.edges(first + 1, last))
+
+
 def judge(schedule, time, data, vdd, delay=None):
     """Bit errors of the judged bits, sampling DATA mid-chip after the chain delay."""
     threshold = vdd / 2

@@ -21,6 +21,17 @@ def count_edges(time, value, threshold, start, stop):
     return int(np.count_nonzero((instants >= start) & (instants <= stop)))
 
 
+def narrowest_pulse(time, value, threshold, start, stop):
+    """Shortest time between successive crossings of threshold between start and stop, or None below two."""
+    if time[0] > start or time[-1] < stop:
+        raise WaveError("record does not cover the pulse window")
+    instants = crossings(time, value, threshold)
+    instants = instants[(instants >= start) & (instants <= stop)]
+    if instants.size < 2:
+        return None
+    return float(np.min(np.diff(instants)))
+
+
 def near_rail(value, vdd, share=0.1):
     """Which rail a level sits within share of supply: 0, 1, or None for neither."""
     if abs(value) <= share * vdd:

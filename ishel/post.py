@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure, stimulus
-from .manchester import edge_delays, judge
+from .manchester import edge_delays, judge, judged_span
 from .waves import WaveError, crossings, read, read_complex
 
 REFERENCE_NOMINAL = {"1k": 2e-9, "10k": 19e-9}
@@ -60,6 +60,18 @@ def run_call(args):
     got = "".join("x" if pair[0] == pair[1] else str(pair[0]) for pair in received)
     note(f"{args.call}: chain delay {delay * 1e6:.1f} us, sent {sent}, received {got}")
     figure(args.figure, errors)
+    edge_figures(schedule, time, data, supply(args) / 2, *judged_span(schedule, delay))
+
+
+def edge_figures(schedule, time, data, threshold, start, stop, expected):
+    """DATA edges beyond one for each envelope edge, and the narrowest DATA pulse in chips."""
+    edges = measure.count_edges(time, data, threshold, start, stop)
+    narrowest = measure.narrowest_pulse(time, data, threshold, start, stop)
+    if narrowest is None:
+        raise WaveError(f"fewer than two DATA edges between {start * 1e3:.4g} and {stop * 1e3:.4g} ms")
+    note(f"{edges} DATA edges for {expected} envelope edges, narrowest pulse {narrowest * 1e6:.2f} us")
+    figure("extra_edges", edges - expected)
+    figure("narrowest_chip", narrowest / schedule.chip_time)
 
 
 def run_powerup(args):
@@ -117,6 +129,11 @@ def run_delay(args):
         note(f"a DATA edge is missing, so the figure is the window of {window * 1e6:g} us, a lower bound")
         worst = window
     figure(args.figure, worst * 1e6)
+
+    # Count from mid-way through the second silent chip, so that the preamble's last edge is left out.
+    edges = measure.count_edges(time, data, vdd / 2, schedule.chip_start(step - 1) + schedule.chip_time / 2, time[-1])
+    note(f"{edges} DATA edges for the step's 2")
+    figure("extra_edges", edges - 2)
 
 
 def run_idd(args):

@@ -33,6 +33,8 @@ def calls():
         result[f"aftercall_{speed}"] = aftercall_call(bit_time, 2e-3)
     result["powerup_1k"] = call(BIT_TIME["1k"], 2e-3, PAYLOAD_16, lead_bits=2)
     result["detect_1mv_1k"] = call(BIT_TIME["1k"], 1e-3, PAYLOAD_32)
+    for speed, bit_time in BIT_TIME.items():
+        result[f"detect_20mv_{speed}"] = call(bit_time, 20e-3, PAYLOAD_32)
     # VTH slews at its element's saturation current on a large envelope, so this call gets a long preamble.
     result["threshold_8mv_1k"] = call(BIT_TIME["1k"], 8e-3, PAYLOAD_32, preamble=80)
     return result

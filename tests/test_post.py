@@ -33,9 +33,31 @@ def test_call_counts_errors(tmp_path, capsys):
     write_table(tmp_path / "good.txt", ["time", "v(data)"], [time, data])
     write_table(tmp_path / "bad.txt", ["time", "v(data)"], [time, bad])
     code, out = run(capsys, "--dir", str(tmp_path), "call", "detect_1k", "detect_1k.bit_errors", "--file", "good.txt")
-    assert code == 0 and figures(out.out) == {"bit_errors": [0.0]}
+    assert code == 0 and figures(out.out) == {"bit_errors": [0.0], "extra_edges": [0.0], "narrowest_chip": [1.0]}
     code, out = run(capsys, "--dir", str(tmp_path), "call", "detect_1k", "detect_1k.bit_errors", "--file", "bad.txt")
-    assert code == 0 and figures(out.out) == {"bit_errors": [1.0]}
+    assert code == 0 and figures(out.out)["bit_errors"] == [1.0]
+
+
+@pytest.mark.parametrize("glitch, extra", [(2e-6, 2), (0.0, 0)])
+def test_call_counts_a_glitch_as_extra_edges(tmp_path, capsys, glitch, extra):
+    schedule = stimulus.calls()["detect_10k"]
+    time, data = ideal_data(schedule, 10e-6, step=0.2e-6)
+    falling = schedule.chip_start(2 * schedule.judged.start + 10) + 10e-6
+    data[(time > falling + 5e-6) & (time < falling + 5e-6 + glitch)] = VDD
+    write_table(tmp_path / "g.txt", ["time", "v(data)"], [time, data])
+    code, out = run(capsys, "--dir", str(tmp_path), "call", "detect_10k", "detect_10k.bit_errors", "--file", "g.txt")
+    values = figures(out.out)
+    assert code == 0 and values["bit_errors"] == [0.0] and values["extra_edges"] == [float(extra)]
+    expected = glitch / schedule.chip_time if glitch else 1.0
+    assert values["narrowest_chip"][0] == pytest.approx(expected, abs=0.01)
+
+
+def test_call_fails_on_a_dead_data_line(tmp_path, capsys):
+    schedule = stimulus.calls()["detect_1k"]
+    time = np.arange(0.0, schedule.stop, 10e-6)
+    write_table(tmp_path / "dead.txt", ["time", "v(data)"], [time, np.zeros_like(time)])
+    code, out = run(capsys, "--dir", str(tmp_path), "call", "detect_1k", "detect_1k.bit_errors", "--file", "dead.txt")
+    assert code == 1 and "extra_edges" not in out.out
 
 
 def test_call_fails_on_garbled_file(tmp_path, capsys):
@@ -59,7 +81,19 @@ def test_delay_takes_the_worse_edge(tmp_path, capsys, rising, falling):
     write_table(tmp_path / "d.txt", ["time", "v(data)"], [time, data])
     code, out = run(capsys, "--dir", str(tmp_path), "delay", "delay_1k", "delay_1k.delay_us", "--file", "d.txt")
     assert code == 0
-    assert figures(out.out)["delay_us"][0] == pytest.approx(50.0, abs=1.5)
+    values = figures(out.out)
+    assert values["delay_us"][0] == pytest.approx(50.0, abs=1.5)
+    assert values["extra_edges"] == [0.0]
+
+
+def test_delay_counts_a_second_pulse(tmp_path, capsys):
+    schedule = stimulus.calls()["delay_1k"]
+    time, data = step_response(schedule, 30e-6, 50e-6)
+    late = schedule.stop - schedule.chip_time
+    data[(time > late) & (time < late + 20e-6)] = VDD
+    write_table(tmp_path / "d.txt", ["time", "v(data)"], [time, data])
+    code, out = run(capsys, "--dir", str(tmp_path), "delay", "delay_1k", "delay_1k.delay_us", "--file", "d.txt")
+    assert code == 0 and figures(out.out)["extra_edges"] == [2.0]
 
 
 def test_delay_without_falling_edge_is_a_lower_bound(tmp_path, capsys):
