@@ -88,8 +88,41 @@ XMB30 boost ITH VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1
 XMB31 boost ITH VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMB32 boost ITH VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMBSW boost reset gate VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 32 times the 1.22/1 replica
-XMBREP gate gate bsource bsource sky130_fd_pr__nfet_01v8 w=39 l=1 ad=11.31 as=11.31 pd=78.58 ps=78.58
+* 32 copies of the 1.22/1 replica
+* One 39 um device runs at a higher current density than the narrow replica, so the gate ended the reset
+* about 30 mV low at ss and its slow rise afterwards pushed VTH 11 mV above VOUT through XCB.
+XMBREP1 gate gate bsource bsource sky130_fd_pr__nfet_01v8 w=1.22 l=1 ad=0.3538 as=0.3538 pd=3.02 ps=3.02
+XMBREP2 gate gate bsource bsource sky130_fd_pr__nfet_01v8 w=1.22 l=1 ad=0.3538 as=0.3538 pd=3.02 ps=3.02
+XMBREP3 gate gate bsource bsource sky130_fd_pr__nfet_01v8 w=1.22 l=1 ad=0.3538 as=0.3538 pd=3.02 ps=3.02
+XMBREP4 gate gate bsource bsource sky130_fd_pr__nfet_01v8 w=1.22 l=1 ad=0.3538 as=0.3538 pd=3.02 ps=3.02
+XMBREP5 gate gate bsource bsource sky130_fd_pr__nfet_01v8 w=1.22 l=1 ad=0.3538 as=0.3538 pd=3.02 ps=3.02
+XMBREP6 gate gate bsource bsource sky130_fd_pr__nfet_01v8 w=1.22 l=1 ad=0.3538 as=0.3538 pd=3.02 ps=3.02
+XMBREP7 gate gate bsource bsource sky130_fd_pr__nfet_01v8 w=1.22 l=1 ad=0.3538 as=0.3538 pd=3.02 ps=3.02
+XMBREP8 gate gate bsource bsource sky130_fd_pr__nfet_01v8 w=1.22 l=1 ad=0.3538 as=0.3538 pd=3.02 ps=3.02
+XMBREP9 gate gate bsource bsource sky130_fd_pr__nfet_01v8 w=1.22 l=1 ad=0.3538 as=0.3538 pd=3.02 ps=3.02
+XMBREP10 gate gate bsource bsource sky130_fd_pr__nfet_01v8 w=1.22 l=1 ad=0.3538 as=0.3538 pd=3.02 ps=3.02
+XMBREP11 gate gate bsource bsource sky130_fd_pr__nfet_01v8 w=1.22 l=1 ad=0.3538 as=0.3538 pd=3.02 ps=3.02
+XMBREP12 gate gate bsource bsource sky130_fd_pr__nfet_01v8 w=1.22 l=1 ad=0.3538 as=0.3538 pd=3.02 ps=3.02
+XMBREP13 gate gate bsource bsource sky130_fd_pr__nfet_01v8 w=1.22 l=1 ad=0.3538 as=0.3538 pd=3.02 ps=3.02
+XMBREP14 gate gate bsource bsource sky130_fd_pr__nfet_01v8 w=1.22 l=1 ad=0.3538 as=0.3538 pd=3.02 ps=3.02
+XMBREP15 gate gate bsource bsource sky130_fd_pr__nfet_01v8 w=1.22 l=1 ad=0.3538 as=0.3538 pd=3.02 ps=3.02
+XMBREP16 gate gate bsource bsource sky130_fd_pr__nfet_01v8 w=1.22 l=1 ad=0.3538 as=0.3538 pd=3.02 ps=3.02
+XMBREP17 gate gate bsource bsource sky130_fd_pr__nfet_01v8 w=1.22 l=1 ad=0.3538 as=0.3538 pd=3.02 ps=3.02
+XMBREP18 gate gate bsource bsource sky130_fd_pr__nfet_01v8 w=1.22 l=1 ad=0.3538 as=0.3538 pd=3.02 ps=3.02
+XMBREP19 gate gate bsource bsource sky130_fd_pr__nfet_01v8 w=1.22 l=1 ad=0.3538 as=0.3538 pd=3.02 ps=3.02
+XMBREP20 gate gate bsource bsource sky130_fd_pr__nfet_01v8 w=1.22 l=1 ad=0.3538 as=0.3538 pd=3.02 ps=3.02
+XMBREP21 gate gate bsource bsource sky130_fd_pr__nfet_01v8 w=1.22 l=1 ad=0.3538 as=0.3538 pd=3.02 ps=3.02
+XMBREP22 gate gate bsource bsource sky130_fd_pr__nfet_01v8 w=1.22 l=1 ad=0.3538 as=0.3538 pd=3.02 ps=3.02
+XMBREP23 gate gate bsource bsource sky130_fd_pr__nfet_01v8 w=1.22 l=1 ad=0.3538 as=0.3538 pd=3.02 ps=3.02
+XMBREP24 gate gate bsource bsource sky130_fd_pr__nfet_01v8 w=1.22 l=1 ad=0.3538 as=0.3538 pd=3.02 ps=3.02
+XMBREP25 gate gate bsource bsource sky130_fd_pr__nfet_01v8 w=1.22 l=1 ad=0.3538 as=0.3538 pd=3.02 ps=3.02
+XMBREP26 gate gate bsource bsource sky130_fd_pr__nfet_01v8 w=1.22 l=1 ad=0.3538 as=0.3538 pd=3.02 ps=3.02
+XMBREP27 gate gate bsource bsource sky130_fd_pr__nfet_01v8 w=1.22 l=1 ad=0.3538 as=0.3538 pd=3.02 ps=3.02
+XMBREP28 gate gate bsource bsource sky130_fd_pr__nfet_01v8 w=1.22 l=1 ad=0.3538 as=0.3538 pd=3.02 ps=3.02
+XMBREP29 gate gate bsource bsource sky130_fd_pr__nfet_01v8 w=1.22 l=1 ad=0.3538 as=0.3538 pd=3.02 ps=3.02
+XMBREP30 gate gate bsource bsource sky130_fd_pr__nfet_01v8 w=1.22 l=1 ad=0.3538 as=0.3538 pd=3.02 ps=3.02
+XMBREP31 gate gate bsource bsource sky130_fd_pr__nfet_01v8 w=1.22 l=1 ad=0.3538 as=0.3538 pd=3.02 ps=3.02
+XMBREP32 gate gate bsource bsource sky130_fd_pr__nfet_01v8 w=1.22 l=1 ad=0.3538 as=0.3538 pd=3.02 ps=3.02
 XMBSN VOUT reset bsource VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * wire loads

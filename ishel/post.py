@@ -91,6 +91,48 @@ def run_powerup(args):
     figure("first_bit_ms", first * 1e3)
 
 
+def run_toggle(args):
+    """Power-up in silence, an SPD change in silence, then a call at the new speed."""
+    vdd = supply(args)
+    schedule = stimulus.calls()[args.call]
+    waves = read(args.dir / args.file)
+    time, data = waves.scale, waves["data"]
+
+    # Find the change and both rises of RDY
+    changes = crossings(time, waves["spd"], vdd / 2)
+    changes = changes[changes > args.ramp_end]
+    if changes.size != 1:
+        raise WaveError(f"SPD changed {changes.size} times after the ramp, expected once")
+    toggle = float(changes[0])
+    ready = crossings(time, waves["rdy"], vdd / 2, +1)
+    if ready.size != 2 or not ready[0] < toggle < ready[1]:
+        raise WaveError(f"RDY rose at {ready * 1e3} ms, expected once before and once after the SPD change")
+
+    # Judge the silence after power-up
+    level = measure.near_rail(float(np.interp(ready[0], time, data)), vdd)
+    if level is None:
+        raise WaveError("DATA is within 10% of neither rail when RDY rises")
+    reset_edges = measure.count_edges(time, data, vdd / 2, 0.0, ready[0])
+    powerup_edges = measure.count_edges(time, data, vdd / 2, ready[0], toggle)
+    note(f"{reset_edges} DATA edges before RDY rose {(ready[0] - args.ramp_end) * 1e3:.3f} ms after the ramp "
+         f"with DATA {'high' if level else 'low'}, {powerup_edges} DATA edges from then until the SPD change")
+    figure("powerup_high", level)
+    figure("powerup_edges", powerup_edges)
+
+    # Judge the silence after the change
+    toggle_edges = measure.count_edges(time, data, vdd / 2, toggle, schedule.lead)
+    note(f"SPD changed at {toggle * 1e3:.3f} ms, RDY rose again {(ready[1] - toggle) * 1e3:.3f} ms later, "
+         f"{toggle_edges} DATA edges until the call at {schedule.lead * 1e3:g} ms")
+    figure("toggle_edges", toggle_edges)
+    figure("rearm_ms", (ready[1] - toggle) * 1e3)
+
+    # Judge the call at the new speed
+    errors, delay, _ = judge(schedule, time, data, vdd)
+    note(f"{args.call}: {errors} bit errors, chain delay {delay * 1e6:.1f} us")
+    figure("bit_errors", errors)
+    edge_figures(schedule, time, data, vdd / 2, *judged_span(schedule, delay))
+
+
 def run_silent(args):
     """DATA edges over 32 bit times from the operating point, after the start-state check."""
     vdd = supply(args)
@@ -296,6 +338,7 @@ def main(argv=None):
     for name, run, positional, options in (
         ("call", run_call, ["call", "figure"], [("--file", {"required": True}), data]),
         ("powerup", run_powerup, ["call"], [("--file", {"default": "powerup.txt"}), data, ramp]),
+        ("toggle", run_toggle, ["call"], [("--file", {"default": "toggle.txt"}), ramp]),
         ("silent", run_silent, ["speed", "figure"],
          [("--file", {"required": True}), data, ("--current", {"default": "i(vipre)"})]),
         ("delay", run_delay, ["call", "figure"], [("--file", {"required": True}), data]),

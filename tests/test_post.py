@@ -164,3 +164,32 @@ def test_startup_refuses_a_ready_that_toggles(tmp_path, capsys):
     startup_file(tmp_path, [(700e-6, 900e-6), (1.2e-3, 1.0)])
     code, _ = run(capsys, "--dir", str(tmp_path), "startup", "startup.settle_ms")
     assert code == 1
+
+
+def toggle_file(tmp_path, schedule, toggle, rises, glitch=None):
+    time, data = ideal_data(schedule, 20e-6, step=1e-6)
+    spd = np.where(time < toggle, 0.0, VDD)
+    ready = np.zeros_like(time)
+    for start, stop in rises:
+        ready[(time >= start) & (time < stop)] = VDD
+    if glitch is not None:
+        data[(time > glitch) & (time < glitch + 5e-6)] = VDD
+    write_table(tmp_path / "toggle.txt", ["time", "data", "spd", "rdy"], [time, data, spd, ready])
+
+
+def test_toggle_counts_each_silence_apart(tmp_path, capsys):
+    schedule = stimulus.calls()["spd_up"]
+    toggle_file(tmp_path, schedule, 11e-3, [(0.9e-3, 11.001e-3), (11.8e-3, 1.0)], glitch=12.5e-3)
+    code, out = run(capsys, "--dir", str(tmp_path), "toggle", "spd_up")
+    values = figures(out.out)
+    assert code == 0
+    assert values["powerup_high"] == [0.0] and values["powerup_edges"] == [0.0]
+    assert values["toggle_edges"] == [2.0] and values["bit_errors"] == [0.0]
+    assert values["rearm_ms"][0] == pytest.approx(0.8, abs=0.002)
+
+
+def test_toggle_refuses_a_missing_rearm(tmp_path, capsys):
+    schedule = stimulus.calls()["spd_up"]
+    toggle_file(tmp_path, schedule, 11e-3, [(0.9e-3, 1.0)])
+    code, out = run(capsys, "--dir", str(tmp_path), "toggle", "spd_up")
+    assert code == 1 and "bit_errors" not in out.out
