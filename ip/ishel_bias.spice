@@ -39,14 +39,14 @@ XCS start VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * ready detector and latch
 * XCD holds sense at VDD through the supply ramp. Once XMD1 lets go, XMD2 discharges
-* XCD, which delays RDY by about 0.9 ms so that the preamplifier settles and the threshold's
+* XCD, which delays RDY by about 1.6 ms so that the preamplifier settles and the threshold's
 * gate capacitor is charged before the resets are released.
 * 4/1 lets go only after XMS1 is off
 XMD1 sense start VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 0.5 nA discharges XCD
 XMD2 sense ng VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* 0.29 pF sets the RDY delay
-XCD sense VDD sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* 0.55 pF sets the RDY delay
+XCD sense VDD sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5
 * weak latch, loses to XMD1 during the ramp
 XMD3 sense settled VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

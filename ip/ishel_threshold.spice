@@ -49,6 +49,8 @@ XMIN reset RDY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd
 XMTIE VOUT reset VTH VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * The middle node has no DC path of its own, so it is tied as well.
 XMTIEM VOUT reset middle VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The copy node is tied too, so that the replica starts the release at its operating point.
+XMTIEC VOUT reset copy VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * gate precharge while RDY is low
 * The replica alone would take about 30 ms to charge XCB at the 1 kb/s ITH. A replica 32 times wider,
@@ -125,6 +127,29 @@ XMBREP31 gate gate bsource bsource sky130_fd_pr__nfet_01v8 w=1.22 l=1 ad=0.3538 
 XMBREP32 gate gate bsource bsource sky130_fd_pr__nfet_01v8 w=1.22 l=1 ad=0.3538 as=0.3538 pd=3.02 ps=3.02
 XMBSN VOUT reset bsource VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* follower precharge while RDY is low
+* The follower wells on shift charge at two units, so after power-up copy lagged the middle node for about
+* 2 ms at ss and the gate kept rising after the release. Sixteen units lift shift within the reset.
+* 16 units, since a wide device carries far less per um than the 0.5 um diodes
+XMSB1 shift_boost ITH VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMSB2 shift_boost ITH VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMSB3 shift_boost ITH VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMSB4 shift_boost ITH VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMSB5 shift_boost ITH VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMSB6 shift_boost ITH VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMSB7 shift_boost ITH VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMSB8 shift_boost ITH VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMSB9 shift_boost ITH VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMSB10 shift_boost ITH VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMSB11 shift_boost ITH VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMSB12 shift_boost ITH VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMSB13 shift_boost ITH VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMSB14 shift_boost ITH VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMSB15 shift_boost ITH VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMSB16 shift_boost ITH VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* long for low leakage into shift once open
+XMSBSW shift RDY shift_boost VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * wire loads
 cw_middle middle VSS 2f
 cw_gate gate VSS 2f
@@ -134,4 +159,5 @@ cw_nbias nbias VSS 1f
 cw_reset reset VSS 1f
 cw_boost boost VSS 1f
 cw_bsource bsource VSS 1f
+cw_shift_boost shift_boost VSS 1f
 .ends ishel_threshold

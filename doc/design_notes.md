@@ -49,3 +49,15 @@ A triangle of 4 mV/ms widened the measured hysteresis by about 1.5 mV at 1 kb/s,
 ## Receiver deaf after power-up
 
 A call that began 1.9 ms after a 100 us supply ramp from 0 V gave 16 bit errors in 16 at tt and ss, and 8 at ff, although every bench that starts from the operating point passed. Two causes were found. The threshold element's gate sits on a 3.2 pF capacitor to the middle node, which the replica charges at ITH/8, about 30 pA at 1 kb/s, so the element stayed off for about 30 ms after RDY rose. Meanwhile the middle node, which has no DC path of its own, was pulled up with the charging gate, and the current that it then pushed into VOUT shifted the preamplifier's rest level by 25 mV, which the reset had stored on Cf. The fix has three parts. While RDY is low the threshold ties its middle node to VOUT and charges the gate capacitor through a replica 32 times wider at 32 times the current, so it ends the reset at its operating gate-source voltage. The preamplifier releases Cf about 0.2 ms after RDY rises, through a nanoampere pull-down on its reset node, so the OTA settles as a follower once the precharge current stops. RDY rises about 0.9 ms after the ramp instead of 0.56 ms. The power-up bench now gives no bit error at tt, ss and ff. A first attempt that ran the replica at the full ITH instead of a reset-time precharge worsened VTH's tracking to 6.6 mV at ss, and was dropped.
+
+## DATA stuck high after an SPD change in silence
+
+Stepping SPD in silence moved VOUT by the OTA's offset change times 33, and the tenfold step of ITH moved the threshold element's gate, whose capacitor to the middle node pushed charge into VTH. VTH minus VOUT passed the upper trip point, and because the band of trip points contains zero, DATA then stayed high until a call. The fix re-arms the power-up sequence on each SPD edge. The bias block differentiates SPD and its complement onto two kick nodes, and either dip pulls the ready detector's sense node back to VDD, so RDY falls for about 0.8 ms at tt (0.5 ms at ff, 1.1 ms at ss). While RDY is low, the preamplifier shorts Cf, the threshold ties VTH to VOUT and precharges its gate, and the comparator is held in its DATA-low state. The benches spd_up and spd_down give no DATA edge in silence after either change and no bit error in the call that follows, at tt, ss and ff.
+
+## Re-arm switch too weak for the ready latch
+
+In the first attempt the two switches that pull the sense node up were 0.42/1 PMOS devices. They lost against the weak latch XMD3, so the sense node rose only to 0.33 V at tt and RDY never fell. Switches of 1/0.5 overturn the latch at every corner.
+
+## VTH drifted above VOUT after power-up at ss
+
+In silence after power-up at ss and 1 kb/s, VTH rose to 11 mV above VOUT about 8 ms after RDY, and DATA went high. The threshold element's gate ended the reset about 30 mV short of its operating point, and its slow rise afterwards, through the 3.2 pF capacitor to the middle node, pushed charge into VTH. Three causes were found by probing the replica's currents. The precharge replica was one 39 um device, which runs at a higher current density than the 1.22 um replica that it copies. The follower wells on the node shift charge at two units of ITH/8, so the copy node lagged the middle node for about 2 ms and the replica saw the wrong source voltage. And the precharge, at 32 units into 3.2 pF, was still slewing when RDY rose at ss. The precharge replica is now 32 copies of the 1.22/1 replica, the copy node is tied to VOUT with the middle node, sixteen units precharge shift, and RDY rises about 1.6 ms after the ramp at tt instead of 0.9 ms. VTH minus VOUT then stays between -1.3 and 0 mV for 12 ms after the release at ss (a scratch run of bench spd_up with SPD held low), and DATA stays low. A first attempt that precharged shift with one 8/4 PMOS failed, because at these currents that device carries about a fifth of the current of one 0.5/4 unit, not sixteen times it.
