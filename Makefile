@@ -1,10 +1,11 @@
 # ISHEL build and checks
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build stimuli test signoff demo clean
+.PHONY: all build stimuli test signoff demo clean layout
 
 all: build test
 
@@ -27,6 +28,9 @@ signoff: build
 demo: build
 	signoff sim signoff/ishel.toml function --corner tt
 	@grep "^post" build/signoff/ishel.sim.function/spec/function/tt/post.log
+
+layout:
+	$(PYTHON_EXE) layout/core.py build/layout
 
 clean:
 	rm -rf build

@@ -94,25 +94,4 @@ XMW1 IPRE SPD ipre_fast VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2
 XMW2 ICMP SPD icmp_fast VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMW3 ITH SPD ith_fast VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* wire loads
-cw_pg pg VSS 5f
-cw_ng ng VSS 5f
-cw_rs rs VSS 2f
-cw_res1 res1 VSS 2f
-cw_res2 res2 VSS 2f
-cw_res3 res3 VSS 2f
-cw_res4 res4 VSS 2f
-cw_res5 res5 VSS 2f
-cw_res6 res6 VSS 2f
-cw_start start VSS 3f
-cw_start_mid start_mid VSS 1f
-cw_sense sense VSS 3f
-cw_settled settled VSS 3f
-cw_settled_b settled_b VSS 3f
-cw_vcm_gate vcm_gate VSS 3f
-cw_vcm_mid vcm_mid VSS 2f
-cw_ipre_fast ipre_fast VSS 2f
-cw_icmp_fast icmp_fast VSS 2f
-cw_ith_fast ith_fast VSS 2f
-
 .ends ishel_bias

@@ -62,15 +62,4 @@ xdrive_n DATA inverted VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as
 * DATA kicks the starved node past the inverter threshold, so its slow ramp ends in a fast edge.
 xkick starved DATA sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
-* wire loads
-cw_tail tail VSS 5f
-cw_first_p first_p VSS 3f
-cw_first_n first_n VSS 3f
-cw_mirror mirror VSS 2f
-cw_second second VSS 2f
-cw_head head VSS 1f
-cw_starved starved VSS 2f
-cw_inverted inverted VSS 2f
-cw_ready_b ready_b VSS 1f
-
 .ends ishel_comparator

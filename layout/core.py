@@ -1,0 +1,522 @@
+#!/usr/bin/env python3
+"""ISHEL analog core layout.
+
+Draws ishel_bias and ishel_comparator from raw sky130A layers with klayout.db. Each cell is a stack
+of rows of devices, read from a placement table; the sizes and nets come from the cell's netlist in
+ip/. Each row sends every terminal up on a first-metal stub into the channel above it, where each net
+has a straight second-metal track. Nets that reach more than one channel, and every port, run on a
+vertical third-metal spine at the cell's left side, which carries the port labels at its top.
+
+    $PYTHON_EXE layout/core.py build/layout             # writes CELL.gds for both cells
+    $PYTHON_EXE layout/core.py build/layout --plots doc  # and doc/layout_*.png
+"""
+
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# GDS layers, as in the kit's Magic technology file (calma table)
+LAYER = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via": (68, 44), "m2": (69, 20),
+    "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "nsdm": (93, 44),
+    "psdm": (94, 20), "npc": (95, 20), "urpm": (79, 20), "polyres": (66, 13), "capm": (89, 44),
+    "m3pin": (70, 16), "m3label": (70, 5), "boundary": (235, 4),
+}
+
+# Rules and pitches in nm, from the kit's KLayout deck and Magic's full rules
+GRID = 5
+STUB = 230            # first-metal stub: 0.17 mcon with 0.03 on each side
+PAD = 320             # via1 landing: 0.15 cut with 0.085 on each side
+TRACK = 600           # second-metal track pitch
+SPINE = 800           # third-metal spine pitch
+SPINE_W = 400
+ISLAND_GAP = 600      # between diffusion islands of one ring
+BLOCK_GAP = 1800      # between rings, wells and capacitors (nwell.2a is 1.27 um)
+RING = 410            # tap ring: 0.17 licon with 0.12 on each side (licon.7)
+RING_SIDE = 700       # ring to diffusion, left and right
+RING_FOOT = 600       # ring to diffusion, below
+RING_HEAD = 400       # ring to the gate contacts, above
+GATE_ROOM = 940       # contact-to-contact pitch that leaves room for a gate stub between
+RES_PITCH = 830       # precision resistor pitch (0.35 bodies, 0.48 apart)
+RES_HEAD = 2080       # poly beyond the resistor body: 2.0 um licon and 0.08 um
+RES_W = 350
+
+
+def snap(value):
+    """Round a length in nm down to the manufacturing grid."""
+    return int(math.floor(value / GRID + 1e-9)) * GRID
+
+
+def nm(microns):
+    value = round(microns * 1000)
+    if value % GRID:
+        raise ValueError(f"{microns} um is off the {GRID} nm grid")
+    return value
+
+
+# Netlist
+class Device:
+    def __init__(self, name, nets, model, params):
+        self.name, self.nets, self.model, self.params = name, nets, model, params
+
+    @property
+    def kind(self):
+        if "fet" in self.model:
+            return "pmos" if "pfet" in self.model else "nmos"
+        return "res" if "res_" in self.model else "cap"
+
+
+def read_netlist(path, cell):
+    """Ports and devices of one subcircuit, with sizes in nm."""
+    text = re.sub(r"\n\+", " ", path.read_text())
+    body = re.search(rf"^\.subckt\s+{cell}\s+(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not body:
+        raise SystemExit(f"{path}: no subcircuit {cell}")
+    ports, devices = body[1].split(), {}
+    for line in body[2].splitlines():
+        words = line.split()
+        if not words or words[0][0] in "*.":
+            continue
+        if words[0][0] not in "xX":
+            raise SystemExit(f"{path}: {words[0]} is no kit device; a drawn block has no ideal elements")
+        params = dict(word.split("=") for word in words if "=" in word)
+        plain = [word for word in words[1:] if "=" not in word]
+        device = Device(words[0], plain[:-1], plain[-1], {k.lower(): float(v) for k, v in params.items()})
+        devices[device.name] = device
+    return ports, devices
+
+
+# Drawing
+class Art:
+    """Boxes by layer, texts, and the first-metal stubs that leave the drawing upward."""
+
+    def __init__(self):
+        self.boxes, self.texts, self.stubs = [], [], []
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.boxes.append((layer, db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))))
+
+    def centred(self, layer, x, y, width, height):
+        self.box(layer, x - width // 2, y - height // 2, x + width - width // 2, y + height - height // 2)
+
+    def stub(self, x, net, y):
+        """A first-metal stub at x for net, drawn from y up to its track by the channel router."""
+        self.stubs.append((x, net, y))
+
+    def add(self, other, dx=0, dy=0):
+        move = db.Trans(dx, dy)
+        self.boxes += [(layer, box.transformed(move)) for layer, box in other.boxes]
+        self.texts += [(layer, text.transformed(move)) for layer, text in other.texts]
+        self.stubs += [(x + dx, net, y + dy) for x, net, y in other.stubs]
+
+    def bbox(self):
+        box = db.Box()
+        for _, one in self.boxes:
+            box += one
+        return box
+
+    def write(self, layout, cell):
+        regions = {}
+        for layer, box in self.boxes:
+            regions.setdefault(layer, db.Region()).insert(box)
+        for layer, region in regions.items():
+            cell.shapes(layout.layer(*LAYER[layer])).insert(region.merged())
+        for layer, text in self.texts:
+            cell.shapes(layout.layer(*LAYER[layer])).insert(text)
+
+
+def contact_row(start, end, size, space):
+    """Centres of the most cuts of size and space that fit between start and end, centred."""
+    count = max(1, (end - start - size) // (size + space) + 1)
+    first = start + snap((end - start - (count - 1) * (size + space) - size) / 2) + size // 2
+    return [first + n * (size + space) for n in range(count)]
+
+
+def mos_island(finger_w, length, regions, gate, gate_at):
+    """One diffusion with len(regions) - 1 gate fingers; regions are the source and drain nets."""
+    fingers = len(regions) - 1
+    gap = max(60, snap((GATE_ROOM - length - 170) / 2 + GRID - 1))
+    art, centres = Art(), [145]
+    for _ in range(fingers):
+        centres.append(centres[-1] + 85 + gap + length + gap + 85)
+    width = centres[-1] + 145
+    art.box("diff", 0, 0, width, finger_w)
+    bar, top = finger_w + 170, finger_w + 500
+    lefts = [centre + 85 + gap for centre in centres[:-1]]
+    for left in lefts:
+        art.box("poly", left, -150, left + length, top)
+    art.box("poly", lefts[0], bar, lefts[-1] + length, top)
+    # gate contact
+    xg = lefts[gate_at] + length // 2
+    art.box("licon", xg - 85, finger_w + 250, xg + 85, finger_w + 420)
+    art.box("npc", xg - 185, finger_w + 150, xg + 185, finger_w + 520)
+    art.box("li", xg - 115, bar, xg + 115, top)
+    art.box("mcon", xg - 85, finger_w + 250, xg + 85, finger_w + 420)
+    art.box("m1", xg - STUB // 2, finger_w + 190, xg + STUB // 2, finger_w + 480)
+    art.stub(xg, gate, finger_w + 190)
+    # source and drain columns
+    for centre, net in zip(centres, regions):
+        cuts = contact_row(60, finger_w - 60, 170, 170)
+        low, high = cuts[0] - 85 - 80, cuts[-1] + 85 + 80
+        if high - low < 370:
+            low = snap((low + high) / 2 - 185)
+            high = low + 370
+        for y in cuts:
+            art.centred("licon", centre, y, 170, 170)
+        art.box("li", centre - 85, low, centre + 85, high)
+        vias = contact_row(low, high, 170, 190)
+        for y in vias:
+            art.centred("mcon", centre, y, 170, 170)
+        art.box("m1", centre - STUB // 2, vias[0] - 145, centre + STUB // 2, vias[-1] + 145)
+        art.stub(centre, net, vias[0] - 145)
+    return art, width, top
+
+
+def ring(art, x1, y1, x2, y2, net, kind, inner=True):
+    """A tap ring whose inner edge is the box given, tied to net by a stub at its top left corner."""
+    tap, implant = ("tap", "psdm") if kind == "nmos" else ("tap", "nsdm")
+    a1, b1, a2, b2 = x1 - RING, y1 - RING, x2 + RING, y2 + RING
+    for box in ((a1, b1, a2, y1), (a1, y2, a2, b2), (a1, b1, x1, b2), (x2, b1, a2, b2)):
+        art.box(tap, *box)
+        art.box("li", *box)
+    art.box(implant, a1 - 125, b1 - 125, a2 + 125, y1 + 125)
+    art.box(implant, a1 - 125, y2 - 125, a2 + 125, b2 + 125)
+    art.box(implant, a1 - 125, b1 - 125, x1 + 125, b2 + 125)
+    art.box(implant, x2 - 125, b1 - 125, a2 + 125, b2 + 125)
+    middle = RING // 2
+    for x in contact_row(x1 + 200, x2 - 200, 170, 830):
+        art.centred("licon", x, b1 + middle, 170, 170)
+        art.centred("licon", x, y2 + middle, 170, 170)
+    for y in contact_row(y1 + 200, y2 - 200, 170, 830):
+        art.centred("licon", a1 + middle, y, 170, 170)
+        art.centred("licon", x2 + middle, y, 170, 170)
+    # tie at the top left corner
+    art.centred("licon", a1 + middle, y2 + middle, 170, 170)
+    art.centred("mcon", a1 + middle, y2 + middle, 170, 170)
+    art.box("m1", a1 + middle - STUB // 2, y2 + middle - 145, a1 + middle + STUB // 2, y2 + middle + 145)
+    art.stub(a1 + middle, net, y2 + middle - 145)
+    if inner:
+        art.box("nsdm" if kind == "nmos" else "psdm", x1 + 125, y1 + 125, x2 - 125, y2 - 125)
+    if kind == "pmos":
+        art.box("nwell", a1 - 180, b1 - 180, a2 + 180, b2 + 180)
+
+
+class Cell:
+    """A cell being drawn: its netlist, and the count of fingers that each device has been given."""
+
+    def __init__(self, name, schematic):
+        self.name = name
+        self.ports, self.devices = read_netlist(schematic, name)
+        self.fingers = {}
+        self.placed = set()
+
+    def device(self, name):
+        if name not in self.devices:
+            raise SystemExit(f"{self.name}: the placement names {name}, which is not in the netlist")
+        self.placed.add(name)
+        return self.devices[name]
+
+
+def parse_unit(token):
+    """'XM1' or 'XM1:2' (a device and its fingers in this island), or '~W/L' (a dummy, in um)."""
+    if token.startswith("~"):
+        width, length = token[1:].split("/")
+        return None, 1, (nm(float(width)), nm(float(length)))
+    name, _, count = token.partition(":")
+    return name, int(count or 1), None
+
+
+def count_fingers(cell, rows):
+    for row in rows:
+        for block in row:
+            if block[0] in ("nmos", "pmos"):
+                for token in block[2].split():
+                    name, count, dummy = parse_unit(token)
+                    if name:
+                        cell.fingers[name] = cell.fingers.get(name, 0) + count
+
+
+def transistors(cell, kind, well, tokens):
+    """A row of diffusion islands inside one tap ring (and, for PMOS, one n-well on net well)."""
+    art, x, tops = Art(), 0, []
+    for token in tokens.split():
+        name, count, dummy = parse_unit(token)
+        if dummy:
+            finger_w, length = dummy
+            regions, gate = [well] * (count + 1), well
+        else:
+            device = cell.device(name)
+            if device.kind != kind:
+                raise SystemExit(f"{cell.name}: {name} is {device.kind}, placed in a {kind} ring")
+            drain, gate, source, body = device.nets
+            if body != well:
+                raise SystemExit(f"{cell.name}: {name} has its body on {body}, placed in a ring on {well}")
+            finger_w = nm(device.params["w"] / cell.fingers[name])
+            length = nm(device.params["l"])
+            regions = [source if n % 2 == 0 else drain for n in range(count + 1)]
+        island, width, top = mos_island(finger_w, length, regions, gate, count // 2)
+        art.add(island, x, 0)
+        tops.append(top)
+        x += width + ISLAND_GAP
+    ring(art, -RING_SIDE, -RING_FOOT, x - ISLAND_GAP + RING_SIDE, max(tops) + RING_HEAD, well, kind)
+    return art
+
+
+def resistors(cell, tokens):
+    """Straight precision resistor segments side by side, bottom to top, with a dummy at each end."""
+    names = tokens.split()
+    segments = [cell.device(name) for name in names]
+    length = {nm(one.params["l"]) for one in segments}
+    if len(length) != 1:
+        raise SystemExit(f"{cell.name}: the resistors of one bank must have one length")
+    body = length.pop()
+    total = body + 2 * RES_HEAD
+    body_net = {one.nets[2] for one in segments}
+    if len(body_net) != 1:
+        raise SystemExit(f"{cell.name}: the resistors of one bank must share their body net")
+    body_net = body_net.pop()
+    # ends: the net that a segment shares with the one before lies on the same side
+    ends = []
+    for n, one in enumerate(segments):
+        a, b = one.nets[:2]
+        if n == 0:
+            shared = set(one.nets[:2]) & set(segments[1].nets[:2]) if len(segments) > 1 else {b}
+            right = shared.pop()
+            ends.append((a if right == b else b, right))
+        else:
+            left, right = ends[-1]
+            if left in (a, b):
+                ends.append((left, b if left == a else a))
+            elif right in (a, b):
+                ends.append((b if right == a else a, right))
+            else:
+                raise SystemExit(f"{cell.name}: {names[n]} is not in series with {names[n - 1]}")
+    art = Art()
+    rows = [(body_net, body_net)] + ends + [(body_net, body_net)]
+    for n, (left, right) in enumerate(rows):
+        y = n * RES_PITCH
+        art.box("poly", 0, y, total, y + RES_W)
+        art.box("polyres", RES_HEAD, y, RES_HEAD + body, y + RES_W)
+        art.box("npc", -95, y - 95, total + 95, y + RES_W + 95)
+        for head in (0, RES_HEAD + body):
+            art.box("licon", head + (80 if head == 0 else 0), y + 80, head + (RES_HEAD if head == 0 else 2000), y + 270)
+        art.box("li", 0, y, RES_HEAD + 80, y + RES_W)
+        art.box("li", RES_HEAD + body - 80, y, total, y + RES_W)
+        if n in (0, len(rows) - 1):
+            # dummy: both heads on the ring
+            art.box("li", -1200, y, 0, y + RES_W)
+            art.box("li", total, y, total + 1200, y + RES_W)
+            continue
+        for x0, x1 in ((0, RES_HEAD), (RES_HEAD + body, total)):
+            cuts = contact_row(x0 + 60, x1 - 60, 170, 190)
+            for x in cuts:
+                art.centred("mcon", x, y + RES_W // 2, 170, 170)
+            art.box("m1", cuts[0] - 145, y + 40, cuts[-1] + 145, y + RES_W - 40)
+    # jumpers between neighbours that share a net, and stubs for the chain's ends
+    chain = rows[1:-1]
+    for side, x0, x1 in ((0, 0, RES_HEAD), (1, RES_HEAD + body, total)):
+        for n in range(len(chain)):
+            y = (n + 1) * RES_PITCH
+            net = chain[n][side]
+            if n + 1 < len(chain) and chain[n + 1][side] == net:
+                art.box("m1", x0 + 60, y + 40, x1 - 60, y + RES_PITCH + RES_W - 40)
+            elif n == 0 or chain[n - 1][side] != net:
+                column = -500 if side == 0 else total + 500
+                art.box("m1", min(column - STUB // 2, x0 + 60), y + 40, max(column + STUB // 2, x1 - 60), y + RES_W - 40)
+                art.stub(column, net, y + 40)
+    top = (len(rows) - 1) * RES_PITCH + RES_W
+    art.box("psdm", -110, -110, total + 110, top + 110)
+    art.box("urpm", -200, -460, total + 200, top + 460)
+    ring(art, -1200, -1200, total + 1200, top + 1200, body_net, "nmos", inner=False)
+    return art
+
+
+def capacitor(cell, name):
+    """A MIM capacitor: the top plate through via3 and met4 to a stub at its right, the bottom plate at its left."""
+    device = cell.device(name)
+    top_net, bottom_net = device.nets
+    w, l = nm(device.params["w"]), nm(device.params["l"])
+    art = Art()
+    art.box("capm", 0, 0, w, l)
+    art.box("m3", -200, -200, w + 200, l + 200)
+    for x in contact_row(300 - 100, w - 300 + 100, 200, 200):
+        for y in contact_row(300 - 100, l - 300 + 100, 200, 200):
+            art.centred("via3", x, y, 200, 200)
+    art.box("m4", 200, 200, w - 200, l - 200)
+    # top plate: met4 strip up, via3 to a met3 island, via2, met2, via1
+    xc = w // 2
+    art.box("m4", xc - 300, l - 200, xc + 300, l + 2100)
+    art.box("m3", xc - 300, l + 1400, xc + 300, l + 2100)
+    art.centred("via3", xc, l + 1900, 200, 200)
+    art.centred("via2", xc, l + 1600, 200, 200)
+    art.box("m2", xc - 185, l + 1415, xc + 185, l + 2460)
+    art.centred("via", xc, l + 2300, 150, 150)
+    art.centred("m1", xc, l + 2300, PAD, PAD)
+    art.stub(xc, top_net, l + 2140)
+    # bottom plate: met3 tab at the left, via2, met2, via1
+    art.box("m3", -1600, -200, -200, 400)
+    art.centred("via2", -1100, 100, 200, 200)
+    art.box("m2", -1285, -85, -915, 885)
+    art.centred("via", -1100, 700, 150, 150)
+    art.centred("m1", -1100, 700, PAD, PAD)
+    art.stub(-1100, bottom_net, 540)
+    return art
+
+
+def draw_block(cell, block):
+    if block[0] in ("nmos", "pmos"):
+        return transistors(cell, block[0], block[1], block[2])
+    if block[0] == "res":
+        return resistors(cell, block[1])
+    if block[0] == "cap":
+        return capacitor(cell, block[1])
+    raise SystemExit(f"unknown block {block[0]}")
+
+
+# Channels and spine
+def route(cell, rows, order, spine_order):
+    """Place the rows bottom up, with a channel of tracks above each, and the spine at the left."""
+    art, y, channels = Art(), 0, []
+    for row in rows:
+        x, row_art = 0, Art()
+        for block in row:
+            one = draw_block(cell, block)
+            box = one.bbox()
+            row_art.add(one, x - box.left, y - box.bottom)
+            x += box.width() + BLOCK_GAP
+        art.add(row_art)
+        top = row_art.bbox().top
+        nets = []
+        for _, net, _ in sorted(row_art.stubs):
+            if net not in nets:
+                nets.append(net)
+        nets.sort(key=lambda net: order.get(net, 0))
+        tracks = {net: top + 700 + n * TRACK for n, net in enumerate(nets)}
+        channels.append((row_art.stubs, tracks))
+        y = top + 700 + (len(nets) - 1) * TRACK + 700
+    height = y
+    missing = set(cell.devices) - cell.placed
+    if missing:
+        raise SystemExit(f"{cell.name}: the placement leaves out {', '.join(sorted(missing))}")
+    # spine: every port, and every net in more than one channel
+    seen = {}
+    for _, tracks in channels:
+        for net in tracks:
+            seen[net] = seen.get(net, 0) + 1
+    spined = list(cell.ports) + [net for net in seen if seen[net] > 1 and net not in cell.ports]
+    spined.sort(key=lambda net: spine_order.index(net) if net in spine_order else len(spine_order))
+    columns = {net: -2000 - n * SPINE for n, net in enumerate(spined)}
+    for stubs, tracks in channels:
+        for net, ty in tracks.items():
+            xs = [x for x, one, _ in stubs if one == net]
+            for x, one, y0 in stubs:
+                if one == net:
+                    art.box("m1", x - STUB // 2, y0, x + STUB // 2, ty)
+                    art.centred("m1", x, ty, PAD, PAD)
+                    art.centred("via", x, ty, 150, 150)
+            left, right = min(xs) - PAD // 2, max(xs) + PAD // 2
+            if net in columns:
+                xc = columns[net]
+                left = xc - 185
+                art.centred("via2", xc, ty, 200, 200)
+                art.centred("m2", xc, ty, 370, 370)
+            art.box("m2", left, ty - PAD // 2, right, ty + PAD // 2)
+    for net, xc in columns.items():
+        ys = [tracks[net] for _, tracks in channels if net in tracks]
+        low = min(ys) - 200 if ys else height - 2000
+        art.box("m3", xc - SPINE_W // 2, low, xc + SPINE_W // 2, height)
+        if net in cell.ports:
+            art.box("m3pin", xc - SPINE_W // 2, height - 800, xc + SPINE_W // 2, height)
+            art.texts.append(("m3label", db.Text(net, xc, height - 400)))
+    return art
+
+
+# Placement tables, rows bottom to top. A row is a list of blocks:
+#   ("nmos" | "pmos", ring net, "units")  one tap ring (and n-well) of diffusion islands
+#   ("res", "names")                       a bank of resistor segments, bottom to top
+#   ("cap", "name")                        a MIM capacitor
+# A unit is a device, a device and its fingers there ("XMP4A:2"), or a dummy ("~16/4", W/L in um).
+BIAS = {
+    "rows": [
+        [("res", "XR7 XR6 XR5 XR4 XR3 XR2 XR1")],
+        [("nmos", "VSS", "~2.2/8 XMF1 XMO1 XMF2 XMO2 XMV5 XMN1 XMN2 XMF3 XMO3 ~2.2/8")],
+        [("nmos", "VSS", "~1/1 XMW1 XMW2 XMW3 XMV4 XMV2 XMV3 XMD2 XMD3 XMI1N XMI2N XMI3N ~1/1"),
+         ("pmos", "VDD", "~0.6/16 XMS1 XMS1B XMD1 XMI1P XMI2P XMI3P ~0.6/16"),
+         ("cap", "XCS"), ("cap", "XCD")],
+        [("pmos", "VDD", "~8/4 XMS2 XMP3:1"),
+         ("pmos", "rs", "~16/4 XMP4A:2 XMP4B:2 XMP4C:2 XMP4D:2 ~16/4"),
+         ("pmos", "VDD", "XMP3:1 XMV1 ~8/4")],
+    ],
+    "order": {},
+    "spine": ["VDD", "VSS", "SPD", "VCM", "IPRE", "ICMP", "ITH", "RDY"],
+}
+
+COMPARATOR = {
+    "rows": [
+        [("nmos", "VSS", "~1.75/4 xload_p:1 xcross_n:1 xload_n:1 xcross_p:1 xcross_p:1 xload_n:1 xcross_n:1 xload_p:1 ~1.75/4 xhold")],
+        [("pmos", "tail", "~10/1.5 xinput_p:2 xinput_n:2 xinput_n:2 xinput_p:2 ~10/1.5")],
+        [("pmos", "VDD", "~2/4 xtail_1 xtail_2 xtail_3 xtail_4 xbias_diode xtail_5 xtail_6 xtail_7 xtail_8 ~2/4")],
+        [("nmos", "VSS", "~1/4 xcopy_p xcopy_n ~1/4 xready_n"),
+         ("pmos", "VDD", "~2/4 xmirror_diode xmirror_out ~2/4 xhead xready_p")],
+        [("pmos", "VDD", "xdrive_p xinvert_p xstarve_p"),
+         ("nmos", "VSS", "xdrive_n xinvert_n xstarve_n"),
+         ("cap", "xkick")],
+    ],
+    # second stays low in its channel, the output stage's nets high
+    "order": {"second": -10, "INN": -10, "starved": 10, "inverted": 11, "DATA": 12},
+    "spine": ["INN", "INP", "second", "first_n", "first_p", "tail", "ICMP", "VSS", "VDD", "head", "ready_b", "RDY", "SPD", "DATA"],
+}
+
+CELLS = {"ishel_bias": BIAS, "ishel_comparator": COMPARATOR}
+
+
+def build(name, table, folder):
+    cell = Cell(name, ROOT / "ip" / f"{name}.spice")
+    count_fingers(cell, table["rows"])
+    art = route(cell, table["rows"], table["order"], table["spine"])
+    box = art.bbox()
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(name)
+    moved = Art()
+    moved.add(art, -box.left, -box.bottom)
+    moved.write(layout, top)
+    path = folder / f"{name}.gds"
+    layout.write(str(path))
+    print(f"layout: {name}: {len(cell.placed)} devices, {box.width() / 1000:.2f} x {box.height() / 1000:.2f} um, {path}")
+    return path
+
+
+def plot(gds, png):
+    """A picture of the layout with the kit's layer colours."""
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.load_layout(str(gds), True)
+    view.load_layer_props(str(Path(__import__("os").environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(str(png), 1000, 700)
+    print(f"layout: plot {png}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("folder", type=Path, help="where the GDS files go")
+    parser.add_argument("--plots", type=Path, help="also write layout_*.png here")
+    args = parser.parse_args(argv)
+    args.folder.mkdir(parents=True, exist_ok=True)
+    for name, table in CELLS.items():
+        gds = build(name, table, args.folder)
+        if args.plots:
+            plot(gds, args.plots / f"layout_{name.split('_')[1]}.png")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
