@@ -140,7 +140,11 @@ def contact_row(start, end, size, space):
 
 
 def mos_island(finger_w, length, regions, gate, gate_at):
-    """One diffusion with len(regions) - 1 gate fingers; regions are the source and drain nets."""
+    """One diffusion with len(regions) - 1 gate fingers; regions are the source and drain nets.
+
+    gate_at is the finger under the gate contact, or "left" or "right" for a contact beyond the
+    island's end, where the outer source or drain stub stands between the gate and the rest.
+    """
     fingers = len(regions) - 1
     gap = max(60, snap((GATE_ROOM - length - 170) / 2 + GRID - 1))
     art, centres = Art(), [145]
@@ -152,9 +156,14 @@ def mos_island(finger_w, length, regions, gate, gate_at):
     lefts = [centre + 85 + gap for centre in centres[:-1]]
     for left in lefts:
         art.box("poly", left, -150, left + length, top)
-    art.box("poly", lefts[0], bar, lefts[-1] + length, top)
     # gate contact
-    xg = lefts[gate_at] + length // 2
+    if gate_at == "left":
+        xg = -325
+    elif gate_at == "right":
+        xg = width + 325
+    else:
+        xg = lefts[gate_at] + length // 2
+    art.box("poly", min(lefts[0], xg - 135), bar, max(lefts[-1] + length, xg + 135), top)
     art.box("licon", xg - 85, finger_w + 250, xg + 85, finger_w + 420)
     art.box("npc", xg - 185, finger_w + 150, xg + 185, finger_w + 520)
     art.box("li", xg - 115, bar, xg + 115, top)
@@ -176,7 +185,7 @@ def mos_island(finger_w, length, regions, gate, gate_at):
             art.centred("mcon", centre, y, 170, 170)
         art.box("m1", centre - STUB // 2, vias[0] - 145, centre + STUB // 2, vias[-1] + 145)
         art.stub(centre, net, vias[0] - 145)
-    return art, width, top
+    return art, top
 
 
 def ring(art, x1, y1, x2, y2, net, kind, inner=True):
@@ -225,12 +234,19 @@ class Cell:
 
 
 def parse_unit(token):
-    """'XM1' or 'XM1:2' (a device and its fingers in this island), or '~W/L' (a dummy, in um)."""
+    """'XM1' or 'XM1:2' (a device and its fingers in this island), or '~W/L' (a dummy, in um).
+
+    A trailing '!' puts the island's drain first, at its left; a trailing '<' or '>' puts its gate
+    contact beyond its left or right end.
+    """
+    marks = re.search(r"[!<>]*$", token)[0]
+    token = token[:len(token) - len(marks)]
+    side = "left" if "<" in marks else "right" if ">" in marks else None
     if token.startswith("~"):
         width, length = token[1:].split("/")
-        return None, 1, (nm(float(width)), nm(float(length)))
+        return None, 1, (nm(float(width)), nm(float(length))), "!" in marks, side
     name, _, count = token.partition(":")
-    return name, int(count or 1), None
+    return name, int(count or 1), None, "!" in marks, side
 
 
 def count_fingers(cell, rows):
@@ -238,16 +254,16 @@ def count_fingers(cell, rows):
         for block in row:
             if block[0] in ("nmos", "pmos"):
                 for token in block[2].split():
-                    name, count, dummy = parse_unit(token)
+                    name, count, *_ = parse_unit(token)
                     if name:
                         cell.fingers[name] = cell.fingers.get(name, 0) + count
 
 
 def transistors(cell, kind, well, tokens):
     """A row of diffusion islands inside one tap ring (and, for PMOS, one n-well on net well)."""
-    art, x, tops = Art(), 0, []
+    islands, x = [], 0
     for token in tokens.split():
-        name, count, dummy = parse_unit(token)
+        name, count, dummy, flip, side = parse_unit(token)
         if dummy:
             finger_w, length = dummy
             regions, gate = [well] * (count + 1), well
@@ -260,12 +276,17 @@ def transistors(cell, kind, well, tokens):
                 raise SystemExit(f"{cell.name}: {name} has its body on {body}, placed in a ring on {well}")
             finger_w = nm(device.params["w"] / cell.fingers[name])
             length = nm(device.params["l"])
-            regions = [source if n % 2 == 0 else drain for n in range(count + 1)]
-        island, width, top = mos_island(finger_w, length, regions, gate, count // 2)
-        art.add(island, x, 0)
-        tops.append(top)
-        x += width + ISLAND_GAP
-    ring(art, -RING_SIDE, -RING_FOOT, x - ISLAND_GAP + RING_SIDE, max(tops) + RING_HEAD, well, kind)
+            regions = [(drain if flip else source) if n % 2 == 0 else (source if flip else drain) for n in range(count + 1)]
+        island, top = mos_island(finger_w, length, regions, gate, side or count // 2)
+        box = island.bbox()
+        islands.append((island, x - box.left, top))
+        x += box.width() + ISLAND_GAP
+    # gates in line, so that short islands have short stubs
+    art, head = Art(), max(top for _, _, top in islands)
+    for island, left, top in islands:
+        art.add(island, left, head - top)
+    foot = min(head - top for _, _, top in islands)
+    ring(art, -RING_SIDE, foot - RING_FOOT, x - ISLAND_GAP + RING_SIDE, head + RING_HEAD, well, kind)
     return art
 
 
@@ -385,11 +406,13 @@ def route(cell, rows, order, spine_order):
     """Place the rows bottom up, with a channel of tracks above each, and the spine at the left."""
     art, y, channels = Art(), 0, []
     for row in rows:
+        # blocks in line at their tops, where their stubs leave
         x, row_art = 0, Art()
-        for block in row:
-            one = draw_block(cell, block)
+        drawn = [draw_block(cell, block) for block in row]
+        height = max(one.bbox().height() for one in drawn)
+        for one in drawn:
             box = one.bbox()
-            row_art.add(one, x - box.left, y - box.bottom)
+            row_art.add(one, x - box.left, y + height - box.top)
             x += box.width() + BLOCK_GAP
         art.add(row_art)
         top = row_art.bbox().top
@@ -412,7 +435,7 @@ def route(cell, rows, order, spine_order):
             seen[net] = seen.get(net, 0) + 1
     spined = list(cell.ports) + [net for net in seen if seen[net] > 1 and net not in cell.ports]
     spined.sort(key=lambda net: spine_order.index(net) if net in spine_order else len(spine_order))
-    columns = {net: -2000 - n * SPINE for n, net in enumerate(spined)}
+    columns = {net: -2000 - n * SPINE for n, net in enumerate(spined)}  # the first nearest the rows
     for stubs, tracks in channels:
         for net, ty in tracks.items():
             xs = [x for x, one, _ in stubs if one == net]
@@ -463,15 +486,15 @@ COMPARATOR = {
         [("nmos", "VSS", "~1.75/4 xload_p:1 xcross_n:1 xload_n:1 xcross_p:1 xcross_p:1 xload_n:1 xcross_n:1 xload_p:1 ~1.75/4 xhold")],
         [("pmos", "tail", "~10/1.5 xinput_p:2 xinput_n:2 xinput_n:2 xinput_p:2 ~10/1.5")],
         [("pmos", "VDD", "~2/4 xtail_1 xtail_2 xtail_3 xtail_4 xbias_diode xtail_5 xtail_6 xtail_7 xtail_8 ~2/4")],
-        [("nmos", "VSS", "~1/4 xcopy_p xcopy_n ~1/4 xready_n"),
-         ("pmos", "VDD", "~2/4 xmirror_diode xmirror_out ~2/4 xhead xready_p")],
-        [("pmos", "VDD", "xdrive_p xinvert_p xstarve_p"),
-         ("nmos", "VSS", "xdrive_n xinvert_n xstarve_n"),
+        [("nmos", "VSS", "xstarve_n!> xcopy_n ~1/4 xcopy_p ~1/4 xready_n"),
+         ("pmos", "VDD", "xready_p ~2/4 xmirror_diode xmirror_out ~2/4 xhead xstarve_p<")],
+        [("pmos", "VDD", "xdrive_p xinvert_p"),
+         ("nmos", "VSS", "xinvert_n xdrive_n"),
          ("cap", "xkick")],
     ],
-    # second stays low in its channel, the output stage's nets high
+    # second low in its channel and the output stage's nets high; noisy spine columns nearest the rows
     "order": {"second": -10, "INN": -10, "starved": 10, "inverted": 11, "DATA": 12},
-    "spine": ["INN", "INP", "second", "first_n", "first_p", "tail", "ICMP", "VSS", "VDD", "head", "ready_b", "RDY", "SPD", "DATA"],
+    "spine": ["DATA", "starved", "VDD", "VSS", "RDY", "ready_b", "head", "ICMP", "first_p", "first_n", "tail", "SPD", "INP", "INN"],
 }
 
 CELLS = {"ishel_bias": BIAS, "ishel_comparator": COMPARATOR}
