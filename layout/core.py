@@ -469,16 +469,17 @@ def route(cell, rows, order, spine_order):
 BIAS = {
     "rows": [
         [("res", "XR7 XR6 XR5 XR4 XR3 XR2 XR1")],
-        [("nmos", "VSS", "~2.2/8 XMF1 XMO1 XMF2 XMO2 XMV5 XMN1 XMN2 XMF3 XMO3 ~2.2/8")],
-        [("nmos", "VSS", "~1/1 XMW1 XMW2 XMW3 XMV4 XMV2 XMV3 XMD2 XMD3 XMI1N XMI2N XMI3N XMK1N ~1/1"),
-         ("pmos", "VDD", "~0.6/16 XMS1 XMS1B XMD1 XMK4 XMK5 XMK1P XMI1P XMI2P XMI3P ~0.6/16"),
-         ("cap", "XCS"), ("cap", "XCD"), ("cap", "XCK1"), ("cap", "XCK2")],
-        [("pmos", "VDD", "~8/4 XMK2 XMS2 XMP3:1"),
+        [("nmos", "VSS", "~2.2/8 XMF1 XMO1 XMF2 XMO2 XMV5 XMN1 XMN2 XMF3 XMO3 ~2.2/8 XMW1 XMW2 XMW3"),
+         ("pmos", "VDD", "~8/4 XMS2 XMP3:1"),
          ("pmos", "rs", "~16/4 XMP4A:2 XMP4B:2 XMP4C:2 XMP4D:2 ~16/4"),
-         ("pmos", "VDD", "XMP3:1 XMV1 XMK3 ~8/4")],
+         ("pmos", "VDD", "XMP3:1 XMV1 ~8/4")],
+        [("cap", "XCS"), ("cap", "XCD"), ("cap", "XCK2"), ("cap", "XCK1"),
+         ("pmos", "VDD", "~1/4 XMK3 XMK5 XMK4 XMK2 XMK1P XMD1 XMS1 XMS1B XMI1P XMI2P XMI3P ~0.6/16"),
+         ("nmos", "VSS", "~1/1 XMK1N XMD2 XMD3 XMI1N XMI2N XMI3N XMV4 XMV2 XMV3 ~1/1")],
     ],
-    "order": {},
-    "spine": ["VDD", "VSS", "SPD", "VCM", "IPRE", "ICMP", "ITH", "RDY"],
+    # rs between the supplies in every channel and on the spine
+    "order": {"VSS": -3, "rs": -2, "VDD": -1},
+    "spine": ["VSS", "rs", "VDD", "SPD", "VCM", "IPRE", "ICMP", "ITH", "RDY"],
 }
 
 COMPARATOR = {
