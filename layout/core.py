@@ -13,6 +13,7 @@ vertical third-metal spine at the cell's left side, which carries the port label
 
 import argparse
 import math
+import os
 import re
 import sys
 from pathlib import Path
@@ -27,7 +28,7 @@ LAYER = {
     "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via": (68, 44), "m2": (69, 20),
     "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "nsdm": (93, 44),
     "psdm": (94, 20), "npc": (95, 20), "urpm": (79, 20), "polyres": (66, 13), "capm": (89, 44),
-    "m3pin": (70, 16), "m3label": (70, 5), "boundary": (235, 4),
+    "m3pin": (70, 16), "m3label": (70, 5),
 }
 
 # Rules and pitches in nm, from the kit's KLayout deck and Magic's full rules
@@ -37,6 +38,7 @@ PAD = 320             # via1 landing: 0.15 cut with 0.085 on each side
 TRACK = 600           # second-metal track pitch
 SPINE = 800           # third-metal spine pitch
 SPINE_W = 400
+SPINE_GAP = 2000      # rows to the first spine line, more than the 1.34 um of MIM plates to other met3
 ISLAND_GAP = 600      # between diffusion islands of one ring
 BLOCK_GAP = 1800      # between rings, wells and capacitors (nwell.2a is 1.27 um)
 RING = 410            # tap ring: 0.17 licon with 0.12 on each side (licon.7)
@@ -74,7 +76,7 @@ class Device:
 
 
 def read_netlist(path, cell):
-    """Ports and devices of one subcircuit, with sizes in nm."""
+    """Ports and devices of one subcircuit, with their parameters in um as written."""
     text = re.sub(r"\n\+", " ", path.read_text())
     body = re.search(rf"^\.subckt\s+{cell}\s+(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
     if not body:
@@ -107,7 +109,7 @@ class Art:
         self.box(layer, x - width // 2, y - height // 2, x + width - width // 2, y + height - height // 2)
 
     def stub(self, x, net, y):
-        """A first-metal stub at x for net, drawn from y up to its track by the channel router."""
+        """A first-metal stub at x for net, drawn from y up to its track with the channel wiring."""
         self.stubs.append((x, net, y))
 
     def add(self, other, dx=0, dy=0):
@@ -360,7 +362,7 @@ def resistors(cell, tokens):
 
 
 def capacitor(cell, name):
-    """A MIM capacitor: the top plate through via3 and met4 to a stub at its right, the bottom plate at its left."""
+    """A MIM capacitor: its top plate through via3 and met4 to a stub above it, its bottom plate to a stub at its left."""
     device = cell.device(name)
     top_net, bottom_net = device.nets
     w, l = nm(device.params["w"]), nm(device.params["l"])
@@ -402,7 +404,7 @@ def draw_block(cell, block):
 
 
 # Channels and spine
-def route(cell, rows, order, spine_order):
+def wire(cell, rows, order, spine_order):
     """Place the rows bottom up, with a channel of tracks above each, and the spine at the left."""
     art, y, channels = Art(), 0, []
     for row in rows:
@@ -435,7 +437,7 @@ def route(cell, rows, order, spine_order):
             seen[net] = seen.get(net, 0) + 1
     spined = list(cell.ports) + [net for net in seen if seen[net] > 1 and net not in cell.ports]
     spined.sort(key=lambda net: spine_order.index(net) if net in spine_order else len(spine_order))
-    columns = {net: -2000 - n * SPINE for n, net in enumerate(spined)}  # the first nearest the rows
+    columns = {net: -SPINE_GAP - n * SPINE for n, net in enumerate(spined)}  # the first nearest the rows
     for stubs, tracks in channels:
         for net, ty in tracks.items():
             xs = [x for x, one, _ in stubs if one == net]
@@ -468,11 +470,14 @@ def route(cell, rows, order, spine_order):
 # A unit is a device, a device and its fingers there ("XMP4A:2"), or a dummy ("~16/4", W/L in um).
 BIAS = {
     "rows": [
+        # reference resistor
         [("res", "XR7 XR6 XR5 XR4 XR3 XR2 XR1")],
+        # mirror and sinks, reference copies
         [("nmos", "VSS", "~2.2/8 XMF1 XMO1 XMF2 XMO2 XMV5 XMN1 XMN2 XMF3 XMO3 ~2.2/8 XMW1 XMW2 XMW3"),
          ("pmos", "VDD", "~8/4 XMS2 XMP3:1"),
          ("pmos", "rs", "~16/4 XMP4A:2 XMP4B:2 XMP4C:2 XMP4D:2 ~16/4"),
          ("pmos", "VDD", "XMP3:1 XMV1 ~8/4")],
+        # start-up leg, edge detector, ready logic, VCM follower
         [("cap", "XCS"), ("cap", "XCD"), ("cap", "XCK2"), ("cap", "XCK1"),
          ("pmos", "VDD", "~1/4 XMK3 XMK5 XMK4 XMK2 XMK1P XMD1 XMS1 XMS1B XMI1P XMI2P XMI3P ~0.6/16"),
          ("nmos", "VSS", "~1/1 XMK1N XMD2 XMD3 XMI1N XMI2N XMI3N XMV4 XMV2 XMV3 ~1/1")],
@@ -484,11 +489,16 @@ BIAS = {
 
 COMPARATOR = {
     "rows": [
+        # loads
         [("nmos", "VSS", "~1.75/4 xload_p:1 xcross_n:1 xload_n:1 xcross_p:1 xcross_p:1 xload_n:1 xcross_n:1 xload_p:1 ~1.75/4 xhold")],
+        # input pair
         [("pmos", "tail", "~10/1.5 xinput_p:2 xinput_n:2 xinput_n:2 xinput_p:2 ~10/1.5")],
+        # tail mirror
         [("pmos", "VDD", "~2/4 xtail_1 xtail_2 xtail_3 xtail_4 xbias_diode xtail_5 xtail_6 xtail_7 xtail_8 ~2/4")],
+        # second stage and starved inverter
         [("nmos", "VSS", "xstarve_n!> xcopy_n ~1/4 xcopy_p ~1/4 xready_n"),
          ("pmos", "VDD", "xready_p ~2/4 xmirror_diode xmirror_out ~2/4 xhead xstarve_p<")],
+        # output stage
         [("pmos", "VDD", "xdrive_p xinvert_p"),
          ("nmos", "VSS", "xinvert_n xdrive_n"),
          ("cap", "xkick")],
@@ -504,7 +514,7 @@ CELLS = {"ishel_bias": BIAS, "ishel_comparator": COMPARATOR}
 def build(name, table, folder):
     cell = Cell(name, ROOT / "ip" / f"{name}.spice")
     count_fingers(cell, table["rows"])
-    art = route(cell, table["rows"], table["order"], table["spine"])
+    art = wire(cell, table["rows"], table["order"], table["spine"])
     box = art.bbox()
     layout = db.Layout()
     layout.dbu = 0.001
@@ -519,14 +529,18 @@ def build(name, table, folder):
 
 
 def plot(gds, png):
-    """A picture of the layout with the kit's layer colours."""
+    """A picture of the layout in the kit's layer colours: 1600 pixels wide for a long cell, else 1000."""
     import klayout.lay as lay
     view = lay.LayoutView()
     view.load_layout(str(gds), True)
-    view.load_layer_props(str(Path(__import__("os").environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
+    view.load_layer_props(str(kit))
+    view.set_config("background-color", "#ffffff")
     view.max_hier()
     view.zoom_fit()
-    view.save_image(str(png), 1000, 700)
+    box = view.active_cellview().cell.dbbox()
+    width = 1600 if box.width() > 2 * box.height() else 1000
+    view.save_image(str(png), width, round(width * box.height() / box.width()) + 60)
     print(f"layout: plot {png}")
 
 

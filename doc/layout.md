@@ -1,0 +1,86 @@
+# ISHEL drawn core
+
+This guide tells you what the drawn analog core holds, how its devices are matched, and how you rebuild and check it. The core is two cells, ishel_bias and ishel_comparator, drawn from raw sky130A layers by one klayout.db script. The script takes every size and net from the cells' netlists and places the devices from a placement table, one for each cell.
+
+## Building and checking
+
+You need the Python that has the klayout module in `PYTHON_EXE`, the `signoff` command and the SKY130 kit under `$PDK_ROOT`. Draw both cells, then run the whole check:
+
+```
+make layout                       # build/layout/ishel_bias.gds and ishel_comparator.gds
+signoff run signoff/core.toml     # DRC in KLayout and Magic, LVS, extraction, the block rows
+```
+
+The reports go to build/signoff/core/. While you work, `signoff extract signoff/core.toml CELL` writes the extracted netlist build/extracted/CELL.spice in seconds, and `signoff sim signoff/core.toml BENCH --corner CORNER` runs one block bench on it. To redraw the pictures on this page, run `$PYTHON_EXE layout/core.py build/layout --plots doc`.
+
+To change a cell, edit its placement table in the script. A row is a list of blocks: a tap ring of transistors (with its own n-well for PMOS), a bank of resistor segments, or a MIM capacitor. A unit in a ring is a device (`XMN1`), a device with its number of fingers in that island (`XMP4A:2`), or a dummy (`~16/4`, W/L in um). The script splits a device's width evenly over all its fingers, and stops if the table leaves out a device of the netlist or names one that is not there.
+
+## How the cells are drawn
+
+Each cell is a stack of rows. Every terminal leaves its row upward on a first-metal stub into the channel above, where each net has one straight second-metal track. Nets that reach more than one channel, and every port, run on vertical third-metal lines at the cell's left side. The ports are labelled on those lines at the cell's top edge, in the order of the subcircuit line. The gates of each ring lie in line at the ring's top, so that the stubs above short devices are short.
+
+Every ring is a tap ring: p-taps on VSS around NMOS devices and around the resistors, n-taps around each n-well. The n-wells are on VDD, except the ones named below, so each block ties its own wells.
+
+## ishel_bias
+
+| row, bottom up | contents |
+|---|---|
+| 1 | XR7 to XR1, seven res_xhigh_po_0p35 segments of 0.35 by 300 um side by side, with a dummy segment at each end (both ends on VSS); rs leaves at the left, VDD at the right |
+| 2 | NMOS mirror and sinks in one ring, dummies at both ends: XMF1 XMO1 XMF2 XMO2 XMV5 XMN1 XMN2 XMF3 XMO3, then the switches XMW1 to XMW3 |
+| 2 | reference PMOS: a VDD well with XMS2 and one half of XMP3, a well on rs with XMP4A to XMP4D and a dummy at each end, and a VDD well with the other half of XMP3 and XMV1 |
+| 3 | MIM plates XCS (16 by 16 um), XCD (12 by 12 um), XCK2 and XCK1 (4 by 4 um) |
+| 3 | PMOS start-up leg, edge detector and ready buffer: XMK3 XMK5 XMK4 XMK2 XMK1P XMD1 XMS1 XMS1B XMI1P XMI2P XMI3P, dummies at both ends |
+| 3 | NMOS ready logic and VCM follower: XMK1N XMD2 XMD3 XMI1N XMI2N XMI3N XMV4 XMV2 XMV3, dummies at both ends |
+
+Matching: every finger of XMP3 and XMP4A to XMP4D is 16 by 4 um. The two halves of XMP3 stand on both sides of the rs well, so the K = 1 and K = 4 sides share one centroid. XMN1 and XMN2 sit in the middle of the sink row. The edge detector's kick nodes stay beside their 4 by 4 um capacitors, which keeps their wiring near 10 fF.
+
+## ishel_comparator
+
+| row, bottom up | contents |
+|---|---|
+| 1 | loads, interdigitated with dummies at both ends: xload_p xcross_n xload_n xcross_p, xcross_p xload_n xcross_n xload_p (each device in two fingers), then xhold |
+| 2 | input pair in its own n-well on tail, common centroid with dummies at both ends: xinput_p, xinput_n, xinput_n, xinput_p (two fingers each, 11.5 and 10 um) |
+| 3 | tail mirror in one row with dummies at both ends: xtail_1 to xtail_4, xbias_diode, xtail_5 to xtail_8 |
+| 4 | second stage: NMOS xstarve_n xcopy_n xcopy_p xready_n, PMOS xready_p xmirror_diode xmirror_out xhead xstarve_p |
+| 5 | output stage: PMOS xdrive_p xinvert_p, NMOS xinvert_n xdrive_n, and the MIM plate xkick (2 by 2 um) |
+
+The node second stays inside row 4's channel. The two starved-inverter devices stand at the row's two ends, with their gate contacts beyond their source stubs, so no stub of starved runs beside second or crosses its track. DATA, inverted and xkick lie in row 5, and DATA and starved run on the third-metal lines nearest the rows, away from INN and INP, which run on the outermost lines.
+
+## Ports
+
+Both cells keep the ports of their subcircuits, labelled on third metal at the top edge.
+
+| cell | ports, left to right in the subcircuit line |
+|---|---|
+| ishel_bias | VDD VSS SPD VCM IPRE ICMP ITH RDY |
+| ishel_comparator | VDD VSS INP INN ICMP SPD RDY DATA |
+
+SPD of the comparator is a labelled line that nothing in the cell touches, as in its netlist.
+
+## Results
+
+These figures come from one `signoff run signoff/core.toml` of the extracted layout (capacitance only), which ended SIGNOFF PASS. The areas are signoff's area figures.
+
+| figure | ishel_bias | ishel_comparator |
+|---|---|---|
+| size | 319.43 by 71.20 um | 73.11 by 59.62 um |
+| area | 22,743 um2 | 4,359 um2 |
+| devices matched by LVS (Magic and netgen) | 50, and 8 ports | 30, and 8 ports |
+| DRC errors, KLayout deck | 0 | 0 |
+| DRC errors, Magic full rules | 0 | 0 |
+| extracted wiring capacitance | 893 fF | 344 fF |
+
+The block rows run on the extracted cells, each alone with ideal bench sources. The comparator's bench feeds 1 nA into ICMP, holds INP at 0.5 V and sweeps INN over a triangle of 4 mV/ms. The bias bench ramps the supply in 100 us and averages the IPRE sink current from 2.5 ms to 3 ms. The schematic figures come from `signoff sim signoff/core.toml BENCH --schematic --corner CORNER` runs.
+
+| row | limit | tt | ss | ff | schematic tt | schematic ss | schematic ff |
+|---|---|---|---|---|---|---|---|
+| comparator hysteresis (mV) | 6 to 20 | 13.92 | 14.63 | 13.32 | 14.22 | 14.87 | 13.62 |
+| comparator upper trip point (mV) | | 11.57 | 11.83 | 11.65 | 12.23 | 12.43 | 12.34 |
+| comparator lower trip point (mV) | | -2.34 | -2.79 | -1.67 | -1.99 | -2.44 | -1.27 |
+| bias IPRE current (nA) | 1.3 to 3.5 | 2.195 | 1.775 | 2.844 | 2.195 | 1.775 | 2.847 |
+
+The extracted wiring moves the comparator's trip points down by 0.35 to 0.7 mV and narrows its hysteresis by 2%. The extracted coupling from second to starved is 0.06 fF, and Magic finds none from second or INN to DATA, inverted or starved. The net rs has 123 fF to VSS in the extraction, most of it its own n-well, which the schematic does not hold.
+
+![ishel_bias as drawn by `$PYTHON_EXE layout/core.py build/layout --plots doc` (drawn layout, not a simulation)](layout_bias.png)
+
+![ishel_comparator as drawn by `$PYTHON_EXE layout/core.py build/layout --plots doc` (drawn layout, not a simulation)](layout_comparator.png)
