@@ -437,7 +437,7 @@ def wire(cell, rows, order, spine_order):
             seen[net] = seen.get(net, 0) + 1
     spined = list(cell.ports) + [net for net in seen if seen[net] > 1 and net not in cell.ports]
     spined.sort(key=lambda net: spine_order.index(net) if net in spine_order else len(spine_order))
-    columns = {net: -SPINE_GAP - n * SPINE for n, net in enumerate(spined)}  # the first nearest the rows
+    columns = {net: -SPINE_GAP - (len(spined) - 1 - n) * SPINE for n, net in enumerate(spined)}  # left to right
     for stubs, tracks in channels:
         for net, ty in tracks.items():
             xs = [x for x, one, _ in stubs if one == net]
@@ -482,9 +482,9 @@ BIAS = {
          ("pmos", "VDD", "~1/4 XMK3 XMK5 XMK4 XMK2 XMK1P XMD1 XMS1 XMS1B XMI1P XMI2P XMI3P ~0.6/16"),
          ("nmos", "VSS", "~1/1 XMK1N XMD2 XMD3 XMI1N XMI2N XMI3N XMV4 XMV2 XMV3 ~1/1")],
     ],
-    # rs between the supplies in every channel and on the spine
+    # rs between the supplies in every channel and on the spine; the spine left to right, ports in their order
     "order": {"VSS": -3, "rs": -2, "VDD": -1},
-    "spine": ["VSS", "rs", "VDD", "SPD", "VCM", "IPRE", "ICMP", "ITH", "RDY"],
+    "spine": ["VDD", "rs", "VSS", "SPD", "VCM", "IPRE", "ICMP", "ITH", "RDY"],
 }
 
 COMPARATOR = {
@@ -503,9 +503,10 @@ COMPARATOR = {
          ("nmos", "VSS", "xinvert_n xdrive_n"),
          ("cap", "xkick")],
     ],
-    # second low in its channel and the output stage's nets high; noisy spine columns nearest the rows
-    "order": {"second": -10, "INN": -10, "starved": 10, "inverted": 11, "DATA": 12},
-    "spine": ["DATA", "starved", "VDD", "VSS", "RDY", "ready_b", "head", "ICMP", "first_p", "first_n", "tail", "SPD", "INP", "INN"],
+    # second low in its channel and the output stage's nets high; the spine left to right, ports in their
+    # order, so that INN and INP lie far from DATA and starved
+    "order": {"second": -10, "INN": -10, "INP": -9, "tail": -8, "starved": 10, "inverted": 11, "DATA": 12},
+    "spine": ["VDD", "VSS", "INP", "INN", "ICMP", "SPD", "RDY", "DATA", "starved"],
 }
 
 CELLS = {"ishel_bias": BIAS, "ishel_comparator": COMPARATOR}

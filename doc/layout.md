@@ -44,7 +44,7 @@ Matching: every finger of XMP3 and XMP4A to XMP4D is 16 by 4 um. The two halves 
 | 4 | second stage: NMOS xstarve_n xcopy_n xcopy_p xready_n, PMOS xready_p xmirror_diode xmirror_out xhead xstarve_p |
 | 5 | output stage: PMOS xdrive_p xinvert_p, NMOS xinvert_n xdrive_n, and the MIM plate xkick (2 by 2 um) |
 
-The node second stays inside row 4's channel. The two starved-inverter devices stand at the row's two ends, with their gate contacts beyond their source stubs, so no stub of starved runs beside second or crosses its track. DATA, inverted and xkick lie in row 5, and DATA and starved run on the third-metal lines nearest the rows, away from INN and INP, which run on the outermost lines.
+The node second stays inside row 4's channel. The two starved-inverter devices stand at the row's two ends, with their gate contacts beyond their source stubs, so no stub of starved runs beside second or crosses its track. DATA, inverted and xkick lie in row 5. On the third-metal lines INP and INN stand at the left beside the supplies, and DATA and starved four lines further right, past ICMP, SPD and RDY; the tracks of INN and INP sit at the bottom of their channel, next to tail.
 
 ## Ports
 
@@ -68,18 +68,18 @@ These figures come from one `signoff run signoff/core.toml` of the extracted lay
 | devices matched by LVS (Magic and netgen) | 50, and 8 ports | 30, and 8 ports |
 | DRC errors, KLayout deck | 0 | 0 |
 | DRC errors, Magic full rules | 0 | 0 |
-| extracted wiring capacitance | 893 fF | 344 fF |
+| extracted wiring capacitance | 894 fF | 349 fF |
 
 The block rows run on the extracted cells, each alone with ideal bench sources. The comparator's bench feeds 1 nA into ICMP, holds INP at 0.5 V and sweeps INN over a triangle of 4 mV/ms. The bias bench ramps the supply in 100 us and averages the IPRE sink current from 2.5 ms to 3 ms. The schematic figures come from `signoff sim signoff/core.toml BENCH --schematic --corner CORNER` runs.
 
 | row | limit | tt | ss | ff | schematic tt | schematic ss | schematic ff |
 |---|---|---|---|---|---|---|---|
-| comparator hysteresis (mV) | 6 to 20 | 13.92 | 14.63 | 13.32 | 14.22 | 14.87 | 13.62 |
+| comparator hysteresis (mV) | 6 to 20 | 13.91 | 14.62 | 13.31 | 14.22 | 14.87 | 13.62 |
 | comparator upper trip point (mV) | | 11.57 | 11.83 | 11.65 | 12.23 | 12.43 | 12.34 |
-| comparator lower trip point (mV) | | -2.34 | -2.79 | -1.67 | -1.99 | -2.44 | -1.27 |
+| comparator lower trip point (mV) | | -2.33 | -2.79 | -1.66 | -1.99 | -2.44 | -1.27 |
 | bias IPRE current (nA) | 1.3 to 3.5 | 2.195 | 1.775 | 2.844 | 2.195 | 1.775 | 2.847 |
 
-The extracted wiring moves the comparator's trip points down by 0.35 to 0.7 mV and narrows its hysteresis by 2%. The extracted coupling from second to starved is 0.06 fF, and Magic finds none from second or INN to DATA, inverted or starved. The net rs has 123 fF to VSS in the extraction, most of it its own n-well, which the schematic does not hold.
+The extracted wiring moves the comparator's trip points down by 0.35 to 0.7 mV and narrows its hysteresis by 2%. The extracted coupling from second to starved is 0.06 fF, and Magic finds none from second or INN to DATA, inverted or starved. The net rs has 125 fF to VSS in the extraction, most of it its own n-well, which the schematic does not hold.
 
 ![ishel_bias as drawn by `$PYTHON_EXE layout/core.py build/layout --plots doc` (drawn layout, not a simulation)](layout_bias.png)
 
