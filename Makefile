@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 all: build test
 
-build: stimuli
+build: stimuli layout
 
 stimuli:
 	$(PYTHON) -m ishel.stimulus build/stim

@@ -41,6 +41,18 @@ def near_rail(value, vdd, share=0.1):
     return None
 
 
+def running_median(time, value, width, step=1e-6):
+    """Median of value over the window of width centred on each point of a uniform grid of step."""
+    time = np.asarray(time, dtype=float)
+    grid = np.arange(time[0], time[-1], step)
+    if grid.size < 2:
+        raise WaveError("record shorter than two steps of the median grid")
+    points = np.interp(grid, time, np.asarray(value, dtype=float))
+    half = max(1, int(round(width / step / 2)))
+    padded = np.pad(points, half, mode="edge")
+    return grid, np.median(np.lib.stride_tricks.sliding_window_view(padded, 2 * half + 1), axis=1)
+
+
 def settle_time(time, value, start, nominal, tolerance=0.3, band=0.1):
     """Time after start from which value stays within band of its final level.
 

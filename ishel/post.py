@@ -230,10 +230,12 @@ def run_hysteresis(args):
 
 
 def run_startup(args):
-    """Time from the end of the supply ramp until the reference current stays within 10% of its final value."""
+    """Time from the end of the supply ramp until the reference current, a 20 us median, stays within 10% of its final value."""
     waves = read(args.dir / args.file)
-    current = np.abs(waves[args.current])
-    settle, final = measure.settle_time(waves.scale, current, args.ramp_end, reference_nominal("1k", temperature(args)))
+    # Take the median over 20 us, so that the displacement current of a switching edge on the IPRE line,
+    # which a 2 us time step can hold for one sample, is not taken for the reference's current.
+    time, current = measure.running_median(waves.scale, np.abs(waves[args.current]), 20e-6)
+    settle, final = measure.settle_time(time, current, args.ramp_end, reference_nominal("1k", temperature(args)))
     note(f"final reference output {final * 1e9:.3f} nA")
     figure(args.figure, settle * 1e3)
     ready = crossings(waves.scale, waves["v(rdy)"], supply(args) / 2, +1)

@@ -482,9 +482,11 @@ BIAS = {
          ("pmos", "VDD", "~1/4 XMK3 XMK5 XMK4 XMK2 XMK1P XMD1 XMS1 XMS1B XMI1P XMI2P XMI3P ~0.6/16"),
          ("nmos", "VSS", "~1/1 XMK1N XMD2 XMD3 XMI1N XMI2N XMI3N XMV4 XMV2 XMV3 ~1/1")],
     ],
-    # rs between the supplies in every channel and on the spine; the spine left to right, ports in their order
-    "order": {"VSS": -3, "rs": -2, "VDD": -1},
-    "spine": ["VDD", "rs", "VSS", "SPD", "VCM", "IPRE", "ICMP", "ITH", "RDY"],
+    # The mirror gates lie between the supplies in every channel and on the spine, and the ready and SPD
+    # nets far from them, because 4 fF from RDY to ng kicked the reference by 70% when RDY rose.
+    "order": {"VSS": -6, "ng": -5, "rs": -4, "pg": -3, "VDD": -2, "SPD": 3, "spd_b": 4, "kick_rise": 5,
+              "kick_fall": 5, "sense": 6, "settled": 7, "settled_b": 8, "RDY": 9},
+    "spine": ["RDY", "SPD", "VCM", "ITH", "ICMP", "IPRE", "vcm_gate", "start", "VDD", "pg", "rs", "ng", "VSS"],
 }
 
 COMPARATOR = {

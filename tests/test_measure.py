@@ -145,3 +145,12 @@ def test_double_injection_recovers_the_loaded_loop_gain():
     i_load = v_node / load
     gain = measure.loop_gain((v_driver, v_load), (i_driver, i_load))
     assert np.allclose(gain, amplifier * load / (load + source), rtol=1e-9)
+
+
+def test_running_median_drops_a_spike_and_keeps_a_step():
+    time = np.linspace(0.0, 1e-3, 501)
+    value = np.where(time > 600e-6, 2.0, 1.0)
+    value[250] = 50.0
+    grid, median = measure.running_median(time, value, 20e-6)
+    assert median.max() == 2.0 and median[np.searchsorted(grid, 500e-6)] == 1.0
+    assert grid[np.nonzero(median > 1.5)[0][0]] == pytest.approx(600e-6, abs=12e-6)

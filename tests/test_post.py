@@ -193,3 +193,15 @@ def test_toggle_refuses_a_missing_rearm(tmp_path, capsys):
     toggle_file(tmp_path, schedule, 11e-3, [(0.9e-3, 1.0)])
     code, out = run(capsys, "--dir", str(tmp_path), "toggle", "spd_up")
     assert code == 1 and "bit_errors" not in out.out
+
+
+@pytest.mark.parametrize("width, late", [(0.5e-6, False), (200e-6, True)])
+def test_startup_ignores_an_edge_spike_but_not_a_dip(tmp_path, capsys, width, late):
+    time = np.sort(np.concatenate((np.linspace(0, 3e-3, 3001), [1.5e-3 + width / 2])))
+    current = np.where(time < 100e-6, 0.0, 2e-9 * (1 - np.exp(-(time - 100e-6) / 50e-6)))
+    current[(time >= 1.5e-3) & (time <= 1.5e-3 + width)] = 9e-9 if width < 1e-6 else 1e-9
+    ready = np.where(time > 1.4e-3, VDD, 0.0)
+    write_table(tmp_path / "startup.txt", ["time", "v(rdy)", "i(vipre)"], [time, ready, current])
+    code, out = run(capsys, "--dir", str(tmp_path), "startup", "startup.settle_ms")
+    settle = figures(out.out)["settle_ms"][0]
+    assert code == 0 and (settle > 1.5 if late else settle < 0.2)

@@ -61,3 +61,7 @@ In the first attempt the two switches that pull the sense node up were 0.42/1 PM
 ## VTH drifted above VOUT after power-up at ss
 
 In silence after power-up at ss and 1 kb/s, VTH rose to 11 mV above VOUT about 8 ms after RDY, and DATA went high. The threshold element's gate ended the reset about 30 mV short of its operating point, and its slow rise afterwards, through the 3.2 pF capacitor to the middle node, pushed charge into VTH. Three causes were found by probing the replica's currents. The precharge replica was one 39 um device, which runs at a higher current density than the 1.22 um replica that it copies. The follower wells on the node shift charge at two units of ITH/8, so the copy node lagged the middle node for about 2 ms and the replica saw the wrong source voltage. And the precharge, at 32 units into 3.2 pF, was still slewing when RDY rose at ss. The precharge replica is now 32 copies of the 1.22/1 replica, the copy node is tied to VOUT with the middle node, sixteen units precharge shift, and RDY rises about 1.6 ms after the ramp at tt instead of 0.9 ms. VTH minus VOUT then stays between -1.3 and 0 mV for 12 ms after the release at ss (a scratch run of bench spd_up with SPD held low), and DATA stays low. A first attempt that precharged shift with one 8/4 PMOS failed, because at these currents that device carries about a fifth of the current of one 0.5/4 unit, not sixteen times it.
+
+## Reference current kicked by RDY in the drawn bias block
+
+With the drawn bias block in the chain, the start-up figure at tt rose from 0.15 ms to 1.65 ms, the instant at which RDY rose. The channel tracks of RDY and settled ran beside the NMOS mirror gate ng, with about 4 fF and 3 fF of coupling, and the IPRE sample at the RDY edge reached 1.7 to 4.4 times its settled value. The layout script now places ng and pg between the supply tracks in every channel and on the spine, with the ready and SPD nets at the far side, which leaves under 0.6 fF from any switching net to ng or pg. A spike of one sample remained at the RDY edge, which a finer time step showed to be a displacement current of about 0.1 us on the IPRE line, not a change of the reference's current. The start-up figure therefore takes the median of the current over 20 us.
