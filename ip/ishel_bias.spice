@@ -85,8 +85,8 @@ XMO3 ITH ng VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58
 * output sinks, fast share
 * 17 nA
 XMF1 ipre_fast ng VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=8 ad=4.35 as=4.35 pd=30.58 ps=30.58
-* 5 nA
-XMF2 icmp_fast ng VSS VSS sky130_fd_pr__nfet_01v8 w=4.7 l=8 ad=1.363 as=1.363 pd=9.98 ps=9.98
+* 9.5 nA
+XMF2 icmp_fast ng VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=8 ad=2.465 as=2.465 pd=17.58 ps=17.58
 * 2.25 nA
 XMF3 ith_fast ng VSS VSS sky130_fd_pr__nfet_01v8 w=2.45 l=8 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
 * 1/1 switch, low off leakage

@@ -39,28 +39,46 @@ xhold first_n ready_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.
 
 * second stage
 * The loads are copied rather than driving a tailed pair, because a tail under that pair would keep under 100 mV at ss.
-* small copies, about a quarter of the load current
-xcopy_p mirror first_p VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcopy_n second first_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmirror_diode mirror mirror VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmirror_out second mirror VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* about a quarter of the load current, small to keep gate load off the first stage
+xcopy_p mirror first_p VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xcopy_n second first_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* small, so the mirror node follows within a few hundred ns at 10 kb/s
+xmirror_diode mirror mirror VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmirror_out second mirror VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* current-starved inverter
-* about 4 times ICMP, only while switching
-xhead head ICMP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xstarve_p starved second head VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xstarve_n starved second VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* foot bias, one ICMP
+xsink_feed sink_bias ICMP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsink_diode sink_bias sink_bias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* regenerating inverters
-* long to limit crowbar on the slow node
-xinvert_p inverted starved VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xinvert_n inverted starved VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* starved inverter
+* Both sides are starved, with the switches at the rails and the saturated starving devices at starved.
+* Those devices screen second from the edge on starved, which moves second by a few mV.
+xswitch_p pull_up second VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* about 8 ICMP, only while switching
+xhead_1 starved ICMP pull_up VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhead_2 starved ICMP pull_up VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhead_3 starved ICMP pull_up VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhead_4 starved ICMP pull_up VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xswitch_n pull_down second VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* about 3 ICMP, weaker than the head to raise the trip for the slower DATA rise
+xfoot_1 starved sink_bias pull_down VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfoot_2 starved sink_bias pull_down VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* keeper
+* One ICMP each way latches starved through inverted, which gives the output stage hysteresis and a regenerative edge.
+* The starved inverter overrides it with its 8 or 3 ICMP.
+xkeep_source keep_up ICMP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xkeep_p starved inverted keep_up VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkeep_n starved inverted keep_down VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkeep_sink keep_down sink_bias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* output inverters
+* The keeper carries starved through the threshold in well under a microsecond, so l=1 is enough against crowbar.
+xinvert_p inverted starved VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinvert_n inverted starved VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 0.5 long to cut leakage at ff and 70 C
 xdrive_p DATA inverted VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdrive_n DATA inverted VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* DATA kicks the starved node past the inverter threshold, so its slow ramp ends in a fast edge.
-xkick starved DATA sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * wire loads
 cw_tail tail VSS 5f
@@ -68,7 +86,11 @@ cw_first_p first_p VSS 3f
 cw_first_n first_n VSS 3f
 cw_mirror mirror VSS 2f
 cw_second second VSS 2f
-cw_head head VSS 1f
+cw_sink_bias sink_bias VSS 1f
+cw_pull_up pull_up VSS 1f
+cw_pull_down pull_down VSS 1f
+cw_keep_up keep_up VSS 1f
+cw_keep_down keep_down VSS 1f
 cw_starved starved VSS 2f
 cw_inverted inverted VSS 2f
 cw_ready_b ready_b VSS 1f

@@ -22,6 +22,18 @@ With trip points symmetric about zero, an ordinary offset lets DATA rise while V
 
 Through the preamplifier's output resistance of about 10 MOhm at 10 kb/s, the comparator's rising delay was 15.5 us at tt against the 12 us share in the plan, because the first stage's node capacitance grows with load area. The diode loads were kept at 14 um2 instead of about 30 um2. The whole-chain delay at 10 kb/s is 21 us at ss (limit 25 us).
 
+## Comparator delay at 10 kb/s close to its limit
+
+The whole-chain delay at 10 kb/s was 23.2 us at ss against 25 us, before the extracted layout adds its capacitance. Most of it was in the first stage. Once the input passes the trip point, the node on the off side has to climb about 0.45 V from near ground to the diode level, charged only by the pair current in excess of the cross-coupled device, and that took 10.7 us at ss. Raising ICMP's fast share from 5 to 9.5 nA (XMF2 of 8.5 um) cut it to 8.6 us, less than the current ratio suggests, because the excess current grows only with the preamplifier's output ramp. The copies of the second stage (0.5/2) and its mirror (1/2) were made smaller, which took about 0.8 us off the settling of the mirror node. The delay at ss is now 18.7 us, and the supply current at 10 kb/s is about 341 nA.
+
+## DATA chatter from the output stage
+
+The starved inverter had its switches on the starved node, and only the head was starved. When DATA kicked starved through the xkick capacitor, the channel charge of the switches moved second by about 20 mV, while the output stage's only hysteresis came from the kick and was about 0.15 V. An unstarved NMOS switch could then pull starved back after a kick. A Schmitt version that switched extra head current with the state kept the switches on starved, raised the kick on second to 40 to 140 mV and left a window of 0.16 V at ss and 10 kb/s, so it was dropped. The switches now sit at the rails, and the saturated starving devices on starved screen second, which moves by a few mV at an edge. Both sides are starved, the head with about 8 ICMP and the foot with about 3.
+
+## Extra DATA edges from the capacitive kick
+
+With the screened inverter and xkick still in place, the function bench at 10 kb/s, tt, gave up to 18 extra DATA edges of 0.1 to 1.4 us. DATA paused mid-swing while its slope through xkick cancelled the foot current on starved. That state is unstable, but the simulator's implicit integration holds it over steps far longer than the loop's nanosecond time constant, and a maximum step of 0.2 us still left one pair. The capacitor was replaced by a keeper from inverted, starved to one ICMP each way, which latches starved by DC current and gives the output stage a hysteresis of 0.1 to 0.3 V on second. The function bench then gave no extra edge.
+
 ## Threshold element walked off the mean on large envelopes
 
 The first element, with its gate set only by the ITH replica, settled 31 mV from the mean of VOUT on an 8 mV envelope, because the middle node swings by most of the envelope each chip and the two devices then conduct unequally. A 3.2 pF capacitor now holds the gate on the middle node, and the replica sets only its average. On an 8 mV envelope the element still saturates in both directions, so VTH has almost no pull toward the mean anywhere inside the swing and drifts slowly. This stays open (threshold bench, 8 mV row). Detection is not affected at that level, because VTH stays well inside the swing.
