@@ -497,13 +497,15 @@ COMPARATOR = {
         [("pmos", "tail", "~10/1.5 xinput_p:2 xinput_n:2 xinput_n:2 xinput_p:2 ~10/1.5")],
         # tail mirror
         [("pmos", "VDD", "~2/4 xtail_1 xtail_2 xtail_3 xtail_4 xbias_diode xtail_5 xtail_6 xtail_7 xtail_8 ~2/4")],
-        # second stage and starved inverter
-        [("nmos", "VSS", "xstarve_n!> xcopy_n ~1/4 xcopy_p ~1/4 xready_n"),
-         ("pmos", "VDD", "xready_p ~2/4 xmirror_diode xmirror_out ~2/4 xhead xstarve_p<")],
+        # second stage and the starved inverter's switches
+        [("nmos", "VSS", "xcopy_n ~0.5/2 xcopy_p ~0.5/2 xswitch_n xready_n"),
+         ("pmos", "VDD", "xready_p ~1/2 xmirror_diode xmirror_out ~1/2 xswitch_p")],
+        # starving devices, keeper and output hold
+        [("pmos", "VDD", "xhead_1 xhead_2 xhead_3 xhead_4 xkeep_source xkeep_p xsink_feed"),
+         ("nmos", "VSS", "xfoot_1 xfoot_2 xkeep_sink xkeep_n xsink_diode xhold_out")],
         # output stage
         [("pmos", "VDD", "xdrive_p xinvert_p"),
-         ("nmos", "VSS", "xinvert_n xdrive_n"),
-         ("cap", "xkick")],
+         ("nmos", "VSS", "xinvert_n xdrive_n")],
     ],
     # second low in its channel and the output stage's nets high; the spine left to right, ports in their
     # order, so that INN and INP lie far from DATA and starved
