@@ -48,22 +48,22 @@ XMD2 sense ng VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.5
 * 0.55 pF sets the RDY delay
 XCD sense VDD sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5
 * weak latch, loses to XMD1 during the ramp
-XMD3 sense settled VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD3 sense settled VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * re-arm on each SPD edge
 * Either edge of SPD dips one of the two kick nodes, whose switch then pulls sense back to VDD, so the
 * resets are closed again for about 0.7 ms while the blocks take up their new currents.
 XMK1P spd_b SPD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMK1N spd_b SPD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 32 fF against about 8 fF on each kick node
-XCK1 kick_rise spd_b sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XCK2 kick_fall SPD sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+* 72 fF against about 20 fF on each kick node, drawn
+XCK1 kick_rise spd_b sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+XCK2 kick_fall SPD sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 * 0.1 nA pull-ups hold a dip for about 0.3 ms and draw nothing at rest
 XMK2 kick_rise pg VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMK3 kick_fall pg VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * strong enough to overturn the weak latch
-XMK4 sense kick_rise VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMK5 sense kick_fall VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMK4 sense kick_rise VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMK5 sense kick_fall VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ready buffer
 * long to cut crowbar on the slow sense edge

@@ -77,3 +77,7 @@ In silence after power-up at ss and 1 kb/s, VTH rose to 11 mV above VOUT about 8
 ## Reference current kicked by RDY in the drawn bias block
 
 With the drawn bias block in the chain, the start-up figure at tt rose from 0.15 ms to 1.65 ms, the instant at which RDY rose. The channel tracks of RDY and settled ran beside the NMOS mirror gate ng, with about 4 fF and 3 fF of coupling, and the IPRE sample at the RDY edge reached 1.7 to 4.4 times its settled value. The layout script now places ng and pg between the supply tracks in every channel and on the spine, with the ready and SPD nets at the far side, which leaves under 0.6 fF from any switching net to ng or pg. A spike of one sample remained at the RDY edge, which a finer time step showed to be a displacement current of about 0.1 us on the IPRE line, not a change of the reference's current. The start-up figure therefore takes the median of the current over 20 us.
+
+## SPD re-arm lost at ss on the drawn bias block
+
+With the drawn bias block, an SPD change at ss no longer pulled RDY low. The kick nodes carry about 10 fF of wiring each, so the dip reached only 0.39 V, and the 1/0.5 switch then lost against the 0.42/4 latch at 1.62 V and 0 C, leaving the sense node at 0.25 V. The coupling capacitors are now 6 by 6 um, the switches 2/0.5 and the latch 0.42/8, which holds the sense node against leakage with ample margin. The re-arm then works at tt, ss and ff on the extracted core (benches spd_up and spd_down).
