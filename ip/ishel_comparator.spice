@@ -73,7 +73,7 @@ xkeep_n starved inverted keep_down VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0
 xkeep_sink keep_down sink_bias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * output inverters
-* The keeper carries starved through the threshold in well under a microsecond, so l=1 is enough against crowbar.
+* Starved crosses the threshold in a few microseconds at 1 kb/s, and the crowbar of l=1 costs under 0.5 nA on average.
 xinvert_p inverted starved VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xinvert_n inverted starved VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 0.5 long to cut leakage at ff and 70 C
