@@ -64,11 +64,11 @@ A call that began 1.9 ms after a 100 us supply ramp from 0 V gave 16 bit errors 
 
 ## DATA stuck high after an SPD change in silence
 
-Stepping SPD in silence moved VOUT by the OTA's offset change times 33, and the tenfold step of ITH moved the threshold element's gate, whose capacitor to the middle node pushed charge into VTH. VTH minus VOUT passed the upper trip point, and because the band of trip points contains zero, DATA then stayed high until a call. The fix re-arms the power-up sequence on each SPD edge. The bias block differentiates SPD and its complement onto two kick nodes, and either dip pulls the ready detector's sense node back to VDD, so RDY falls for about 0.8 ms at tt (0.5 ms at ff, 1.1 ms at ss). While RDY is low, the preamplifier shorts Cf, the threshold ties VTH to VOUT and precharges its gate, and the comparator is held in its DATA-low state. The benches spd_up and spd_down give no DATA edge in silence after either change and no bit error in the call that follows, at tt, ss and ff.
+Stepping SPD in silence moved VOUT by the OTA's offset change times 33, and the tenfold step of ITH moved the threshold element's gate, whose capacitor to the middle node pushed charge into VTH. VTH minus VOUT passed the upper trip point, and because the band of trip points contains zero, DATA then stayed high until a call. The fix re-arms the power-up sequence on each SPD edge. The bias block differentiates SPD and its complement onto two kick nodes, and either dip pulls the ready detector's sense node back to VDD, so RDY falls for about 1.6 ms at tt (1.1 ms at ff, 2.2 ms at ss, on the extracted core). While RDY is low, the preamplifier shorts Cf, the threshold ties VTH to VOUT and precharges its gate, and the comparator is held in its DATA-low state. The benches spd_up and spd_down give no DATA edge in silence after either change and no bit error in the call that follows, at tt, ss and ff.
 
 ## Re-arm switch too weak for the ready latch
 
-In the first attempt the two switches that pull the sense node up were 0.42/1 PMOS devices. They lost against the weak latch XMD3, so the sense node rose only to 0.33 V at tt and RDY never fell. Switches of 1/0.5 overturn the latch at every corner.
+In the first attempt the two switches that pull the sense node up were 0.42/1 PMOS devices. They lost against the weak latch XMD3, so the sense node rose only to 0.33 V at tt and RDY never fell. Switches of 1/0.5 overturned the latch at every corner on the schematic, and the drawn core needed more (see below).
 
 ## VTH drifted above VOUT after power-up at ss
 
