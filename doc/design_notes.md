@@ -16,7 +16,7 @@ An NMOS tailed second stage, driven from the first stage's diode loads, kept onl
 
 ## Hysteresis band straddled zero
 
-With trip points symmetric about zero, an ordinary offset lets DATA rise while VTH recovers in the silence after a call. The INP device of the input pair is 15% wider than the INN device, which puts the trip points near +11 mV and -1 mV of INP minus INN at tt. Silence then holds DATA low after a call at every corner (aftercall benches). The cost is that the band still contains zero, so at a silent power-up the comparator is bistable, and the silent benches set its state by a nodeset. A reset of the comparator by RDY is the open fix for this.
+With trip points symmetric about zero, an ordinary offset lets DATA rise while VTH recovers in the silence after a call. The INP device of the input pair is 15% wider than the INN device, which puts the trip points near +11 mV and -1 mV of INP minus INN at tt. Silence then holds DATA low after a call at every corner (aftercall benches). The cost is that the band still contains zero, so at a silent power-up the comparator is bistable. It is now held in its DATA-low state while RDY is low, on the first stage and on the starved node, and the power-up rows of benches spd_up and spd_down show DATA low with no edge after RDY rises. The silent benches, which start from the operating point, keep their nodeset.
 
 ## Comparator delay at 10 kb/s through the preamplifier's output resistance
 
@@ -24,7 +24,7 @@ Through the preamplifier's output resistance of about 10 MOhm at 10 kb/s, the co
 
 ## Comparator delay at 10 kb/s close to its limit
 
-The whole-chain delay at 10 kb/s was 23.2 us at ss against 25 us, before the extracted layout adds its capacitance. Most of it was in the first stage. Once the input passes the trip point, the node on the off side has to climb about 0.45 V from near ground to the diode level, charged only by the pair current in excess of the cross-coupled device, and that took 10.7 us at ss. Raising ICMP's fast share from 5 to 9.5 nA (XMF2 of 8.5 um) cut it to 8.6 us, less than the current ratio suggests, because the excess current grows only with the preamplifier's output ramp. The copies of the second stage (0.5/2) and its mirror (1/2) were made smaller, which took about 0.8 us off the settling of the mirror node. The delay at ss is now 18.7 us, and the supply current at 10 kb/s is about 341 nA.
+The whole-chain delay at 10 kb/s was 23.2 us at ss against 25 us, before the extracted layout adds its capacitance. Most of it was in the first stage. Once the input passes the trip point, the node on the off side has to climb about 0.45 V from near ground to the diode level, charged only by the pair current in excess of the cross-coupled device, and that took 10.7 us at ss. Raising ICMP's fast share from 5 to 9.5 nA (XMF2 of 8.5 um) cut it to 8.6 us, less than the current ratio suggests, because the excess current grows only with the preamplifier's output ramp. The copies of the second stage (0.5/2) and its mirror (1/2) were made smaller, which took about 0.8 us off the settling of the mirror node. The delay at ss was then 18.7 us on the schematic with estimated wire loads and 22.0 us on the extracted core, and the supply current at 10 kb/s about 341 nA.
 
 ## DATA chatter from the output stage
 
