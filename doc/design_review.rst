@@ -103,3 +103,74 @@ simulation in the first cut of the chain. Bench names are those of ``signoff/ish
      - a row passes falsely
      - Both edges of a one-bit step after the 24-bit preamble, with VTH at the call's mean.
      - ``delay_1k``, ``delay_10k``
+
+Review of the first cut
+-----------------------
+
+The first cut of the chain was reviewed from its netlists and benches, with whole-chain runs of the
+schematic and hand calculations. The cases below carry the benches that now cover them. Where a
+case has a part that comes with the behavioural model, that part is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 10 28 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covering bench
+   * - D1
+     - Stepping SPD in silence moved VOUT by the OTA's offset change times 33 and VTH by about
+       30 mV, so DATA rose and then stayed high until a call.
+     - a false DATA edge in silence, DATA stuck high
+     - Each SPD edge re-arms the power-up sequence through two kick nodes in the bias block. While
+       RDY is low, Cf is shorted, VTH is tied to VOUT, the threshold's gate and followers are
+       precharged, and the comparator is held in its DATA-low state.
+     - ``spd_up``, ``spd_down`` (edges in silence after each change, bit errors of the call at the
+       new speed, every corner)
+   * - D2
+     - The comparator had no reset, so a DATA-high start after power-up stayed high. The silent
+       benches hid this with a nodeset.
+     - DATA stuck high after power-up
+     - The comparator is held in its DATA-low state while RDY is low, on its first stage and on the
+       starved node. The power-up benches start from a 100 us ramp with no nodeset.
+     - ``spd_up`` and ``spd_down`` (powerup_high and powerup_edges rows at each speed); the silent
+       benches keep their nodeset
+   * - D3
+     - The 10 kb/s delay was 23.2 us at ss against 25 us before the extraction added capacitance
+       to the comparator's slow nodes.
+     - costs margin
+     - ICMP's fast share raised from 5 to 9.5 nA and the second stage made smaller. The delay rows
+       are judged on the extracted core.
+     - ``delay_10k``, ``delay_1k`` (extracted core in the whole chain)
+   * - D4
+     - A 20 mV step of the envelope holds VOUT away from VTH for more than 290 ms at 10 kb/s, tt.
+     - a deaf receiver after a blocker
+     - None in the circuit. The recovery time is to be measured by a recorded make target and
+       stated among the datasheet's limitations, which comes with the behavioural model.
+     - not built yet
+   * - D5
+     - A 20 mV call at 1 kb/s gave a DATA glitch of 1.1 us, and the call benches, which sample DATA
+       at mid-chip, could not see it.
+     - extra DATA edges into the correlator
+     - The starved inverter's switches moved to the rails, both sides starved, and the DATA kick
+       capacitor replaced by a keeper that latches the starved node by DC current. In the drawn
+       comparator the output nets run far from second and INN.
+     - extra_edges rows of ``function``, ``detect_1k``, ``detect_10k``, ``detect_20mv_1k``,
+       ``detect_20mv_10k``, ``delay_1k``, ``delay_10k``, ``spd_up`` and ``spd_down``, and the 20 mV
+       detection rows, every corner
+   * - D6
+     - At a -3 sigma comparator offset the upper trip point is about 5.8 to 7.3 mV, near five
+       times the comparator-input noise, so a false edge in 1000 silent bit times is likely.
+     - a false DATA edge in silence for the 3-sigma tail
+     - Not taken in the circuit: the 10 kb/s delay on the extracted core leaves too little margin
+       for larger first-stage devices. The whole-chain mismatch bench covers the spread without
+       noise.
+     - ``mismatch_10k`` (30 samples at tt); the long silent records with noise at both 3-sigma trip
+       points come with the model
+   * - D7
+     - The narrowest low chip of DATA at 10 kb/s and ss was 0.44 of a chip, and no row covered it.
+     - costs the correlator's sampling margin
+     - Stated in the datasheet.
+     - the call benches print narrowest_chip

@@ -17,9 +17,15 @@ REFERENCE_NOMINAL = {"1k": 2e-9, "10k": 19e-9}
 MIDBAND = {"1k": 100.0, "10k": 1000.0}
 
 
-def reference_nominal(speed, temperature):
-    """The IPRE output at 27 C, scaled as the beta multiplier's PTAT current to the run's temperature."""
-    return REFERENCE_NOMINAL[speed] * (temperature + 273.15) / 300.15
+# Sheet resistance of res_xhigh_po at each resistor corner of the kit, in ohms a square
+SHEET = {"typ": 2000.0, "high": 2300.0, "low": 1700.0}
+
+
+def reference_nominal(speed, temperature, res="typ"):
+    """The IPRE output at 27 C, scaled as the beta multiplier's current, UT over R, to the run's corner."""
+    if res not in SHEET:
+        raise WaveError(f"unknown resistor corner {res}")
+    return REFERENCE_NOMINAL[speed] * (temperature + 273.15) / 300.15 * SHEET["typ"] / SHEET[res]
 
 
 def corner_value(given, variable, what):
@@ -37,6 +43,14 @@ def supply(args):
 
 def temperature(args):
     return corner_value(args.temp, "SIGNOFF_TEMP", "temperature")
+
+
+def resistor_corner(args):
+    if args.res is not None:
+        return args.res
+    if "SIGNOFF_RES" not in os.environ:
+        raise WaveError("no resistor corner: give it on the command line or run under signoff")
+    return os.environ["SIGNOFF_RES"]
 
 
 def figure(name, value):
@@ -142,7 +156,7 @@ def run_silent(args):
     if start_level is None:
         raise WaveError(f"DATA starts at {data[0]:.3f} V, within 10% of neither rail")
     current = float(np.mean(np.abs(waves[args.current][:5])))
-    nominal = reference_nominal(args.speed, temperature(args))
+    nominal = reference_nominal(args.speed, temperature(args), resistor_corner(args))
     if abs(current - nominal) > 0.3 * nominal:
         raise WaveError(f"reference output {current * 1e9:.3f} nA is not within 30% of {nominal * 1e9:g} nA")
     window = 32 * stimulus.BIT_TIME[args.speed]
@@ -235,7 +249,7 @@ def run_startup(args):
     # Take the median over 20 us, so that the displacement current of a switching edge on the IPRE line,
     # which a 2 us time step can hold for one sample, is not taken for the reference's current.
     time, current = measure.running_median(waves.scale, np.abs(waves[args.current]), 20e-6)
-    settle, final = measure.settle_time(time, current, args.ramp_end, reference_nominal("1k", temperature(args)))
+    settle, final = measure.settle_time(time, current, args.ramp_end, reference_nominal("1k", temperature(args), resistor_corner(args)))
     note(f"final reference output {final * 1e9:.3f} nA")
     figure(args.figure, settle * 1e3)
     ready = crossings(waves.scale, waves["v(rdy)"], supply(args) / 2, +1)
@@ -334,6 +348,7 @@ def main(argv=None):
     parser.add_argument("--dir", type=Path, default=Path(os.environ.get("SIGNOFF_DIR", ".")))
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--temp", type=float)
+    parser.add_argument("--res", choices=sorted(SHEET))
     commands = parser.add_subparsers(dest="command", required=True)
     data = ("--data", {"default": "v(data)"})
     ramp = ("--ramp-end", {"type": float, "default": 100e-6})

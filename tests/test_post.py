@@ -11,7 +11,7 @@ VDD = 1.8
 
 
 def run(capsys, *argv):
-    code = post.main(["--vdd", str(VDD), "--temp", "27", *argv])
+    code = post.main(["--vdd", str(VDD), "--temp", "27", "--res", "typ", *argv])
     return code, capsys.readouterr()
 
 
@@ -137,8 +137,16 @@ def test_noise_divides_by_gain(tmp_path, capsys):
 def test_silent_reference_check_follows_temperature(tmp_path, capsys):
     silent_file(tmp_path, 0.0, 2.7e-9)
     argv = ["--dir", str(tmp_path), "silent", "1k", "silent_1k.data_edges", "--file", "s.txt"]
-    assert post.main(["--vdd", "1.98", "--temp", "70", *argv]) == 0
-    assert post.main(["--vdd", "1.98", "--temp", "0", *argv]) == 1
+    assert post.main(["--vdd", "1.98", "--temp", "70", "--res", "typ", *argv]) == 0
+    assert post.main(["--vdd", "1.98", "--temp", "0", "--res", "typ", *argv]) == 1
+    capsys.readouterr()
+
+
+def test_silent_reference_check_follows_the_resistor_corner(tmp_path, capsys):
+    silent_file(tmp_path, 0.0, 2.6e-9)
+    argv = ["--dir", str(tmp_path), "silent", "1k", "silent_1k.data_edges", "--file", "s.txt"]
+    assert post.main(["--vdd", "1.98", "--temp", "0", "--res", "low", *argv]) == 0
+    assert post.main(["--vdd", "1.98", "--temp", "0", "--res", "high", *argv]) == 1
     capsys.readouterr()
 
 

@@ -8,7 +8,7 @@ The beta multiplier gave 7.4 nA a branch with the planned 12 MOhm at tt. The pai
 
 ## IPRE check failed at the fast corner
 
-The silent and start-up benches refused the ff corner, because the IPRE output was 2.73 nA against a fixed 2 nA nominal with a 30% band. The reference is PTAT by design, so at 70 C it runs 14% high before the low res corner adds its share. The benches now scale the nominal with absolute temperature, and the 30% band then holds at every corner (0.91 of nominal at ss and 0 C, 1.19 at ff and 70 C).
+The silent and start-up benches refused the ff corner, because the IPRE output was 2.73 nA against a fixed 2 nA nominal with a 30% band. The reference is PTAT by design, so at 70 C it runs 14% high before the low res corner adds its share. The benches now scale the nominal with absolute temperature, and the 30% band then holds at every corner (0.91 of nominal at ss and 0 C, 1.19 at ff and 70 C). The crossing of ff at 1.98 V and 0 C with low resistors then failed the same check at 1.46 of nominal, because the check ignored the resistor corner. The nominal now also scales with the inverse of the kit's sheet resistance at the run's resistor corner (1700, 2000 or 2300 ohms a square), which puts that crossing at 1.24 of nominal.
 
 ## Comparator second stage had no headroom
 
