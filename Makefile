@@ -3,8 +3,10 @@
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CROSSINGS := ss_1v62_70c ss_1v98_0c ff_1v62_70c ff_1v98_0c ss_rc_low ff_rc_high
+CROSSING_BENCHES := startup preamp stability threshold offset
 
-.PHONY: all build stimuli test signoff demo clean
+.PHONY: all build stimuli test signoff demo crossings clean
 
 all: build test
 
@@ -27,6 +29,20 @@ signoff: build
 demo: build
 	signoff sim signoff/ishel.toml function --corner tt
 	@grep "^post" build/signoff/ishel.sim.function/spec/function/tt/post.log
+
+# Runs the crossings one at a time, outside CI, and keeps going past a failed run so that the table shows it.
+crossings: build
+	@rm -rf build/crossings
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do \
+		for bench in $(CROSSING_BENCHES); do \
+			echo "crossings: running $$bench at $$corner"; \
+			signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 -j 1 \
+				--out build/crossings/$$bench.$$corner > build/crossings/$$bench.$$corner.log 2>&1 || true; \
+			grep "^$$bench $$corner: " build/crossings/$$bench.$$corner.log || echo "crossings: no summary line"; \
+		done; \
+	done
+	$(PYTHON) doc/crossings.py --corners $(CROSSINGS) --benches $(CROSSING_BENCHES)
 
 clean:
 	rm -rf build

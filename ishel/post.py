@@ -50,17 +50,25 @@ def note(text):
     sys.stdout.flush()
 
 
+def call_errors(name, time, data, vdd):
+    """Bit errors of a named call and its chain delay, noting the bits sent and received."""
+    schedule = stimulus.calls()[name]
+    errors, delay, received = judge(schedule, time, data, vdd)
+    sent = "".join(str(bit) for bit in (schedule.chips[2 * b] for b in schedule.judged))
+    got = "".join("x" if pair[0] == pair[1] else str(pair[0]) for pair in received)
+    note(f"{name}: chain delay {delay * 1e6:.1f} us, sent {sent}, received {got}")
+    return errors, delay
+
+
 def run_call(args):
     """Bit errors of one call."""
+    vdd = supply(args)
     schedule = stimulus.calls()[args.call]
     waves = read(args.dir / args.file)
     time, data = waves.scale, waves[args.data]
-    errors, delay, received = judge(schedule, time, data, supply(args))
-    sent = "".join(str(bit) for bit in (schedule.chips[2 * b] for b in schedule.judged))
-    got = "".join("x" if pair[0] == pair[1] else str(pair[0]) for pair in received)
-    note(f"{args.call}: chain delay {delay * 1e6:.1f} us, sent {sent}, received {got}")
+    errors, delay = call_errors(args.call, time, data, vdd)
     figure(args.figure, errors)
-    edge_figures(schedule, time, data, supply(args) / 2, *judged_span(schedule, delay))
+    edge_figures(schedule, time, data, vdd / 2, *judged_span(schedule, delay))
 
 
 def edge_figures(schedule, time, data, threshold, start, stop, expected):
@@ -249,20 +257,43 @@ def run_preamp(args):
         figure(f"up_{speed}_khz", upper / 1e3)
 
 
-def run_aftercall(args):
-    """DATA edges in the silence after a call, and whether DATA ends high."""
-    vdd = supply(args)
-    schedule = stimulus.calls()[args.call]
-    waves = read(args.dir / args.file)
-    time, data = waves.scale, waves["data"]
+def after_call(schedule, time, data, vdd):
+    """DATA edges from one chip time after a call's last chip to the end of the record, and its final rail."""
+    if time[-1] < schedule.stop:
+        raise WaveError(f"record ends at {time[-1] * 1e3:g} ms,"
+                        f" before the silence ends at {schedule.stop * 1e3:g} ms")
     start = schedule.chip_start(len(schedule.chips)) + schedule.chip_time
     edges = measure.count_edges(time, data, vdd / 2, start, time[-1])
     final = measure.near_rail(data[-1], vdd)
     if final is None:
         raise WaveError(f"DATA ends at {data[-1]:.3f} V, within 10% of neither rail")
+    return edges, start, final
+
+
+def run_aftercall(args):
+    """DATA edges in the silence after a call, and whether DATA ends high."""
+    schedule = stimulus.calls()[args.call]
+    waves = read(args.dir / args.file)
+    edges, start, final = after_call(schedule, waves.scale, waves["data"], supply(args))
     gap = waves["vout"][-1] - waves["vth"][-1]
     note(f"{args.call}: {edges} edges after {start * 1e3:g} ms, DATA ends {'high' if final else 'low'}, "
          f"VOUT - VTH at the end {gap * 1e3:.2f} mV")
+    figure("data_edges", edges)
+    figure("data_high", final)
+
+
+def run_mismatch(args):
+    """Bit errors of a call and DATA edges in the silence after it, for one mismatch sample."""
+    vdd = supply(args)
+    schedule = stimulus.calls()[args.call]
+    waves = read(args.dir / args.file)
+    time, data = waves.scale, waves[args.data]
+    errors, delay = call_errors(args.call, time, data, vdd)
+    figure("bit_errors", errors)
+    edge_figures(schedule, time, data, vdd / 2, *judged_span(schedule, delay))
+    edges, start, final = after_call(schedule, time, data, vdd)
+    note(f"seed {os.environ.get('SIGNOFF_SEED', 'not set')}: {errors} bit errors, {edges} edges after "
+         f"{start * 1e3:g} ms, DATA ends {'high' if final else 'low'}")
     figure("data_edges", edges)
     figure("data_high", final)
 
@@ -311,6 +342,8 @@ def main(argv=None):
         ("threshold", run_threshold, [], [("--file", {"default": "threshold.txt"})]),
         ("preamp", run_preamp, [], [("--file", {"default": "preamp.txt"})]),
         ("aftercall", run_aftercall, ["call"], [("--file", {"default": "aftercall.txt"})]),
+        ("mismatch", run_mismatch, ["call"],
+         [("--file", {"default": "mismatch.txt"}), ("--data", {"default": "data"})]),
         ("headroom", run_headroom, [], [("--file", {"default": "run.log"}), ("--expect", {"type": int, "default": 30})]),
     ):
         command = commands.add_parser(name)

@@ -1,0 +1,28 @@
+* whole-chain mismatch bench at 10k
+* A 2 mV call then 40 silent bit times, run once for each fixed-seed mismatch sample.
+.include ../ip/ishel_top.spice
+.include stim/aftercall_10k.inc
+
+* supplies
+vdd vdd 0 {vdd}
+vbuf vbuf 0 {vdd}
+
+* detector model
+rdet aftercall_10k env 100k
+cenv env 0 1p
+
+xdut vdd 0 env vdd data ishel_top
+xbuf data 0 0 vbuf vbuf out sky130_fd_sc_hd__buf_1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(data) v(xdut.vout) v(xdut.vth)
+tran 0.2u 8.4m 0 0.2u
+let vout = v(xdut.vout)
+let vth = v(xdut.vth)
+let data = v(data)
+wrdata mismatch.txt data vout vth
+.endc
+.end
