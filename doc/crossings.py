@@ -157,6 +157,10 @@ def table(header, lines):
     return "\n".join(text)
 
 
+def git(*words):
+    return subprocess.run(["git", *words], capture_output=True, text=True, check=True).stdout.strip()
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the crossings table from the runs of make crossings.")
     parser.add_argument("--corners", nargs="+", required=True)
@@ -169,7 +173,9 @@ def main(argv=None):
     if unknown:
         sys.exit(f"crossings: {CONFIG} has no corner {', '.join(unknown)}")
     pending = pending_rows()
-    commit = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True).stdout.strip()
+    commit = git("log", "-1", "--format=%h", "--", "ip", "benches")
+    if git("status", "--porcelain", "--", "ip", "benches"):
+        commit += " with uncommitted changes"
 
     # Collect each bench's rows and results
     lines, misses = [], []
@@ -200,15 +206,11 @@ process with high supply and heat. The crossings below take the other ends of th
 temperature ranges, and the passives against the process, for the shortest bench of each block. They
 are run once before the corners are closed, and never in CI.
 
-| crossing | process | supply | temperature | res | cap |
-|---|---|---|---|---|---|
-""" + "\n".join("| " + " | ".join(line) + " |" for line in definitions) + f"""
+""" + table(["crossing", "process", "supply", "temperature", "res", "cap"], definitions) + """
 
 ## Benches
 
-| block | bench |
-|---|---|
-""" + "\n".join(f"| {BLOCKS.get(bench, bench)} | {bench} |" for bench in args.benches) + f"""
+""" + table(["block", "bench"], [[BLOCKS.get(bench, bench), bench] for bench in args.benches]) + f"""
 
 The comparator is judged by its offset bench without mismatch rather than by the hysteresis bench,
 because the offset bench simulates the comparator and its bias alone in about 6 s against about 140 s,
@@ -218,17 +220,24 @@ bound of the offset row ({limit_text(offset)}), which the specification judges a
 
 ## Results
 
-Every figure comes from the schematic (transistors with junction areas and estimated wire loads), at
-design commit {commit}. You make them with `make crossings`, which runs `{command}` for each bench
-and crossing, one at a time, and then this table's generator. A missed figure is marked, and a row that
-the project's open items already list at every corner is marked pending.
+Every figure comes from the schematic (transistors with junction areas and estimated wire loads) of
+the circuits and benches at commit {commit}. The table was made by `make crossings`, which runs the
+command below for each bench and crossing, one at a time, and then writes this file. The whole-chain
+benches and the hysteresis bench are not run at the crossings.
+
+```
+{command}
+```
+
+A missed figure is marked, and a row that the project's open items already list is marked pending.
 
 """ + table(["bench", "row (unit)", "limit", *args.corners, "result"], lines) + "\n"
 
     if misses:
         text += "\n## Misses\n\n"
         text += table(["row", "crossing", "figure", "open item"], [
-            [row["name"], corner, "no figure: " + reason if value is None else f"{value:.4g} {row.get('unit', '')}",
+            [row["name"], corner, "no figure: " + reason.split("; see ")[0] if value is None
+             else f"{value:.4g} {row.get('unit', '')}",
              "listed" if row["name"] in pending else "not listed"]
             for row, corner, value, reason in misses]) + "\n"
     else:
@@ -236,7 +245,9 @@ the project's open items already list at every corner is marked pending.
 
     OUT.write_text(text)
     print(f"crossings: wrote {OUT} ({len(lines)} lines, {len(misses)} misses)")
-    return 0
+
+    # Fail on any miss, so that the make target does too once the table is written
+    return 1 if misses else 0
 
 
 if __name__ == "__main__":
