@@ -1,16 +1,17 @@
 # ISHEL build and checks
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CROSSINGS := ss_1v62_70c ss_1v98_0c ff_1v62_70c ff_1v98_0c ss_rc_low ff_rc_high
 CROSSING_BENCHES := startup preamp stability threshold offset
 
-.PHONY: all build stimuli test signoff demo crossings clean
+.PHONY: all build stimuli test signoff demo crossings clean layout
 
 all: build test
 
-build: stimuli
+build: stimuli layout
 
 stimuli:
 	$(PYTHON) -m ishel.stimulus build/stim
@@ -29,6 +30,9 @@ signoff: build
 demo: build
 	signoff sim signoff/ishel.toml function --corner tt
 	@grep "^post" build/signoff/ishel.sim.function/spec/function/tt/post.log
+
+layout:
+	$(PYTHON_EXE) layout/core.py build/layout
 
 # Runs the crossings one at a time, outside CI, and keeps going past a failed run so that the table shows it.
 crossings: build

@@ -39,14 +39,14 @@ XCS start VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * ready detector and latch
 * XCD holds sense at VDD through the supply ramp. Once XMD1 lets go, XMD2 discharges
-* XCD, which delays RDY by about 0.9 ms so that the preamplifier settles and the threshold's
+* XCD, which delays RDY by about 1.6 ms so that the preamplifier settles and the threshold's
 * gate capacitor is charged before the resets are released.
 * 4/1 lets go only after XMS1 is off
 XMD1 sense start VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 0.5 nA discharges XCD
 XMD2 sense ng VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* 0.29 pF sets the RDY delay
-XCD sense VDD sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* 0.55 pF sets the RDY delay
+XCD sense VDD sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5
 * weak latch, loses to XMD1 during the ramp
 XMD3 sense settled VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -108,29 +108,5 @@ XMF3 ith_fast ng VSS VSS sky130_fd_pr__nfet_01v8 w=2.45 l=8 ad=0.7105 as=0.7105 
 XMW1 IPRE SPD ipre_fast VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMW2 ICMP SPD icmp_fast VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMW3 ITH SPD ith_fast VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* wire loads
-cw_pg pg VSS 5f
-cw_ng ng VSS 5f
-cw_rs rs VSS 2f
-cw_res1 res1 VSS 2f
-cw_res2 res2 VSS 2f
-cw_res3 res3 VSS 2f
-cw_res4 res4 VSS 2f
-cw_res5 res5 VSS 2f
-cw_res6 res6 VSS 2f
-cw_start start VSS 3f
-cw_start_mid start_mid VSS 1f
-cw_sense sense VSS 3f
-cw_settled settled VSS 3f
-cw_settled_b settled_b VSS 3f
-cw_spd_b spd_b VSS 2f
-cw_kick_rise kick_rise VSS 2f
-cw_kick_fall kick_fall VSS 2f
-cw_vcm_gate vcm_gate VSS 3f
-cw_vcm_mid vcm_mid VSS 2f
-cw_ipre_fast ipre_fast VSS 2f
-cw_icmp_fast icmp_fast VSS 2f
-cw_ith_fast ith_fast VSS 2f
 
 .ends ishel_bias
