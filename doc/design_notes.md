@@ -16,11 +16,23 @@ An NMOS tailed second stage, driven from the first stage's diode loads, kept onl
 
 ## Hysteresis band straddled zero
 
-With trip points symmetric about zero, an ordinary offset lets DATA rise while VTH recovers in the silence after a call. The INP device of the input pair is 15% wider than the INN device, which puts the trip points near +11 mV and -1 mV of INP minus INN at tt. Silence then holds DATA low after a call at every corner (aftercall benches). The cost is that the band still contains zero, so at a silent power-up the comparator is bistable, and the silent benches set its state by a nodeset. A reset of the comparator by RDY is the open fix for this.
+With trip points symmetric about zero, an ordinary offset lets DATA rise while VTH recovers in the silence after a call. The INP device of the input pair is 15% wider than the INN device, which puts the trip points near +11 mV and -1 mV of INP minus INN at tt. Silence then holds DATA low after a call at every corner (aftercall benches). The cost is that the band still contains zero, so at a silent power-up the comparator is bistable. It is now held in its DATA-low state while RDY is low, on the first stage and on the starved node, and the power-up rows of benches spd_up and spd_down show DATA low with no edge after RDY rises. The silent benches, which start from the operating point, keep their nodeset.
 
 ## Comparator delay at 10 kb/s through the preamplifier's output resistance
 
 Through the preamplifier's output resistance of about 10 MOhm at 10 kb/s, the comparator's rising delay was 15.5 us at tt against the 12 us share in the plan, because the first stage's node capacitance grows with load area. The diode loads were kept at 14 um2 instead of about 30 um2. The whole-chain delay at 10 kb/s is 21 us at ss (limit 25 us).
+
+## Comparator delay at 10 kb/s close to its limit
+
+The whole-chain delay at 10 kb/s was 23.2 us at ss against 25 us, before the extracted layout adds its capacitance. Most of it was in the first stage. Once the input passes the trip point, the node on the off side has to climb about 0.45 V from near ground to the diode level, charged only by the pair current in excess of the cross-coupled device, and that took 10.7 us at ss. Raising ICMP's fast share from 5 to 9.5 nA (XMF2 of 8.5 um) cut it to 8.6 us, less than the current ratio suggests, because the excess current grows only with the preamplifier's output ramp. The copies of the second stage (0.5/2) and its mirror (1/2) were made smaller, which took about 0.8 us off the settling of the mirror node. The delay at ss was then 18.7 us on the schematic with estimated wire loads and 22.0 us on the extracted core, and the supply current at 10 kb/s about 341 nA.
+
+## DATA chatter from the output stage
+
+The starved inverter had its switches on the starved node, and only the head was starved. When DATA kicked starved through the xkick capacitor, the channel charge of the switches moved second by about 20 mV, while the output stage's only hysteresis came from the kick and was about 0.15 V. An unstarved NMOS switch could then pull starved back after a kick. A Schmitt version that switched extra head current with the state kept the switches on starved, raised the kick on second to 40 to 140 mV and left a window of 0.16 V at ss and 10 kb/s, so it was dropped. The switches now sit at the rails, and the saturated starving devices on starved screen second, which moves by a few mV at an edge. Both sides are starved, the head with about 8 ICMP and the foot with about 3.
+
+## Extra DATA edges from the capacitive kick
+
+With the screened inverter and xkick still in place, the function bench at 10 kb/s, tt, gave up to 18 extra DATA edges of 0.1 to 1.4 us. DATA paused mid-swing while its slope through xkick cancelled the foot current on starved. That state is unstable, but the simulator's implicit integration holds it over steps far longer than the loop's nanosecond time constant, and a maximum step of 0.2 us still left one pair. The capacitor was replaced by a keeper from inverted, starved to one ICMP each way, which latches starved by DC current and gives the output stage a hysteresis of 0.1 to 0.3 V on second. The function bench then gave no extra edge.
 
 ## Threshold element walked off the mean on large envelopes
 
@@ -52,11 +64,11 @@ A call that began 1.9 ms after a 100 us supply ramp from 0 V gave 16 bit errors 
 
 ## DATA stuck high after an SPD change in silence
 
-Stepping SPD in silence moved VOUT by the OTA's offset change times 33, and the tenfold step of ITH moved the threshold element's gate, whose capacitor to the middle node pushed charge into VTH. VTH minus VOUT passed the upper trip point, and because the band of trip points contains zero, DATA then stayed high until a call. The fix re-arms the power-up sequence on each SPD edge. The bias block differentiates SPD and its complement onto two kick nodes, and either dip pulls the ready detector's sense node back to VDD, so RDY falls for about 0.8 ms at tt (0.5 ms at ff, 1.1 ms at ss). While RDY is low, the preamplifier shorts Cf, the threshold ties VTH to VOUT and precharges its gate, and the comparator is held in its DATA-low state. The benches spd_up and spd_down give no DATA edge in silence after either change and no bit error in the call that follows, at tt, ss and ff.
+Stepping SPD in silence moved VOUT by the OTA's offset change times 33, and the tenfold step of ITH moved the threshold element's gate, whose capacitor to the middle node pushed charge into VTH. VTH minus VOUT passed the upper trip point, and because the band of trip points contains zero, DATA then stayed high until a call. The fix re-arms the power-up sequence on each SPD edge. The bias block differentiates SPD and its complement onto two kick nodes, and either dip pulls the ready detector's sense node back to VDD, so RDY falls for about 1.6 ms at tt (1.1 ms at ff, 2.2 ms at ss, on the extracted core). While RDY is low, the preamplifier shorts Cf, the threshold ties VTH to VOUT and precharges its gate, and the comparator is held in its DATA-low state. The benches spd_up and spd_down give no DATA edge in silence after either change and no bit error in the call that follows, at tt, ss and ff.
 
 ## Re-arm switch too weak for the ready latch
 
-In the first attempt the two switches that pull the sense node up were 0.42/1 PMOS devices. They lost against the weak latch XMD3, so the sense node rose only to 0.33 V at tt and RDY never fell. Switches of 1/0.5 overturn the latch at every corner.
+In the first attempt the two switches that pull the sense node up were 0.42/1 PMOS devices. They lost against the weak latch XMD3, so the sense node rose only to 0.33 V at tt and RDY never fell. Switches of 1/0.5 overturned the latch at every corner on the schematic, and the drawn core needed more (see below).
 
 ## VTH drifted above VOUT after power-up at ss
 
@@ -65,3 +77,7 @@ In silence after power-up at ss and 1 kb/s, VTH rose to 11 mV above VOUT about 8
 ## Reference current kicked by RDY in the drawn bias block
 
 With the drawn bias block in the chain, the start-up figure at tt rose from 0.15 ms to 1.65 ms, the instant at which RDY rose. The channel tracks of RDY and settled ran beside the NMOS mirror gate ng, with about 4 fF and 3 fF of coupling, and the IPRE sample at the RDY edge reached 1.7 to 4.4 times its settled value. The layout script now places ng and pg between the supply tracks in every channel and on the spine, with the ready and SPD nets at the far side, which leaves under 0.6 fF from any switching net to ng or pg. A spike of one sample remained at the RDY edge, which a finer time step showed to be a displacement current of about 0.1 us on the IPRE line, not a change of the reference's current. The start-up figure therefore takes the median of the current over 20 us.
+
+## SPD re-arm lost at ss on the drawn bias block
+
+With the drawn bias block, an SPD change at ss no longer pulled RDY low. The kick nodes carry about 10 fF of wiring each, so the dip reached only 0.39 V, and the 1/0.5 switch then lost against the 0.42/4 latch at 1.62 V and 0 C, leaving the sense node at 0.25 V. The coupling capacitors are now 6 by 6 um, the switches 2/0.5 and the latch 0.42/8, which holds the sense node against leakage with ample margin. The re-arm then works at tt, ss and ff on the extracted core (benches spd_up and spd_down).
