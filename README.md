@@ -1,6 +1,6 @@
 # ISHEL
 
-ISHEL is a nanowatt wake-up receiver baseband on SKY130. It takes the envelope of an on-off-keyed, Manchester-coded wake-up call from a passive detector and slices it into the digital chip stream DATA for an address correlator. A 2 mV-peak envelope is sliced without error at 45 nA (1 kb/s) or 287 nA (10 kb/s). The pin SPD selects 1 kb/s (low) or 10 kb/s (high). Every block is a hand-written transistor-level SPICE subcircuit on nfet_01v8, pfet_01v8, res_xhigh_po and cap_mim_m3_1.
+ISHEL is a nanowatt wake-up receiver baseband on SKY130. It takes the envelope of an on-off-keyed, Manchester-coded wake-up call from a passive detector and slices it into the digital chip stream DATA for an address correlator. A 2 mV-peak envelope is sliced without error at 50 nA (1 kb/s) or 346 nA (10 kb/s). The pin SPD selects 1 kb/s (low) or 10 kb/s (high). Every block is a hand-written transistor-level SPICE subcircuit on nfet_01v8, pfet_01v8, res_xhigh_po and cap_mim_m3_1.
 
 ```
            100k                 ishel_preamp               ishel_threshold
@@ -13,7 +13,7 @@ ISHEL is a nanowatt wake-up receiver baseband on SKY130. It takes the envelope o
                                                        |                        |
                   ishel_comparator              INN <--+           INP <--------+
                   (PMOS pair, cross-coupled NMOS loads, skewed hysteresis) --> starved output --> DATA
- ishel_bias: beta multiplier, start-up leg, VCM, RDY, IPRE ICMP ITH current sinks with SPD-switched fast shares
+ ishel_bias: beta multiplier, start-up leg, VCM, RDY (re-armed on each SPD edge), IPRE ICMP ITH sinks with SPD-switched fast shares
 ```
 
 The preamplifier inverts with a gain of 30 dB, so VOUT falls during an on chip. VTH is the running mean of VOUT, and DATA is high during an on chip.
@@ -30,27 +30,31 @@ The preamplifier inverts with a gain of 30 dB, so VOUT falls during an on chip. 
 
 ## Results
 
-Figures come from `signoff sim signoff/ishel.toml BENCH --corner CORNER` runs of the schematic (transistors with junction areas and estimated wire loads), at tt (1.8 V, 27 C), ss (1.62 V, 0 C) and ff (1.98 V, 70 C). The worst corner is given where a row holds at every corner. The core is not drawn yet, so no figure here is from an extracted layout, and the model rows are not built yet.
+The comparator and the bias reference form the drawn core. Its layout is drawn by layout/core.py and checked by `signoff run signoff/core.toml`, and every whole-chain bench simulates the two cells as Magic extracted them (capacitance only), with the preamplifier and the threshold as schematics with estimated wire loads. The figures below come from the `signoff run signoff/ishel.toml` of one `.ci/run` on a clean clone of commit 7f2bb63, at tt (1.8 V, 27 C), ss (1.62 V, 0 C) and ff (1.98 V, 70 C). The worst corner is given where a row holds at every corner. The model rows are not built yet.
 
-| row | limit | figure | where |
-|---|---|---|---|
-| function, 16-bit word at 2 mV, both speeds | 0 errors | 0 | tt |
-| detection, 32 bits at 2 mV, 1 kb/s | 0 errors | 0 | tt, ss, ff |
-| detection, 32 bits at 2 mV, 10 kb/s | 0 errors | 0 | tt, ss, ff |
-| detection, 32 bits at 1 mV, 1 kb/s (stretch) | 0 errors | 0 | tt, ss, ff |
-| silent input, 1 kb/s and 10 kb/s | 0 edges | 0 | tt, ss, ff |
-| propagation delay, 1 kb/s | 250 us | 138 us | worst at ss |
-| propagation delay, 10 kb/s | 25 us | 23.2 us | worst at ss |
-| supply current, 1 kb/s | 60 nA | 45.1 nA | tt |
-| supply current, 10 kb/s | 400 nA | 287 nA | tt |
-| input-referred noise, 1 kb/s | 60 uVrms (stretch 40) | 39.7 uVrms | tt |
-| comparator offset, mean plus 3 sigma, 30 samples | 12 mV | 9.8 mV | tt |
-| hysteresis over input noise, 1 kb/s | at least 6 | 8.7 | worst at ff |
-| hysteresis over input noise, 10 kb/s | at least 6 | 10.3 | worst at ff |
-| start-up to within 10% of final current | 1 ms | 0.17 ms | worst at ss |
-| preamplifier phase margin, 1 kb/s and 10 kb/s | 60 deg | 79.4 deg | worst at ss |
+| row | limit | figure | where | source |
+|---|---|---|---|---|
+| function, 16-bit word at 2 mV, both speeds | 0 errors | 0 | tt | extracted core |
+| detection, 32 bits at 2 mV, 1 kb/s and 10 kb/s | 0 errors | 0 | tt, ss, ff | extracted core |
+| detection, 32 bits at 20 mV, 1 kb/s and 10 kb/s | 0 errors | 0 | tt, ss, ff | extracted core |
+| detection, 32 bits at 1 mV, 1 kb/s (stretch) | 0 errors | 0 | tt, ss, ff | extracted core |
+| DATA edges beyond one an envelope edge, every call and step | 0 | 0 | tt, ss, ff | extracted core |
+| silent input, 1 kb/s and 10 kb/s | 0 edges | 0 | tt, ss, ff | extracted core |
+| power-up in silence, DATA edges after RDY rises, both speeds | 0 | 0 | tt, ss, ff | extracted core |
+| SPD change in silence, DATA edges, then a call at the new speed | 0 edges, 0 errors | 0, 0 | tt, ss, ff | extracted core |
+| call and silence at 10 kb/s, 30 mismatch samples | 0 errors, 0 edges | 0, 0 | tt, ss | extracted core |
+| propagation delay, 1 kb/s | 250 us | 174 us | worst at ss | extracted core |
+| propagation delay, 10 kb/s | 25 us | 22.1 us | worst at ss | extracted core |
+| supply current, 1 kb/s | 60 nA | 49.8 nA | tt | extracted core |
+| supply current, 10 kb/s | 400 nA | 346 nA | tt | extracted core |
+| input-referred noise, 1 kb/s | 60 uVrms (stretch 40) | 38.4 uVrms | tt | schematic preamplifier, extracted core |
+| comparator offset, mean plus 3 sigma, 30 samples | 12 mV | 9.2 mV | tt | extracted comparator |
+| hysteresis over input noise, 1 kb/s | at least 6 | 7.6 | worst at ff | extracted comparator |
+| hysteresis over input noise, 10 kb/s | at least 6 | 10.6 | worst at ff | extracted comparator |
+| start-up to within 10% of final current | 1 ms | 0.20 ms | worst at ss | extracted bias |
+| preamplifier phase margin, 1 kb/s and 10 kb/s | 60 deg | 80.0 deg | worst at ss | schematic |
 
-The comparator's offset row includes a designed skew of about +5 mV of its trip points, which keeps DATA low in silence. The datasheet in doc/datasheet.md gives the block figures, and signoff/pending lists what is not met or not built yet.
+The comparator's offset row includes a designed skew of about +5 mV of its trip points, which keeps DATA low in silence. Both configurations ended as follows in that run: signoff/core.toml with SIGNOFF PASS, and signoff/ishel.toml with SIGNOFF OPEN, because the five model rows and the 8 mV threshold-tracking row are open. signoff/pending lists these and every other item that is not built yet. The datasheet in doc/datasheet.md gives the block figures, doc/layout.md the drawn core, and doc/crossings.md the runs at the crossings of the supply and temperature ranges.
 
 ## Use
 
@@ -68,7 +72,9 @@ make test
 make signoff
 ```
 
-CI runs `bash .ci/run`, which installs the packages, builds the stimuli, runs `make test`, runs `signoff run` on each configuration in signoff/ and prints signoff/pending.
+CI runs `bash .ci/run`, which installs the packages, builds the stimuli and the layout, runs `make test`, runs `signoff run` on each configuration in signoff/ and prints signoff/pending. It takes about 37 minutes on 8 cores, most of it in the 60 mismatch samples.
+
+`make crossings` runs outside CI. It runs each block's shortest bench at the crossings of the supply and temperature ranges, one at a time, and writes doc/crossings.md. `make layout` draws the core into build/layout, which `make build` also does, and needs the Python that has the klayout module in `PYTHON_EXE`.
 
 ## Layout of the repository
 
@@ -77,6 +83,7 @@ CI runs `bash .ci/run`, which installs the packages, builds the stimuli, runs `m
 | ip/ | one block a file, and ishel_top |
 | benches/ | one ngspice deck per row; benches/stim holds the envelope stimuli that `python3 -m ishel.stimulus` generates |
 | ishel/ | Python measurements: waveform reading, Manchester calls and bit judging, figures, bench post scripts |
-| signoff/ | the sign-off configuration, the copy of the locked limits and the list of open items |
-| tests/ | pytest cases on known waveforms |
-| doc/ | datasheet, design review table, design notes |
+| layout/ | the klayout.db script that draws the core |
+| signoff/ | the sign-off configurations (the chain and the drawn core), the copy of the locked limits and the list of open items |
+| tests/ | pytest cases on known waveforms, and tests/faults/ with the planted faults |
+| doc/ | datasheet, guide to the drawn core, crossings table, design review table, design notes, small PNG plots |

@@ -28,11 +28,11 @@ Every ring is a tap ring: p-taps on VSS around NMOS devices and around the resis
 | 1 | XR7 to XR1, seven res_xhigh_po_0p35 segments of 0.35 by 300 um side by side, with a dummy segment at each end (both ends on VSS); rs leaves at the left, VDD at the right |
 | 2 | NMOS mirror and sinks in one ring, dummies at both ends: XMF1 XMO1 XMF2 XMO2 XMV5 XMN1 XMN2 XMF3 XMO3, then the switches XMW1 to XMW3 |
 | 2 | reference PMOS: a VDD well with XMS2 and one half of XMP3, a well on rs with XMP4A to XMP4D and a dummy at each end, and a VDD well with the other half of XMP3 and XMV1 |
-| 3 | MIM plates XCS (16 by 16 um), XCD (12 by 12 um), XCK2 and XCK1 (4 by 4 um) |
+| 3 | MIM plates XCS (16 by 16 um), XCD (16.5 by 16.5 um), XCK2 and XCK1 (6 by 6 um) |
 | 3 | PMOS start-up leg, edge detector and ready buffer: XMK3 XMK5 XMK4 XMK2 XMK1P XMD1 XMS1 XMS1B XMI1P XMI2P XMI3P, dummies at both ends |
 | 3 | NMOS ready logic and VCM follower: XMK1N XMD2 XMD3 XMI1N XMI2N XMI3N XMV4 XMV2 XMV3, dummies at both ends |
 
-Matching: every finger of XMP3 and XMP4A to XMP4D is 16 by 4 um. The two halves of XMP3 stand on both sides of the rs well, so the K = 1 and K = 4 sides share one centroid. XMN1 and XMN2 sit in the middle of the sink row. The edge detector's kick nodes stay beside their 4 by 4 um capacitors, which keeps their wiring near 10 fF.
+Matching: every finger of XMP3 and XMP4A to XMP4D is 16 by 4 um. The two halves of XMP3 stand on both sides of the rs well, so the K = 1 and K = 4 sides share one centroid. XMN1 and XMN2 sit in the middle of the sink row. The edge detector's kick nodes stay beside their capacitors, which keeps their wiring near 10 fF. In every channel and on the third-metal lines, the mirror gates ng and pg lie between the supply tracks, and RDY, settled, sense, SPD and the kick nodes lie at the far side, because a few fF from RDY to ng kicked the reference when RDY rose.
 
 ## ishel_comparator
 
@@ -41,10 +41,11 @@ Matching: every finger of XMP3 and XMP4A to XMP4D is 16 by 4 um. The two halves 
 | 1 | loads, interdigitated with dummies at both ends: xload_p xcross_n xload_n xcross_p, xcross_p xload_n xcross_n xload_p (each device in two fingers), then xhold |
 | 2 | input pair in its own n-well on tail, common centroid with dummies at both ends: xinput_p, xinput_n, xinput_n, xinput_p (two fingers each, 11.5 and 10 um) |
 | 3 | tail mirror in one row with dummies at both ends: xtail_1 to xtail_4, xbias_diode, xtail_5 to xtail_8 |
-| 4 | second stage: NMOS xstarve_n xcopy_n xcopy_p xready_n, PMOS xready_p xmirror_diode xmirror_out xhead xstarve_p |
-| 5 | output stage: PMOS xdrive_p xinvert_p, NMOS xinvert_n xdrive_n, and the MIM plate xkick (2 by 2 um) |
+| 4 | second stage: NMOS xcopy_n xcopy_p xswitch_n xready_n, PMOS xready_p xmirror_diode xmirror_out xswitch_p, dummies between the copies |
+| 5 | starving devices and keeper: PMOS xhead_1 to xhead_4 xkeep_source xkeep_p xsink_feed, NMOS xfoot_1 xfoot_2 xkeep_sink xkeep_n xsink_diode xhold_out |
+| 6 | output stage: PMOS xdrive_p xinvert_p, NMOS xinvert_n xdrive_n |
 
-The node second stays inside row 4's channel. The two starved-inverter devices stand at the row's two ends, with their gate contacts beyond their source stubs, so no stub of starved runs beside second or crosses its track. DATA, inverted and xkick lie in row 5. On the third-metal lines INP and INN stand at the left beside the supplies, and DATA and starved four lines further right, past ICMP, SPD and RDY; the tracks of INN and INP sit at the bottom of their channel, next to tail.
+The node second stays inside row 4's channel, where it meets only the gates of the two switches, the copy xcopy_n and the mirror output. The starving devices, the keeper and the output stage lie in rows 5 and 6, so starved, inverted and DATA never run beside second. On the third-metal lines INP and INN stand at the left beside the supplies, and DATA and starved four lines further right, past ICMP, SPD and RDY. The tracks of INN and INP sit at the bottom of their channel, next to tail.
 
 ## Ports
 
@@ -59,27 +60,36 @@ SPD of the comparator is a labelled line that nothing in the cell touches, as in
 
 ## Results
 
-These figures come from one `signoff run signoff/core.toml` of the extracted layout (capacitance only), which ended SIGNOFF PASS. The areas are signoff's area figures.
+These figures come from the `signoff run signoff/core.toml` of one `.ci/run` on a clean clone of commit 7f2bb63, on the extracted layout (capacitance only), which ended SIGNOFF PASS. The areas are signoff's area figures.
 
 | figure | ishel_bias | ishel_comparator |
 |---|---|---|
-| size | 319.43 by 71.20 um | 73.11 by 59.62 um |
-| area | 22,743 um2 | 4,359 um2 |
-| devices matched by LVS (Magic and netgen) | 50, and 8 ports | 30, and 8 ports |
+| size | 319.4 by 71.7 um | 73.2 by 63.0 um |
+| area | 22,903 um2 | 4,606 um2 |
+| devices matched by LVS (Magic and netgen) | 50, and 8 ports | 41, and 8 ports |
 | DRC errors, KLayout deck | 0 | 0 |
 | DRC errors, Magic full rules | 0 | 0 |
-| extracted wiring capacitance | 894 fF | 349 fF |
+| extracted wiring capacitance | 933 fF | 386 fF |
 
-The block rows run on the extracted cells, each alone with ideal bench sources. The comparator's bench feeds 1 nA into ICMP, holds INP at 0.5 V and sweeps INN over a triangle of 4 mV/ms. The bias bench ramps the supply in 100 us and averages the IPRE sink current from 2.5 ms to 3 ms. The schematic figures come from `signoff sim signoff/core.toml BENCH --schematic --corner CORNER` runs.
+The block rows run on the extracted cells, each alone with ideal bench sources. The comparator's bench feeds 1 nA into ICMP, holds INP at 0.5 V and sweeps INN over a triangle of 4 mV/ms, which widens the trip points by the comparator's delay. The bias bench ramps the supply in 100 us and averages the IPRE sink current from 2.5 ms to 3 ms. The schematic columns come from `signoff sim signoff/core.toml BENCH --schematic --corner CORNER` runs of the same netlists, without wire loads.
 
 | row | limit | tt | ss | ff | schematic tt | schematic ss | schematic ff |
 |---|---|---|---|---|---|---|---|
-| comparator hysteresis (mV) | 6 to 20 | 13.91 | 14.62 | 13.31 | 14.22 | 14.87 | 13.62 |
-| comparator upper trip point (mV) | | 11.57 | 11.83 | 11.65 | 12.23 | 12.43 | 12.34 |
-| comparator lower trip point (mV) | | -2.33 | -2.79 | -1.66 | -1.99 | -2.44 | -1.27 |
+| comparator hysteresis (mV) | 6 to 20 | 13.88 | 14.61 | 13.27 | 14.11 | 14.77 | 13.52 |
+| comparator upper trip point (mV) | | 11.48 | 11.75 | 11.54 | 12.16 | 12.36 | 12.26 |
+| comparator lower trip point (mV) | | -2.40 | -2.86 | -1.73 | -1.96 | -2.42 | -1.26 |
 | bias IPRE current (nA) | 1.3 to 3.5 | 2.195 | 1.775 | 2.844 | 2.195 | 1.775 | 2.847 |
 
-The extracted wiring moves the comparator's trip points down by 0.35 to 0.7 mV and narrows its hysteresis by 2%. The extracted coupling from second to starved is 0.06 fF, and Magic finds none from second or INN to DATA, inverted or starved. The net rs has 125 fF to VSS in the extraction, most of it its own n-well, which the schematic does not hold.
+The extracted wiring moves the comparator's trip points down by 0.4 to 0.7 mV and narrows its hysteresis by 2%. Its heaviest signal wiring is on tail, first_n and first_p (86, 46 and 44 fF to all other nets), which is what slows the 10 kb/s delay from 18.7 us on the schematic to 22.1 us on the extracted core at ss. The net rs has about 125 fF to VSS in the extraction, most of it its own n-well, which the schematic does not hold.
+
+## Planted faults
+
+signoff/core.toml carries two planted faults, each a patch in tests/faults/ that signoff applies to a copy of the project before it rebuilds the layout.
+
+| fault | slip | caught by |
+|---|---|---|
+| fault_layout | the gate contact of every drawn transistor loses its mcon, so each gate is open from its stub | lvs |
+| fault_comparator | the cross-coupled pair's gates are tied to their own drains, so the comparator has no hysteresis | the comparator_hysteresis row (1.7 to 2.0 mV against at least 6) |
 
 ![ishel_bias as drawn by `$PYTHON_EXE layout/core.py build/layout --plots doc` (drawn layout, not a simulation)](layout_bias.png)
 
