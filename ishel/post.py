@@ -75,7 +75,7 @@ def call_errors(name, time, data, vdd):
 
 
 def run_call(args):
-    """Bit errors of one call."""
+    """Bit errors of one call, with its extra edges and narrowest pulse."""
     vdd = supply(args)
     schedule = stimulus.calls()[args.call]
     waves = read(args.dir / args.file)
@@ -83,6 +83,7 @@ def run_call(args):
     errors, delay = call_errors(args.call, time, data, vdd)
     figure(args.figure, errors)
     edge_figures(schedule, time, data, vdd / 2, *judged_span(schedule, delay))
+    return schedule, time, data, vdd, errors
 
 
 def edge_figures(schedule, time, data, threshold, start, stop, expected):
@@ -342,13 +343,8 @@ def run_aftercall(args):
 
 def run_mismatch(args):
     """Bit errors of a call and DATA edges in the silence after it, for one mismatch sample."""
-    vdd = supply(args)
-    schedule = stimulus.calls()[args.call]
-    waves = read(args.dir / args.file)
-    time, data = waves.scale, waves[args.data]
-    errors, delay = call_errors(args.call, time, data, vdd)
-    figure("bit_errors", errors)
-    edge_figures(schedule, time, data, vdd / 2, *judged_span(schedule, delay))
+    args.figure = "bit_errors"
+    schedule, time, data, vdd, errors = run_call(args)
     edges, start, final = after_call(schedule, time, data, vdd)
     note(f"seed {os.environ.get('SIGNOFF_SEED', 'not set')}: {errors} bit errors, {edges} edges after "
          f"{start * 1e3:g} ms, DATA ends {'high' if final else 'low'}")
