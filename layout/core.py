@@ -1,15 +1,5 @@
 #!/usr/bin/env python3
-"""ISHEL analog core layout.
-
-Draws ishel_bias and ishel_comparator from raw sky130A layers with klayout.db. Each cell is a stack
-of rows of devices, read from a placement table; the sizes and nets come from the cell's netlist in
-ip/. Each row sends every terminal up on a first-metal stub into the channel above it, where each net
-has a straight second-metal track. Nets that reach more than one channel, and every port, run on a
-vertical third-metal spine at the cell's left side, which carries the port labels at its top.
-
-    $PYTHON_EXE layout/core.py build/layout             # writes CELL.gds for both cells
-    $PYTHON_EXE layout/core.py build/layout --plots doc  # and doc/layout_*.png
-"""
+"""ISHEL analog core layout."""
 
 import argparse
 import math
