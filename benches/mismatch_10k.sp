@@ -19,7 +19,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(data) v(xdut.vout) v(xdut.vth)
-tran 0.2u 8.4m 0 0.2u
+* A 0.5 us step halves the 60 samples' time and moved the narrowest pulse by 0.1% in a trial at ss.
+tran 0.5u 8.4m 0 0.5u
 let vout = v(xdut.vout)
 let vth = v(xdut.vth)
 let data = v(data)
