@@ -20,6 +20,9 @@ BLOCKS = {"startup": "bias", "preamp": "preamplifier", "stability": "preamplifie
 # The offset bench's trip points are only in its post note, so they are read from there.
 TRIPS = re.compile(r"^post: trip points (\S+) and (\S+) mV, hysteresis (\S+) mV$", re.MULTILINE)
 PAIRS = re.compile(r"^\w+=[^,\s]+(, \w+=[^,\s]+)*$")
+# ngspice turns a failed operating point into a transient one without an error, which can start a
+# run in a dead state, so such a run's figures are shown but never counted as met.
+FALLBACK = "Transient op started"
 VERDICT = re.compile(r"^row (\w+), (met|missed) on the schematic: ", re.MULTILINE)
 
 
@@ -91,7 +94,12 @@ def read_run(bench, corner):
     verdicts = dict(VERDICT.findall(text))
     folder = RUNS / f"{bench}.{corner}" / "spec" / bench / corner
     post = folder / "post.log"
-    return figures, precise, verdicts, post.read_text() if post.is_file() else "", netlists(folder / "cells.spice")
+    simulation = folder / "run.log"
+    if not simulation.is_file():
+        raise Failed(f"{simulation} is missing")
+    fallback = FALLBACK in simulation.read_text()
+    return (figures, precise, verdicts, post.read_text() if post.is_file() else "",
+            netlists(folder / "cells.spice"), fallback)
 
 
 def netlists(path):
@@ -128,7 +136,7 @@ def cells(bench, corners, rows, pending):
                 missed.append(corner)
                 misses.append((row, corner, None, str(run)))
                 continue
-            figures, precise, verdicts, _, _ = run
+            figures, precise, verdicts, _, _, fallback = run
             if name not in figures:
                 entries.append("no figure")
                 missed.append(corner)
@@ -141,6 +149,12 @@ def cells(bench, corners, rows, pending):
             if row["name"] in verdicts and (verdicts[row["name"]] == "met") != met:
                 sys.exit(f"crossings: {row['name']} at {corner}: signoff says {verdicts[row['name']]}, "
                          f"the limit says otherwise for {value:g}")
+            if fallback:
+                entries.append(f"{value:.4g} (op failed)")
+                missed.append(corner)
+                reason = "the operating point failed and the run started from a transient op"
+                misses.append((row, corner, value, reason))
+                continue
             entries.append(f"{value:.4g}" if met else f"{value:.4g} (missed)")
             if not met:
                 missed.append(corner)
@@ -252,7 +266,7 @@ Every figure comes from simulation of the circuits and benches at commit {commit
 {command}
 ```
 
-A missed figure is marked, and a row that the project's open items already list is marked pending.
+A missed figure is marked, and a row that the project's open items already list is marked pending. A figure from a run whose operating point failed, so that ngspice started it from a transient operating point instead, is marked "op failed" and counts as missed, because such a start can leave the chain in a dead state.
 
 """ + table(["bench", "row (unit)", "limit", *args.corners, "result"], lines) + "\n"
 
@@ -260,7 +274,7 @@ A missed figure is marked, and a row that the project's open items already list 
         text += "\n## Misses\n\n"
         text += table(["row", "crossing", "figure", "open item"], [
             [row["name"], corner, "no figure: " + reason.split("; see ")[0] if value is None
-             else f"{value:.4g} {row.get('unit', '')}",
+             else f"{value:.4g} {row.get('unit', '')}" + (f", {reason}" if reason else ""),
              "listed" if row["name"] in pending else "not listed"]
             for row, corner, value, reason in misses]) + "\n"
     else:

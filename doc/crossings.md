@@ -27,38 +27,39 @@ The comparator is judged by its offset bench without mismatch rather than by the
 
 ## Results
 
-Every figure comes from simulation of the circuits and benches at commit 4910e78. The drawn blocks are simulated from their layouts: ishel_bias (extracted by Magic, capacitance only), ishel_comparator (extracted by Magic, capacitance only). The schematics of ishel_preamp, ishel_preamp_loop, ishel_threshold are simulated with their transistors' junction areas and estimated wire loads. The table was made by `make crossings`, which runs the command below for each bench and crossing, one at a time, and then writes this file.
+Every figure comes from simulation of the circuits and benches at commit ee5dd8e. The drawn blocks are simulated from their layouts: ishel_bias (extracted by Magic, capacitance only), ishel_comparator (extracted by Magic, capacitance only). The schematics of ishel_preamp, ishel_preamp_loop, ishel_threshold are simulated with their transistors' junction areas and estimated wire loads. The table was made by `make crossings`, which runs the command below for each bench and crossing, one at a time, and then writes this file.
 
 ```
 signoff sim benches/crossings.toml BENCH --corner CORNER --samples 0 -j 1
 ```
 
-A missed figure is marked, and a row that the project's open items already list is marked pending.
+A missed figure is marked, and a row that the project's open items already list is marked pending. A figure from a run whose operating point failed, so that ngspice started it from a transient operating point instead, is marked "op failed" and counts as missed, because such a start can leave the chain in a dead state.
 
 | bench | row (unit) | limit | ss_1v62_70c | ss_1v98_0c | ff_1v62_70c | ff_1v98_0c | ss_rc_low | ff_rc_high | result |
 |---|---|---|---|---|---|---|---|---|---|
-| startup | startup (ms) | at most 1 ms | 0.1903 | 0.1664 | 0.1222 | no figure | 0.1333 | 0.1603 | missed |
+| startup | startup (ms) | at most 1 ms | 0.1938 | 0.1699 | 0.1255 | 0.1079 | 0.1367 | 0.1633 | met |
 | preamp | preamp_gain_1k (dB) | 29.5 to 30.5 dB | 29.94 | 29.91 | 29.86 | 29.85 | 29.92 | 29.84 | met |
-| preamp | preamp_gain_10k (dB) | 29.5 to 30.5 dB | 29.83 | 29.81 | 29.77 | 29.75 | 29.88 | 29.75 | met |
-| preamp | preamp_highpass (Hz) | at most 5 Hz | 2.13 | 0.007691 | 2.732 | 0.009226 | 0.01012 | 2.089 | met |
-| preamp | preamp_upper_1k (kHz) | 2 to 6 kHz | 2.657 | 3.263 | 4.507 | 5.62 | 4.871 | 3.001 | met |
-| preamp | preamp_upper_10k (kHz) | 20 to 60 kHz | 21.71 | 25.09 | 32.69 | 37.53 | 37.68 | 22.41 | met |
-| stability | stability_1k (deg) | at least 60 deg | 80.46 | 79.92 | 81.77 | 81.14 | 80.11 | 81.6 | met |
-| stability | stability_10k (deg) | at least 60 deg | 83.11 | 84.18 | 86.04 | 86.33 | 85.13 | 85.28 | met |
-| threshold | threshold_tracking_2mv (mV) | -2 to 2 mV | -1.116 | 0.9028 | -1.309 | -0.2068 | -0.07521 | -1.359 | met |
-| threshold | threshold_tracking_8mv (mV) | -2 to 2 mV | 4.295 (missed) | 16.84 (missed) | -11.28 (missed) | -5.459 (missed) | 0.008575 | -2.173 (missed) | missed, pending |
-| offset | offset (mV) | -12 to 12 mV | 4.925 | 4.466 | 4.778 | 4.377 | 4.558 | 4.769 | met |
-| offset | upper trip point (mV) | no row | 12.22 | 11.25 | 10.79 | 10.16 | 11.12 | 11.13 | recorded |
-| offset | lower trip point (mV) | no row | -2.371 | -2.317 | -1.238 | -1.405 | -2 | -1.595 | recorded |
-| offset | hysteresis width (mV) | no row | 14.59 | 13.57 | 12.03 | 11.56 | 13.12 | 12.73 | recorded |
+| preamp | preamp_gain_10k (dB) | 29.5 to 30.5 dB | 29.83 | 29.87 | 29.77 | 29.76 | 29.87 | 29.75 | met |
+| preamp | preamp_highpass (Hz) | at most 5 Hz | 2.13 | 0.007743 | 2.732 | 0.009032 | 0.01028 | 2.089 | met |
+| preamp | preamp_upper_1k (kHz) | 2 to 6 kHz | 2.65 | 3.254 | 4.494 | 5.603 | 4.856 | 2.994 | met |
+| preamp | preamp_upper_10k (kHz) | 20 to 60 kHz | 21.55 | 26.34 | 32.41 | 37.09 | 37.99 | 22.25 | met |
+| stability | stability_1k (deg) | at least 60 deg | 80.48 | 79.94 | 81.78 | 81.16 | 80.12 | 81.61 | met |
+| stability | stability_10k (deg) | at least 60 deg | 84.22 | 84.25 | 86.08 | 86.37 | 82.62 | 85.32 | met |
+| threshold | threshold_tracking_2mv (mV) | -2 to 2 mV | 1.728e-07 (op failed) | 0.9046 | -1.309 | -0.2055 | -0.07555 | 1.332 (op failed) | missed |
+| threshold | threshold_tracking_8mv (mV) | -2 to 2 mV | 1.511e-06 (op failed) | 16.83 (missed) | -11.29 (missed) | -5.45 (missed) | 0.01201 | 17.68 (op failed) | missed, pending |
+| offset | offset (mV) | -12 to 12 mV | 5.652 | 5.345 | 5.597 | 5.388 | 5.566 | 5.567 | met |
+| offset | upper trip point (mV) | no row | 12.64 | 11.53 | 11.43 | 10.66 | 11.78 | 11.38 | recorded |
+| offset | lower trip point (mV) | no row | -1.339 | -0.837 | -0.24 | 0.114 | -0.651 | -0.245 | recorded |
+| offset | hysteresis width (mV) | no row | 13.98 | 12.36 | 11.68 | 10.55 | 12.43 | 11.62 | recorded |
 
 ## Misses
 
 | row | crossing | figure | open item |
 |---|---|---|---|
-| startup | ff_1v98_0c | no figure: the post of bench startup exited with 1: post: error: final level 2.655e-09 is not within 30% of nominal 1.82e-09 | not listed |
-| threshold_tracking_8mv | ss_1v62_70c | 4.295 mV | listed |
-| threshold_tracking_8mv | ss_1v98_0c | 16.84 mV | listed |
-| threshold_tracking_8mv | ff_1v62_70c | -11.28 mV | listed |
-| threshold_tracking_8mv | ff_1v98_0c | -5.459 mV | listed |
-| threshold_tracking_8mv | ff_rc_high | -2.173 mV | listed |
+| threshold_tracking_2mv | ss_1v62_70c | 1.728e-07 mV, the operating point failed and the run started from a transient op | not listed |
+| threshold_tracking_2mv | ff_rc_high | 1.332 mV, the operating point failed and the run started from a transient op | not listed |
+| threshold_tracking_8mv | ss_1v62_70c | 1.511e-06 mV, the operating point failed and the run started from a transient op | listed |
+| threshold_tracking_8mv | ss_1v98_0c | 16.83 mV | listed |
+| threshold_tracking_8mv | ff_1v62_70c | -11.29 mV | listed |
+| threshold_tracking_8mv | ff_1v98_0c | -5.45 mV | listed |
+| threshold_tracking_8mv | ff_rc_high | 17.68 mV, the operating point failed and the run started from a transient op | listed |

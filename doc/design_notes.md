@@ -81,3 +81,7 @@ With the drawn bias block in the chain, the start-up figure at tt rose from 0.15
 ## SPD re-arm lost at ss on the drawn bias block
 
 With the drawn bias block, an SPD change at ss no longer pulled RDY low. The kick nodes carry about 10 fF of wiring each, so the dip reached only 0.39 V, and the 1/0.5 switch then lost against the 0.42/4 latch at 1.62 V and 0 C, leaving the sense node at 0.25 V. The coupling capacitors are now 6 by 6 um, the switches 2/0.5 and the latch 0.42/8, which holds the sense node against leakage with ample margin. The re-arm then works at tt, ss and ff on the extracted core (benches spd_up and spd_down).
+
+## Threshold bench without an operating point at two crossings
+
+At ss with 1.62 V and 70 C, and at ff with high resistors and capacitors, the threshold bench's operating point failed and ngspice started the run from a transient operating point, which left VTH on VOUT with no tracking (crossings table). The same bench found its operating point at those crossings before the threshold gained its copy tie, follower precharge and unit precharge replicas, and it finds it at tt, ss and ff. The cause has not been found, and the case stays open in signoff/pending.
