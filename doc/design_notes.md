@@ -84,4 +84,4 @@ With the drawn bias block, an SPD change at ss no longer pulled RDY low. The kic
 
 ## Threshold bench without an operating point at two crossings
 
-At ss with 1.62 V and 70 C, and at ff with high resistors and capacitors, the threshold bench's operating point failed and ngspice started the run from a transient operating point, which left VTH on VOUT with no tracking (crossings table). The same bench found its operating point at those crossings before the threshold gained its copy tie, follower precharge and unit precharge replicas, and it finds it at tt, ss and ff. The cause has not been found, and the case stays open in signoff/pending.
+At ss with 1.62 V and 70 C, and at ff with high resistors and capacitors, the threshold bench's operating point failed and ngspice started the run from a transient operating point, which left VTH on VOUT with no tracking (crossings table). The same bench found its operating point at those crossings before the threshold gained its copy tie, follower precharge and unit precharge replicas, and it finds it at tt, ss and ff. At ss, 1.62 V and 70 C the solver stopped on a singular matrix at a node between two res_xhigh_po segments of the drawn bias block's resistor string, after gmin and source stepping, which points at the known operating-point hazard of that resistor rather than a dead circuit. A copy of the same deck that saved other vectors converged by gmin stepping and came up working (VOUT and VCM at 0.481 V, RDY high). The fix, for example a nodeset on the resistor string or a different operating-point strategy in that bench, has not been made, and the case stays open in signoff/pending.
