@@ -28,13 +28,13 @@ def reference_nominal(speed, temperature, res="typ"):
     return REFERENCE_NOMINAL[speed] * (temperature + 273.15) / 300.15 * SHEET["typ"] / SHEET[res]
 
 
-def corner_value(given, variable, what):
+def corner_value(given, variable, what, kind=float):
     """A corner's value from the command line, or else from the variable that signoff sets."""
     if given is not None:
         return given
     if variable not in os.environ:
         raise WaveError(f"no {what}: give it on the command line or run under signoff")
-    return float(os.environ[variable])
+    return kind(os.environ[variable])
 
 
 def supply(args):
@@ -46,11 +46,7 @@ def temperature(args):
 
 
 def resistor_corner(args):
-    if args.res is not None:
-        return args.res
-    if "SIGNOFF_RES" not in os.environ:
-        raise WaveError("no resistor corner: give it on the command line or run under signoff")
-    return os.environ["SIGNOFF_RES"]
+    return corner_value(args.res, "SIGNOFF_RES", "resistor corner", str)
 
 
 def figure(name, value):
@@ -64,26 +60,22 @@ def note(text):
     sys.stdout.flush()
 
 
-def call_errors(name, time, data, vdd):
-    """Bit errors of a named call and its chain delay, noting the bits sent and received."""
+def call_figures(name, time, data, vdd, errors_name="bit_errors"):
+    """Bit errors of a named call, noting the bits sent and received, then its extra edges and narrowest pulse."""
     schedule = stimulus.calls()[name]
     errors, delay, received = judge(schedule, time, data, vdd)
     sent = "".join(str(bit) for bit in (schedule.chips[2 * b] for b in schedule.judged))
     got = "".join("x" if pair[0] == pair[1] else str(pair[0]) for pair in received)
     note(f"{name}: chain delay {delay * 1e6:.1f} us, sent {sent}, received {got}")
-    return errors, delay
+    figure(errors_name, errors)
+    edge_figures(schedule, time, data, vdd / 2, *judged_span(schedule, delay))
+    return schedule, errors
 
 
 def run_call(args):
     """Bit errors of one call, with its extra edges and narrowest pulse."""
-    vdd = supply(args)
-    schedule = stimulus.calls()[args.call]
     waves = read(args.dir / args.file)
-    time, data = waves.scale, waves[args.data]
-    errors, delay = call_errors(args.call, time, data, vdd)
-    figure(args.figure, errors)
-    edge_figures(schedule, time, data, vdd / 2, *judged_span(schedule, delay))
-    return schedule, time, data, vdd, errors
+    call_figures(args.call, waves.scale, waves[args.data], supply(args), args.figure)
 
 
 def edge_figures(schedule, time, data, threshold, start, stop, expected):
@@ -150,10 +142,7 @@ def run_toggle(args):
     figure("rearm_ms", (ready[1] - toggle) * 1e3)
 
     # Judge the call at the new speed
-    errors, delay, _ = judge(schedule, time, data, vdd)
-    note(f"{args.call}: {errors} bit errors, chain delay {delay * 1e6:.1f} us")
-    figure("bit_errors", errors)
-    edge_figures(schedule, time, data, vdd / 2, *judged_span(schedule, delay))
+    call_figures(args.call, time, data, vdd)
 
 
 def run_silent(args):
@@ -343,8 +332,10 @@ def run_aftercall(args):
 
 def run_mismatch(args):
     """Bit errors of a call and DATA edges in the silence after it, for one mismatch sample."""
-    args.figure = "bit_errors"
-    schedule, time, data, vdd, errors = run_call(args)
+    vdd = supply(args)
+    waves = read(args.dir / args.file)
+    time, data = waves.scale, waves[args.data]
+    schedule, errors = call_figures(args.call, time, data, vdd)
     edges, start, final = after_call(schedule, time, data, vdd)
     note(f"seed {os.environ.get('SIGNOFF_SEED', 'not set')}: {errors} bit errors, {edges} edges after "
          f"{start * 1e3:g} ms, DATA ends {'high' if final else 'low'}")
