@@ -7,11 +7,11 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CROSSINGS := ss_1v62_70c ss_1v98_0c ff_1v62_70c ff_1v98_0c ss_rc_low ff_rc_high
 CROSSING_BENCHES := startup preamp stability threshold offset
 
-.PHONY: all build stimuli test signoff demo crossings clean layout
+.PHONY: all build stimuli test signoff demo crossings clean layout model
 
 all: build test
 
-build: stimuli layout
+build: stimuli layout model
 
 stimuli:
 	$(PYTHON) -m ishel.stimulus build/stim
@@ -33,6 +33,10 @@ demo: build
 
 layout:
 	$(PYTHON_EXE) layout/core.py build/layout
+
+model:
+	mkdir -p build/model
+	openvaf model/ishel_model.va -o build/model/ishel_model.osdi
 
 # Runs the crossings one at a time, outside CI, and keeps going past a failed run so that the table shows it.
 crossings: build

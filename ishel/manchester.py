@@ -97,6 +97,15 @@ def edge_delays(edges, time, data, threshold, window):
     return delays
 
 
+def step_delays(schedule, time, data, threshold):
+    """Delays of the two envelope edges of a one-bit step after the preamble, each within two chips."""
+    step = 2 * schedule.judged.start + 2
+    edges = schedule.edges(step, step + 2)
+    if len(edges) != 2:
+        raise WaveError(f"expected two step edges, found {len(edges)}")
+    return edges, edge_delays(edges, time, data, threshold, 2 * schedule.chip_time)
+
+
 def chain_delay(schedule, time, data, threshold):
     """Median delay over the second half of the preamble, or 0 where DATA did not follow it."""
     preamble_chips = 2 * schedule.judged.start

@@ -21,6 +21,15 @@ def count_edges(time, value, threshold, start, stop):
     return int(np.count_nonzero((instants >= start) & (instants <= stop)))
 
 
+def crossings_after(time, value, threshold, sense, instant, window):
+    """First crossing of the given sense after instant and within window."""
+    found = crossings(time, value, threshold, sense)
+    found = found[(found > instant) & (found <= instant + window)]
+    if not found.size:
+        raise WaveError(f"no {'rising' if sense > 0 else 'falling'} crossing within {window:g} s of {instant:g} s")
+    return float(found[0])
+
+
 def narrowest_pulse(time, value, threshold, start, stop):
     """Shortest time between successive crossings of threshold between start and stop, or None below two."""
     if time[0] > start or time[-1] < stop:

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure, stimulus
-from .manchester import edge_delays, judge, judged_span
+from .manchester import judge, judged_span, step_delays
 from .waves import WaveError, crossings, read, read_complex
 
 REFERENCE_NOMINAL = {"1k": 2e-9, "10k": 19e-9}
@@ -170,11 +170,8 @@ def run_delay(args):
     waves = read(args.dir / args.file)
     time, data = waves.scale, waves[args.data]
     step = 2 * schedule.judged.start + 2
-    edges = schedule.edges(step, step + 2)
-    if len(edges) != 2:
-        raise WaveError(f"{args.call}: expected two step edges, found {len(edges)}")
+    edges, delays = step_delays(schedule, time, data, vdd / 2)
     window = 2 * schedule.chip_time
-    delays = edge_delays(edges, time, data, vdd / 2, window)
     for (instant, sense), delay in zip(edges, delays):
         text = "none" if delay is None else f"{delay * 1e6:.2f} us"
         note(f"{'rising' if sense > 0 else 'falling'} envelope edge at {instant * 1e3:.3f} ms: DATA after {text}")

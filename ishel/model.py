@@ -1,0 +1,493 @@
+"""Behavioural model benches: block fits, long records and the delay comparison."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+import numpy as np
+
+from . import fit, measure, stimulus
+from .manchester import call, judge, step_delays
+from .waves import WaveError, read, read_complex
+
+OSDI = Path("build/model/ishel_model.osdi")
+BUFFER = "sky130_fd_sc_hd__buf_1"
+ENVELOPE = 2e-3
+RECORD_BITS = 1000
+PAYLOAD_SEED = 1000
+NOISE_SEEDS = {"call": 11, "silent": 12}
+MISMATCH_SEEDS = range(1, 17)
+
+# Steps of the noise source and of the block runs, per speed
+NOISE_STEP = {"1k": 12.5e-6, "10k": 1.25e-6}
+EDGE_STEP = {"1k": 0.5e-6, "10k": 0.05e-6}
+
+
+@dataclass
+class Parameters:
+    """Parameters of the Verilog-A model, in its own units."""
+
+    gain: float
+    f_low: float
+    f_high: float
+    swing_high: float
+    swing_low: float
+    rest: float
+    tau_th: float
+    trip_rise: float
+    trip_fall: float
+    tau_cmp: float
+    vdd: float
+
+    def card(self):
+        # The loop's own time constant stays a hundredth of the pole, so that the pole alone sets the delay.
+        values = dict(vars(self), tau_loop=self.tau_cmp / 100)
+        return ".model chain ishel_model " + " ".join(f"{name}={value:.6g}" for name, value in values.items())
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}")
+    sys.stdout.flush()
+
+
+def note(text):
+    print(f"model: {text}")
+    sys.stdout.flush()
+
+
+class Bench:
+    """One run folder, the corner's header and netlist, and the runs made in it."""
+
+    def __init__(self, folder, header, netlist, vdd, root=Path(".")):
+        self.folder = Path(folder)
+        self.vdd = vdd
+        self.root = Path(root).resolve()
+        for path, what in ((header, "SIGNOFF_HEADER"), (netlist, "SIGNOFF_NETLIST")):
+            if not Path(path).is_file():
+                raise WaveError(f"{what} file {path} is missing")
+        self.header = Path(header).read_text()
+        self.netlist = Path(netlist).resolve()
+        self.osdi = self.root / OSDI
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self._buffer = None
+
+    @classmethod
+    def from_environment(cls):
+        missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
+                   if name not in os.environ]
+        if missing:
+            raise WaveError(f"not run under signoff: {', '.join(missing)} not set")
+        return cls(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                   float(os.environ["SIGNOFF_VDD"]))
+
+    def buffer(self):
+        """The kit's DATA load buffer, copied from the kit's netlist into the run folder."""
+        if self._buffer is None:
+            library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+            if not library.is_file():
+                raise WaveError(f"{library} is missing")
+            found = re.search(rf"^\.subckt {BUFFER} .*?^\.ends", library.read_text(), re.MULTILINE | re.DOTALL | re.IGNORECASE)
+            if not found:
+                raise WaveError(f"{BUFFER} not found in {library}")
+            self._buffer = self.folder / f"{BUFFER}.spice"
+            self._buffer.write_text(found.group(0) + "\n")
+        return self._buffer
+
+    def transistor_header(self, seed=None):
+        """The corner's header, with mismatch on at a fixed seed when seed is given."""
+        text = self.header
+        if seed is not None:
+            text, switched = re.subn(r"^\.param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1", text, flags=re.MULTILINE)
+            text, seeded = re.subn(r"\bseed=\S+", f"seed={seed}", text)
+            if switched != 1 or seeded != 1:
+                raise WaveError("the header has no mismatch switch or seed to set")
+        return "\n".join([
+            text.rstrip(),
+            ".option gmin=1e-15 method=gear",
+            f".include {self.netlist}",
+            f".include {self.root / 'ip/ishel_top.spice'}",
+            f".include {self.buffer()}",
+        ])
+
+    def run(self, name, body, outputs):
+        """Write and run one deck, then check that ngspice ended cleanly and wrote every output."""
+        deck = self.folder / f"{name}.sp"
+        log = self.folder / f"{name}.log"
+        deck.write_text(body)
+        for output in outputs:
+            (self.folder / output).unlink(missing_ok=True)
+        note(f"running {name}")
+        result = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)], cwd=self.folder,
+                                stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+        text = log.read_text(errors="replace") if log.is_file() else ""
+        if result.returncode != 0:
+            raise WaveError(f"{name}: ngspice exited with {result.returncode}")
+        for line in text.splitlines():
+            lowered = line.strip().lower()
+            if lowered.startswith("error") or "transient op started" in lowered or "aborted" in lowered:
+                raise WaveError(f"{name}: {line.strip()}")
+        for output in outputs:
+            if not (self.folder / output).is_file():
+                raise WaveError(f"{name}: ngspice wrote no {output}")
+        return text
+
+
+def control(*lines):
+    return "\n".join([".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *lines, ".endc", ".end", ""])
+
+
+def spd(speed):
+    return "0" if speed == "1k" else "vdd"
+
+
+# Block runs
+def preamplifier(bench, speed):
+    """Midband gain, corners, output swing and output noise of the preamplifier with its real loads."""
+    bit = stimulus.BIT_TIME[speed]
+    edge = bit / 100
+    deck = "\n".join([
+        f"* preamplifier for the model, {speed}",
+        bench.transistor_header(),
+        "vdd vdd 0 {vdd}",
+        "vbuf vbuf 0 {vdd}",
+        # Start at 100 mV, so that the first step drives VOUT to its upper limit and the second to its lower.
+        f"vdet det 0 dc 0.1 ac 1 pwl(0 0.1 {bit:g} 0.1 {bit + edge:g} 0 {2 * bit:g} 0 {2 * bit + edge:g} 0.2 "
+        f"{3 * bit:g} 0.2)",
+        "rdet det env 100k",
+        "cenv env 0 1p",
+        f"xdut vdd 0 env {spd(speed)} data ishel_top",
+        f"xbuf data 0 0 vbuf vbuf out {BUFFER}",
+        control(
+            "op",
+            "ac dec 40 1e-5 1e7",
+            "wrdata gain.txt v(xdut.vout)",
+            "noise v(xdut.vout) vdet dec 20 1 1e6",
+            "setplot noise1",
+            "wrdata noise.txt onoise_spectrum",
+            "save v(xdut.vout)",
+            f"tran {bit / 500:g} {3 * bit:g} 0 {bit / 500:g}",
+            "wrdata swing.txt v(xdut.vout)",
+        ),
+    ])
+    bench.run(f"preamp_{speed}", deck, ["gain.txt", "noise.txt", "swing.txt"])
+
+    response = read_complex(bench.folder / "gain.txt")
+    gain_response = response["v(xdut.vout)"]
+    midband = measure.gain_at(response.scale, gain_response, {"1k": 100.0, "10k": 1000.0}[speed])
+    index = int(np.searchsorted(response.scale, {"1k": 100.0, "10k": 1000.0}[speed]))
+    sign = -1.0 if gain_response[index].real < 0 else 1.0
+    f_low, f_high = measure.corners(response.scale, gain_response, {"1k": 100.0, "10k": 1000.0}[speed])
+    spectrum = read_complex(bench.folder / "noise.txt")
+    noise = measure.integrate_noise(spectrum.scale, spectrum["onoise_spectrum"])
+    waves = read(bench.folder / "swing.txt")
+    vout = waves["v(xdut.vout)"]
+    rest = float(vout[0])
+    swing_high, swing_low = fit.swing(vout, rest)
+    note(f"{speed}: gain {sign * midband:.2f}, corners {f_low:.3g} Hz and {f_high:.4g} Hz, rest {rest:.4f} V, "
+         f"swing +{swing_high * 1e3:.0f} / -{swing_low * 1e3:.0f} mV, output noise {noise * 1e6:.1f} uVrms")
+    return dict(gain=sign * midband, f_low=f_low, f_high=f_high, swing_high=swing_high, swing_low=swing_low,
+                rest=rest), noise
+
+
+def threshold(bench, speed):
+    """Time constant of VTH after a small step of VOUT, threshold and bias blocks alone."""
+    bit = stimulus.BIT_TIME[speed]
+    start, stop = 2 * bit, 42 * bit
+    deck = "\n".join([
+        f"* threshold for the model, {speed}",
+        bench.transistor_header(),
+        "vdd vdd 0 {vdd}",
+        f"xbias vdd 0 {spd(speed)} vcm ipre icmp ith rdy ishel_bias",
+        "vipre vdd ipre 0",
+        "vicmp vdd icmp 0",
+        f"vstep step 0 pwl(0 0 {start:g} 0 {start + bit / 100:g} 5m)",
+        "ecopy source 0 vcm 0 1",
+        "esum vout source step 0 1",
+        "xth vdd 0 vout ith rdy vth ishel_threshold",
+        control(
+            "save v(vout) v(vth)",
+            f"tran {bit / 50:g} {stop:g} 0 {bit / 50:g}",
+            "wrdata threshold.txt v(vout) v(vth)",
+        ),
+    ])
+    bench.run(f"threshold_{speed}", deck, ["threshold.txt"])
+    waves = read(bench.folder / "threshold.txt")
+    tau = fit.time_constant(waves.scale, waves["v(vth)"], start + bit / 200)
+    note(f"{speed}: threshold time constant {tau * 1e3:.3f} ms ({tau / bit:.2f} bit times)")
+    return tau
+
+
+def comparator_deck(bench, speed, seed=None):
+    """A triangle on the comparator and its own bias block, INP at VCM, as the offset bench drives it."""
+    return "\n".join([
+        f"* comparator trip points for the model, {speed}" + ("" if seed is None else f", mismatch seed {seed}"),
+        bench.transistor_header(seed),
+        "vdd vdd 0 {vdd}",
+        "vbuf vbuf 0 {vdd}",
+        f"xbias vdd 0 {spd(speed)} vcm ipre icmp ith rdy ishel_bias",
+        "vipre vdd ipre 0",
+        "vith vdd ith 0",
+        f"xcmp vdd 0 inp inn icmp {spd(speed)} rdy data ishel_comparator",
+        f"xbuf data 0 0 vbuf vbuf out {BUFFER}",
+        "vtri tri 0 pwl(0 0.04 2m 0.04 22m -0.04 42m 0.04)",
+        "ecopy source 0 vcm 0 1",
+        "esum sum source tri 0 1",
+        "rinp vcm inp 100meg",
+        "rinn sum inn 100meg",
+        "cinp inp 0 2p",
+        "cinn inn 0 0.5p",
+        control(
+            "save v(inp) v(inn) v(data)",
+            "tran 5u 42m 0 5u",
+            "let inp = v(inp)",
+            "let inn = v(inn)",
+            "let data = v(data)",
+            "wrdata trip.txt inp inn data",
+        ),
+    ])
+
+
+def trip_points(bench, speed, seed=None):
+    name = f"trips_{speed}" + ("" if seed is None else f"_seed{seed}")
+    bench.run(name, comparator_deck(bench, speed, seed), ["trip.txt"])
+    waves = read(bench.folder / "trip.txt")
+    return measure.trip_points(waves.scale, waves["inp"] - waves["inn"], waves["data"], bench.vdd)
+
+
+def comparator_edges(bench, speed, amplitude, tau_edge):
+    """DATA delays for first-order edges of the input difference between -amplitude and +amplitude."""
+    bit = stimulus.BIT_TIME[speed]
+    rise, fall, stop = 3 * bit, 5 * bit, 7 * bit
+    capacitance = tau_edge / 1e6
+    deck = "\n".join([
+        f"* comparator edges for the model, {speed}",
+        bench.transistor_header(),
+        "vdd vdd 0 {vdd}",
+        "vbuf vbuf 0 {vdd}",
+        f"xbias vdd 0 {spd(speed)} vcm ipre icmp ith rdy ishel_bias",
+        "vipre vdd ipre 0",
+        "vith vdd ith 0",
+        f"xcmp vdd 0 inp inn icmp {spd(speed)} rdy data ishel_comparator",
+        f"xbuf data 0 0 vbuf vbuf out {BUFFER}",
+        f"vedge edge 0 pwl(0 {-amplitude:g} {rise:g} {-amplitude:g} {rise + 1e-9:g} {amplitude:g} "
+        f"{fall:g} {amplitude:g} {fall + 1e-9:g} {-amplitude:g})",
+        "redge edge shaped 1meg",
+        f"cedge shaped 0 {capacitance:g}",
+        "ecopy source 0 vcm 0 1",
+        "esum sum source shaped 0 -1",
+        "rinp vcm inp 100meg",
+        "cinp inp 0 2p",
+        "rinn sum inn 1meg",
+        control(
+            "save v(inp) v(inn) v(data)",
+            f"tran {EDGE_STEP[speed]:g} {stop:g} 0 {EDGE_STEP[speed]:g}",
+            "wrdata edges.txt v(data)",
+        ),
+    ])
+    bench.run(f"edges_{speed}", deck, ["edges.txt"])
+    waves = read(bench.folder / "edges.txt")
+    delays = []
+    for instant, sense in ((rise, +1), (fall, -1)):
+        found = measure.crossings_after(waves.scale, waves["v(data)"], bench.vdd / 2, sense, instant, bit)
+        delays.append(found - instant)
+    return delays
+
+
+def fit_comparator(bench, speed, gain, f_high):
+    """Trip points and the pole that gives the comparator's measured delay on the preamplifier's edge."""
+    rise_trip, fall_trip = trip_points(bench, speed)
+    amplitude = abs(gain) * ENVELOPE / 2
+    tau_edge = 1 / (2 * np.pi * f_high)
+    delay_rise, delay_fall = comparator_edges(bench, speed, amplitude, tau_edge)
+    pole_rise = fit.comparator_pole(delay_rise, -amplitude, amplitude, rise_trip, tau_edge)
+    pole_fall = fit.comparator_pole(delay_fall, amplitude, -amplitude, fall_trip, tau_edge)
+    tau_cmp = (pole_rise + pole_fall) / 2
+    note(f"{speed}: trips {rise_trip * 1e3:.3f} / {fall_trip * 1e3:.3f} mV, edge delays "
+         f"{delay_rise * 1e6:.2f} / {delay_fall * 1e6:.2f} us on +-{amplitude * 1e3:.1f} mV, "
+         f"poles {pole_rise * 1e6:.2f} / {pole_fall * 1e6:.2f} us")
+    return dict(trip_rise=rise_trip, trip_fall=fall_trip, tau_cmp=tau_cmp)
+
+
+def fit_model(bench, speed):
+    """Every model parameter from the block runs at this corner, and the preamplifier's output noise."""
+    preamp, noise = preamplifier(bench, speed)
+    tau_th = threshold(bench, speed)
+    comparator = fit_comparator(bench, speed, preamp["gain"], preamp["f_high"])
+    parameters = Parameters(**preamp, tau_th=tau_th, **comparator, vdd=bench.vdd)
+    return parameters, noise
+
+
+def print_parameters(parameters, noise):
+    figure("gain_db", 20 * np.log10(abs(parameters.gain)))
+    figure("f_low_hz", parameters.f_low)
+    figure("f_high_khz", parameters.f_high / 1e3)
+    figure("swing_high_mv", parameters.swing_high * 1e3)
+    figure("swing_low_mv", parameters.swing_low * 1e3)
+    figure("tau_th_ms", parameters.tau_th * 1e3)
+    figure("trip_rise_mv", parameters.trip_rise * 1e3)
+    figure("trip_fall_mv", parameters.trip_fall * 1e3)
+    figure("tau_cmp_us", parameters.tau_cmp * 1e6)
+    figure("noise_out_uvrms", noise * 1e6)
+
+
+# Model runs
+def envelope_source(schedule):
+    if schedule is None:
+        return "vsig det 0 dc 0"
+    points = " ".join(f"{time:.9g} {value:.6g}" for time, value in schedule.points())
+    return f"vsig det 0 pwl({points})"
+
+
+def run_model(bench, name, parameters, schedule, stop, step, sigma=0.0, seed=1):
+    """The model on an envelope (None for silence) with a held random source of sigma at the input."""
+    if not bench.osdi.is_file():
+        raise WaveError(f"{bench.osdi} is missing: run make build")
+    noise = f"vnoise input env dc 0 trrandom(2 {step:g} 0 {sigma:g} 0)" if sigma > 0 else "vnoise input env dc 0"
+    deck = "\n".join([
+        f"* behavioural model, {name}",
+        f".option seed={seed}",
+        parameters.card(),
+        envelope_source(schedule),
+        "rdet det env 100k",
+        "cenv env 0 1p",
+        noise,
+        "nchain input vout vth state data chain",
+        ".ic v(state)=-1",
+        control(
+            f"pre_osdi {bench.osdi}",
+            "save v(vout) v(vth) v(data)",
+            f"tran {step:g} {stop:g} 0 {step:g}",
+            f"wrdata {name}.txt v(vout) v(vth) v(data)",
+        ),
+    ])
+    bench.run(name, deck, [f"{name}.txt"])
+    return read(bench.folder / f"{name}.txt")
+
+
+def record_call(speed):
+    """Preamble and 1000 Manchester bits of a fixed-seed pattern, at 2 mV."""
+    bits = np.random.default_rng(PAYLOAD_SEED).integers(0, 2, RECORD_BITS)
+    return call(stimulus.BIT_TIME[speed], ENVELOPE, [int(bit) for bit in bits])
+
+
+def long_records(bench, speed, parameters, sigma, label):
+    """Bit errors over the 1000-bit call and DATA edges over 1000 silent bit times, with the noise on."""
+    step = NOISE_STEP[speed]
+    schedule = record_call(speed)
+    waves = run_model(bench, f"call_{speed}_{label}", parameters, schedule, schedule.stop, step, sigma,
+                      NOISE_SEEDS["call"])
+    errors, delay, _ = judge(schedule, waves.scale, waves["v(data)"], bench.vdd)
+    window = RECORD_BITS * stimulus.BIT_TIME[speed]
+    waves = run_model(bench, f"silent_{speed}_{label}", parameters, None, window, step, sigma, NOISE_SEEDS["silent"])
+    edges = measure.count_edges(waves.scale, waves["v(data)"], bench.vdd / 2, 0.0, window)
+    vout = waves["v(vout)"]
+    rms = float(np.std(vout))
+    note(f"{speed} {label}: {errors} bit errors of {RECORD_BITS} (chain delay {delay * 1e6:.1f} us), "
+         f"{edges} DATA edges in {RECORD_BITS} silent bit times, VOUT noise {rms * 1e6:.0f} uVrms")
+    return errors, edges, rms
+
+
+def fitted(bench, speed):
+    """Model parameters and the input source's sigma at this corner, printed as figures."""
+    parameters, noise = fit_model(bench, speed)
+    print_parameters(parameters, noise)
+    sigma = fit.held_noise_sigma(noise, parameters.gain, parameters.f_low, parameters.f_high, NOISE_STEP[speed])
+    note(f"{speed}: input source sigma {sigma * 1e6:.1f} uV held {NOISE_STEP[speed] * 1e6:g} us")
+    return parameters, noise, sigma
+
+
+def record(bench, speed):
+    """Figures of bench model_SPEED: the 1000-bit call and 1000 silent bit times at the nominal trip points."""
+    parameters, noise, sigma = fitted(bench, speed)
+    errors, edges, rms = long_records(bench, speed, parameters, sigma, "nominal")
+    if not 0.8 < rms / noise < 1.25:
+        raise WaveError(f"model VOUT noise {rms * 1e6:.0f} uVrms misses the transistors' {noise * 1e6:.0f} uVrms")
+    figure("noise_model_uvrms", rms * 1e6)
+    figure("bit_errors", errors)
+    figure("silent_edges", edges)
+
+
+def extremes(bench, speed):
+    """Figures of bench model_3sigma_SPEED: the same records with both trip points moved by 3 sigma each way."""
+    parameters, _, sigma = fitted(bench, speed)
+
+    # Trip-point spread from fixed-seed samples of the comparator and its bias block
+    rises, falls = zip(*(trip_points(bench, speed, seed) for seed in MISMATCH_SEEDS))
+    _, sigma_rise = fit.three_sigma(rises)
+    _, sigma_fall = fit.three_sigma(falls)
+    note(f"{speed}: trip-point sigma {sigma_rise * 1e3:.3f} / {sigma_fall * 1e3:.3f} mV over {len(rises)} seeds")
+    figure("trip_rise_sigma_mv", sigma_rise * 1e3)
+    figure("trip_fall_sigma_mv", sigma_fall * 1e3)
+    for label, sign in (("minus3", -1), ("plus3", +1)):
+        shifted = replace(parameters, trip_rise=parameters.trip_rise + 3 * sign * sigma_rise,
+                          trip_fall=parameters.trip_fall + 3 * sign * sigma_fall)
+        errors, edges, _ = long_records(bench, speed, shifted, sigma, label)
+        figure(f"bit_errors_{label}", errors)
+        figure(f"silent_edges_{label}", edges)
+
+
+def delay(bench):
+    """Figures of bench model_delay: the model's 2 mV step delay at 10 kb/s against the transistor chain's."""
+    speed = "10k"
+    parameters, noise = fit_model(bench, speed)
+    print_parameters(parameters, noise)
+    schedule = stimulus.calls()["delay_10k"]
+    source = stimulus.pwl_source("delay_10k", "det", schedule)
+    deck = "\n".join([
+        "* transistor chain delay at 10k for the model",
+        bench.transistor_header(),
+        source,
+        "vdd vdd 0 {vdd}",
+        "vbuf vbuf 0 {vdd}",
+        "rdet det env 100k",
+        "cenv env 0 1p",
+        "xdut vdd 0 env vdd data ishel_top",
+        f"xbuf data 0 0 vbuf vbuf out {BUFFER}",
+        control("save v(data)", "tran 0.2u 3m 0 0.2u", "wrdata chain.txt v(data)"),
+    ])
+    bench.run("chain_10k", deck, ["chain.txt"])
+    waves = read(bench.folder / "chain.txt")
+    transistor = worst_step_delay(schedule, waves.scale, waves["v(data)"], bench.vdd, "transistors")
+    waves = run_model(bench, "model_delay_10k", parameters, schedule, schedule.stop, 0.05e-6)
+    model = worst_step_delay(schedule, waves.scale, waves["v(data)"], bench.vdd, "model")
+    figure("transistor_us", transistor * 1e6)
+    figure("model_us", model * 1e6)
+    figure("error_pct", abs(model - transistor) / transistor * 100)
+
+
+def worst_step_delay(schedule, time, data, vdd, what):
+    edges, delays = step_delays(schedule, time, data, vdd / 2)
+    if any(value is None for value in delays):
+        raise WaveError(f"{what}: a DATA edge of the step is missing")
+    note(f"{what} step delays {', '.join(f'{value * 1e6:.2f} us' for value in delays)}")
+    return max(delays)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Fit the behavioural model at this corner and run its records.")
+    commands = parser.add_subparsers(dest="command", required=True)
+    for name in ("record", "extremes"):
+        command = commands.add_parser(name)
+        command.add_argument("speed", choices=sorted(stimulus.BIT_TIME))
+    commands.add_parser("delay")
+    args = parser.parse_args(argv)
+    try:
+        bench = Bench.from_environment()
+        if args.command == "record":
+            record(bench, args.speed)
+        elif args.command == "extremes":
+            extremes(bench, args.speed)
+        else:
+            delay(bench)
+    except (WaveError, KeyError, OSError, ValueError) as error:
+        print(f"model: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,59 @@
+// ISHEL behavioural model
+`include "disciplines.vams"
+`include "constants.vams"
+
+module ishel_model(env, vout, vth, state, data);
+    inout env, vout, vth, state, data;
+    electrical env, vout, vth, state, data;
+    electrical highpass, lowpass, pole;
+
+    // preamplifier
+    parameter real gain = -31.6;
+    parameter real f_low = 0.03 from (0:inf);
+    parameter real f_high = 4e3 from (0:inf);
+    parameter real swing_high = 0.3 from (0:inf);
+    parameter real swing_low = 0.3 from (0:inf);
+    parameter real rest = 0.9;
+
+    // threshold
+    parameter real tau_th = 6e-3 from (0:inf);
+
+    // comparator
+    parameter real trip_rise = 10e-3;
+    parameter real trip_fall = -1e-3;
+    parameter real soft = 10e-6 from (0:inf);
+    parameter real tau_loop = 100e-9 from (0:inf);
+    parameter real tau_cmp = 10e-6 from (0:inf);
+    parameter real vdd = 1.8 from (0:inf);
+
+    real tau_low, tau_high, swing, centre, half, difference;
+
+    analog begin
+        tau_low = 1 / (`M_TWO_PI * f_low);
+        tau_high = 1 / (`M_TWO_PI * f_high);
+
+        // high-pass at f_low
+        I(highpass) <+ V(highpass) - tau_low * ddt(V(env) - V(highpass));
+
+        // midband gain and upper corner
+        I(lowpass) <+ V(lowpass) - gain * V(highpass) + tau_high * ddt(V(lowpass));
+
+        // output swing, each side its own
+        swing = V(lowpass) > 0 ? swing_high : swing_low;
+        V(vout) <+ rest + swing * tanh(V(lowpass) / swing);
+
+        // running mean of VOUT
+        I(vth) <+ V(vth) - V(vout) + tau_th * ddt(V(vth));
+
+        // hysteresis loop between the two trip points
+        // The state runs from -1 (DATA low, trips at trip_rise) to +1 (DATA high, trips at trip_fall).
+        centre = (trip_rise + trip_fall) / 2;
+        half = (trip_rise - trip_fall) / 2;
+        difference = V(vth) - V(vout);
+        I(state) <+ V(state) - tanh((difference - centre + half * V(state)) / soft) + tau_loop * ddt(V(state));
+
+        // comparator pole and DATA to the rails
+        I(pole) <+ V(pole) - V(state) + tau_cmp * ddt(V(pole));
+        V(data) <+ vdd * (1 + V(pole)) / 2;
+    end
+endmodule
