@@ -1,4 +1,4 @@
-"""Datasheet plots from the runs of signoff sim at tt."""
+"""Datasheet plots from signoff sim runs at tt, or from the spec folder of a signoff run named as the argument."""
 
 import sys
 from pathlib import Path
@@ -18,7 +18,8 @@ OUT = Path("doc")
 
 
 def run_file(bench, name, corner="tt"):
-    path = RUNS / f"ishel.sim.{bench}" / "spec" / bench / corner / name
+    spec = Path(sys.argv[1]) if len(sys.argv) > 1 else RUNS / f"ishel.sim.{bench}" / "spec"
+    path = spec / bench / corner / name
     if not path.is_file():
         sys.exit(f"plots: {path} is missing; run signoff sim signoff/ishel.toml {bench} --corner {corner} first")
     return path
@@ -76,7 +77,34 @@ def hysteresis():
     print(f"plots: wrote {OUT / 'comparator_hysteresis.png'}")
 
 
+def model_call():
+    transistors = read(run_file("model_delay", "chain.txt"))
+    model = read(run_file("model_delay", "model_delay_10k.txt"))
+    schedule = stimulus.calls()["delay_10k"]
+    start = schedule.chip_start(2 * schedule.judged.start - 8) * 1e3
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 3.6))
+    for waves, vout, vth, data, label, style in (
+        (transistors, "v(xdut.vout)", "v(xdut.vth)", "v(data)", "transistors", "-"),
+        (model, "v(vout)", "v(vth)", "v(data)", "model", "--"),
+    ):
+        time = waves.scale * 1e3
+        keep = time >= start
+        rest = np.median(waves[vth][keep])
+        top.plot(time[keep], (waves[vout][keep] - rest) * 1e3, style, label=f"VOUT, {label}")
+        bottom.plot(time[keep], waves[data][keep], style, label=label)
+    top.set_ylabel("VOUT about VTH (mV)")
+    top.legend(loc="lower left", fontsize=7)
+    bottom.set_ylabel("DATA (V)")
+    bottom.set_xlabel("time (ms)")
+    bottom.legend(loc="upper left", fontsize=7)
+    figure.suptitle("model against transistors, end of preamble and a one-bit step, 10 kb/s, tt", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(OUT / "model_call.png", dpi=90)
+    print(f"plots: wrote {OUT / 'model_call.png'}")
+
+
 if __name__ == "__main__":
     detection()
     response()
     hysteresis()
+    model_call()

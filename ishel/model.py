@@ -17,6 +17,9 @@ from .waves import WaveError, read, read_complex
 OSDI = Path("build/model/ishel_model.osdi")
 BUFFER = "sky130_fd_sc_hd__buf_1"
 ENVELOPE = 2e-3
+
+# The comparator's delay is fitted on the edge that 30 dB makes of a 2 mV envelope, whatever the preamplifier's gain.
+EDGE_AMPLITUDE = 10 ** (30 / 20) * ENVELOPE / 2
 RECORD_BITS = 1000
 PAYLOAD_SEED = 1000
 NOISE_SEEDS = {"call": 11, "silent": 12}
@@ -297,10 +300,10 @@ def comparator_edges(bench, speed, amplitude, tau_edge):
     return delays
 
 
-def fit_comparator(bench, speed, gain, f_high):
+def fit_comparator(bench, speed, f_high):
     """Trip points and the pole that gives the comparator's measured delay on the preamplifier's edge."""
     rise_trip, fall_trip = trip_points(bench, speed)
-    amplitude = abs(gain) * ENVELOPE / 2
+    amplitude = EDGE_AMPLITUDE
     tau_edge = 1 / (2 * np.pi * f_high)
     delay_rise, delay_fall = comparator_edges(bench, speed, amplitude, tau_edge)
     pole_rise = fit.comparator_pole(delay_rise, -amplitude, amplitude, rise_trip, tau_edge)
@@ -316,7 +319,7 @@ def fit_model(bench, speed):
     """Every model parameter from the block runs at this corner, and the preamplifier's output noise."""
     preamp, noise = preamplifier(bench, speed)
     tau_th = threshold(bench, speed)
-    comparator = fit_comparator(bench, speed, preamp["gain"], preamp["f_high"])
+    comparator = fit_comparator(bench, speed, preamp["f_high"])
     parameters = Parameters(**preamp, tau_th=tau_th, **comparator, vdd=bench.vdd)
     return parameters, noise
 
@@ -447,7 +450,8 @@ def delay(bench):
         "cenv env 0 1p",
         "xdut vdd 0 env vdd data ishel_top",
         f"xbuf data 0 0 vbuf vbuf out {BUFFER}",
-        control("save v(data)", "tran 0.2u 3m 0 0.2u", "wrdata chain.txt v(data)"),
+        control("save v(xdut.vout) v(xdut.vth) v(data)", "tran 0.2u 3m 0 0.2u",
+                "wrdata chain.txt v(xdut.vout) v(xdut.vth) v(data)"),
     ])
     bench.run("chain_10k", deck, ["chain.txt"])
     waves = read(bench.folder / "chain.txt")

@@ -85,3 +85,19 @@ With the drawn bias block, an SPD change at ss no longer pulled RDY low. The kic
 ## Threshold bench without an operating point at two crossings
 
 At ss with 1.62 V and 70 C, and at ff with high resistors and capacitors, the threshold bench's operating point failed and ngspice started the run from a transient operating point, which left VTH on VOUT with no tracking (crossings table). The same bench found its operating point at those crossings before the threshold gained its copy tie, follower precharge and unit precharge replicas, and it finds it at tt, ss and ff. At ss, 1.62 V and 70 C the solver stopped on a singular matrix at a node between two res_xhigh_po segments of the drawn bias block's resistor string, after gmin and source stepping, which points at the known operating-point hazard of that resistor rather than a dead circuit. A copy of the same deck that saved other vectors converged by gmin stepping and came up working (VOUT and VCM at 0.481 V, RDY high). The fix, for example a nodeset on the resistor string or a different operating-point strategy in that bench, has not been made, and the case stays open in signoff/pending.
+
+## Model noise twice the transistors' power
+
+The first model bench scaled its held random source with the two-sided density of a held value, sigma^2 times the step, so the model's VOUT noise came out at 1716 uVrms against the 1260 uVrms of the transistor .noise run at tt and 1 kb/s. The bench compares the two on every silent record and stopped there. The one-sided density, twice that, is now used, and the model gives 1214 uVrms (a scratch run of python3 -m ishel.model record 1k on the schematic at tt).
+
+## Preamplifier swing read from the pseudo-resistor's recovery
+
+The first swing measurement stepped the envelope from 0 to 100 mV and back after three bit times. The upper swing came out at 51 mV, because the overloaded pseudo-resistor had moved the summing node's charge during the hold, so the step back was mostly spent undoing it. The envelope now starts at 100 mV at the operating point, falls to 0 and then rises to 200 mV, one bit time apart, so that each step drives VOUT into its own limit. The swing is then 505 mV up and 500 mV down at tt and 1 kb/s.
+
+## Comparator fit lost on a low-gain preamplifier
+
+The comparator's delay was first fitted on an edge of the preamplifier's measured gain times 1 mV. With a preamplifier of 15 dB (the planted preamplifier fault), that edge never reached the upper trip point and the bench stopped with no figures. The comparator is a block of its own, so its delay is now fitted on the edge that the specification's 30 dB makes of a 2 mV envelope, and the model then carries the low gain into its records, which gives 1000 bit errors in 1000 at 10 kb/s.
+
+## Input pair a hundred times too narrow passes the model rows
+
+The first choice of planted preamplifier fault was an input pair of 2 um instead of 200 um. The preamplifier's output noise rose only from 1.2 to 2.4 mVrms at tt and 10 kb/s, and the model's 1000 bits and 1000 silent bit times stayed free of errors and edges, because the upper trip point lies more than six times that noise above VTH. A minimum-width pair (0.42 um) gave 3.8 mVrms and still no edge. The chain therefore tolerates that slip, and the planted fault is a feedback capacitor drawn at the common-mode capacitor's size instead.
