@@ -29,6 +29,7 @@ module ishel_model(env, vout, vth, state, data);
     real tau_low, tau_high, swing, centre, half, difference;
 
     analog begin
+        // Each internal node is a state held by a unit conductance, so its current law is its differential equation.
         tau_low = 1 / (`M_TWO_PI * f_low);
         tau_high = 1 / (`M_TWO_PI * f_high);
 

@@ -58,7 +58,7 @@ The comparator's offset row includes a designed skew of about +5 mV of its trip 
 
 ## Use
 
-You need the `signoff` command, which is the project's sign-off tool, together with ngspice and the SKY130 kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. Set up the Python packages and run the demo, which simulates the function bench at tt and prints the sent and received bits:
+You need the `signoff` command, which is the project's sign-off tool, together with ngspice, OpenVAF and the SKY130 kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. Set up the Python packages and run the demo, which simulates the function bench at tt and prints the sent and received bits:
 
 ```
 python3 -m pip install numpy scipy pytest
@@ -74,6 +74,10 @@ make signoff
 
 CI runs `bash .ci/run`, which installs the packages, builds the stimuli and the layout, runs `make test`, runs `signoff run` on each configuration in signoff/ and prints signoff/pending. It takes about 37 minutes on 8 cores, most of it in the 60 mismatch samples.
 
+`make build` writes the stimuli, draws the core and compiles the behavioural model in model/ with OpenVAF into build/model. The model benches (model_1k, model_10k, model_delay, model_3sigma_1k and model_3sigma_10k) fit the model to block simulations at each corner and then run it, so they need that build.
+
+The chain holds no digital logic, so the project has no OpenROAD flow, no logic bench and no logic fault. Its three planted faults are in tests/faults/: fault_comparator and fault_layout in signoff/core.toml, and fault_preamp, which fails a model row, in signoff/ishel.toml.
+
 `make crossings` runs outside CI. It runs each block's shortest bench at the crossings of the supply and temperature ranges, one at a time, and writes doc/crossings.md. `make layout` draws the core into build/layout, which `make build` also does, and needs the Python that has the klayout module in `PYTHON_EXE`.
 
 ## Layout of the repository
@@ -82,8 +86,9 @@ CI runs `bash .ci/run`, which installs the packages, builds the stimuli and the 
 |---|---|
 | ip/ | one block a file, and ishel_top |
 | benches/ | one ngspice deck per row; benches/stim holds the envelope stimuli that `python3 -m ishel.stimulus` generates |
-| ishel/ | Python measurements: waveform reading, Manchester calls and bit judging, figures, bench post scripts |
+| ishel/ | Python measurements: waveform reading, Manchester calls and bit judging, figures, bench post scripts, and the model benches with their parameter fits |
 | layout/ | the klayout.db script that draws the core |
+| model/ | the Verilog-A behavioural model of the chain |
 | signoff/ | the sign-off configurations (the chain and the drawn core), the copy of the locked limits and the list of open items |
 | tests/ | pytest cases on known waveforms, and tests/faults/ with the planted faults |
 | doc/ | datasheet, guide to the drawn core, crossings table, design review table, design notes, small PNG plots |
