@@ -50,3 +50,22 @@ crossings: build
 
 clean:
 	rm -rf build
+
+RECOVERY_BENCHES := recovery_1k recovery_10k
+
+.PHONY: recovery
+
+# Runs the blocker recovery benches at tt, one at a time, outside CI, and keeps going past a failed run
+# so that the record shows it. Each run takes about an hour.
+recovery: build
+	@rm -rf build/recovery
+	@mkdir -p build/recovery
+	@for bench in $(RECOVERY_BENCHES); do \
+		echo "recovery: running $$bench at tt"; \
+		start=$$(date +%s); \
+		signoff sim benches/recovery.toml $$bench --corner tt --samples 0 -j 1 \
+			--out build/recovery/$$bench > build/recovery/$$bench.log 2>&1 || true; \
+		echo $$(( $$(date +%s) - start )) > build/recovery/$$bench.seconds; \
+		grep "^$$bench tt: " build/recovery/$$bench.log || echo "recovery: no summary line"; \
+	done
+	$(PYTHON) doc/recovery.py --benches $(RECOVERY_BENCHES)

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure, stimulus
+from . import recovery
 from .manchester import edge_delays, judge, judged_span
 from .waves import WaveError, crossings, read, read_complex
 
@@ -361,6 +362,29 @@ def run_headroom(args):
     figure("min_v", found[name])
 
 
+def run_recovery(args):
+    """Time from a 20 mV step of the envelope to the first call on top of it that is received without error."""
+    schedule = stimulus.calls()[args.call]
+    waves = read(args.dir / args.file)
+    found = recovery.measure(schedule, waves.scale, waves["data"], waves["vout"], supply(args), args.max_step)
+    for result in found.calls:
+        note(f"call at {result.start:.3f} s: {result.errors} bit errors, chain delay {result.delay * 1e6:.1f} us, "
+             f"VOUT {result.vout:.4f} V")
+    note(f"DATA high for {found.high:.4g} s after the step" + (", until the end of the record" if found.still_high else ""))
+    figure("data_high_s", found.high)
+
+    # Report a lower bound and fail when no call got through
+    first = found.first_received
+    if first is None:
+        figure("recovery_above_s", found.calls[-1].start)
+        raise WaveError(f"none of the {len(found.calls)} calls was received, so recovery takes longer than "
+                        f"{found.calls[-1].start:g} s")
+    figure("recovery_s", found.calls[first].start)
+    figure("last_missed_s", found.calls[first - 1].start if first else 0.0)
+    figure("missed_calls", first)
+    figure("later_misses", sum(1 for result in found.calls[first + 1:] if result.errors))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Compute a bench's figures from its waveforms.")
     parser.add_argument("--dir", type=Path, default=Path(os.environ.get("SIGNOFF_DIR", ".")))
@@ -392,6 +416,8 @@ def main(argv=None):
         ("mismatch", run_mismatch, ["call"],
          [("--file", {"default": "mismatch.txt"}), ("--data", {"default": "data"})]),
         ("headroom", run_headroom, [], [("--file", {"default": "run.log"}), ("--expect", {"type": int, "default": 30})]),
+        ("recovery", run_recovery, ["call"],
+         [("--file", {"default": "recovery.txt"}), ("--max-step", {"type": float, "required": True})]),
     ):
         command = commands.add_parser(name)
         for argument in positional:

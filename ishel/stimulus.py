@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 from .manchester import Call, call, word
+from .recovery import blocker
 
 BIT_TIME = {"1k": 1e-3, "10k": 1e-4}
 PAYLOAD_32 = word(0xB38F_0A6D, 32)
@@ -21,6 +22,11 @@ def delay_call(bit_time, amplitude):
 def aftercall_call(bit_time, amplitude):
     """A 16-bit call, then 40 bit times of silence while VTH recovers."""
     return call(bit_time, amplitude, word(0xC5A3, 16), tail_bits=40)
+
+
+def recovery_call(bit_time):
+    """A 20 mV step of the envelope, then a 2 mV call on top of it every second for 30 s."""
+    return blocker(bit_time, 20e-3, 2e-3, PAYLOAD_16, onset=20 * bit_time, interval=1.0, count=30)
 
 
 def calls():
@@ -40,6 +46,8 @@ def calls():
         result[f"detect_20mv_{speed}"] = call(bit_time, 20e-3, PAYLOAD_32)
     # VTH slews at its element's saturation current on a large envelope, so this call gets a long preamble.
     result["threshold_8mv_1k"] = call(BIT_TIME["1k"], 8e-3, PAYLOAD_32, preamble=80)
+    for speed, bit_time in BIT_TIME.items():
+        result[f"recovery_{speed}"] = recovery_call(bit_time)
     return result
 
 
