@@ -60,6 +60,7 @@ RECOVERY_BENCHES := recovery_1k recovery_10k
 recovery: build
 	@rm -rf build/recovery
 	@mkdir -p build/recovery
+	$(PYTHON) doc/recovery.py --stamp
 	@for bench in $(RECOVERY_BENCHES); do \
 		echo "recovery: running $$bench at tt"; \
 		start=$$(date +%s); \

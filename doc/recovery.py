@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 RUNS = Path("build/recovery")
+STAMP = RUNS / "commit"
 OUT = Path("doc/recovery.md")
 COMMAND = "signoff sim benches/recovery.toml {bench} --corner tt --samples 0 -j 1"
 SPEEDS = {"recovery_1k": "1 kb/s", "recovery_10k": "10 kb/s"}
@@ -91,16 +92,32 @@ def git(*words):
     return subprocess.run(["git", *words], capture_output=True, text=True, check=True).stdout.strip()
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Write the recovery record from the runs of make recovery.")
-    parser.add_argument("--benches", nargs="+", required=True)
-    args = parser.parse_args(argv)
-    unknown = [bench for bench in args.benches if bench not in SPEEDS]
-    if unknown:
-        sys.exit(f"recovery: no speed is known for {', '.join(unknown)}")
+def stamp():
+    """Note the commit that the runs start from, before they start."""
     commit = git("rev-parse", "--short", "HEAD")
     if git("status", "--porcelain", "--", *SOURCES):
         commit += " with uncommitted changes"
+    RUNS.mkdir(parents=True, exist_ok=True)
+    STAMP.write_text(commit + "\n")
+    print(f"recovery: runs start from commit {commit}")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write the recovery record from the runs of make recovery.")
+    parser.add_argument("--stamp", action="store_true", help="note the commit before the runs start")
+    parser.add_argument("--benches", nargs="+")
+    args = parser.parse_args(argv)
+    if args.stamp:
+        return stamp()
+    if not args.benches:
+        sys.exit("recovery: give --stamp or --benches")
+    unknown = [bench for bench in args.benches if bench not in SPEEDS]
+    if unknown:
+        sys.exit(f"recovery: no speed is known for {', '.join(unknown)}")
+    if not STAMP.is_file():
+        sys.exit(f"recovery: {STAMP} is missing, so the commit of the runs is not known")
+    commit = STAMP.read_text().strip()
 
     # Read each run
     runs, failures = {}, []
@@ -199,7 +216,9 @@ The time that DATA stays high runs from the step, which takes DATA high, to the 
 
 ## Limitations
 
-Only tt was run. The preamplifier's lower corner ranges from 0.007 Hz at ss to 2.74 Hz at ff (the datasheet's Preamplifier section), so expect a much longer recovery at ss and a much shorter one at ff. The recovery rests on femtoampere currents on the preamplifier's input node, through the pseudo-resistor, its reset switch and the junctions there, which include ngspice's gmin of 1e-15 S across each junction. Read the figure as an estimate of that leakage at tt, not as a bound.
+Only tt was run. The preamplifier's lower corner ranges from 0.007 Hz at ss to 2.74 Hz at ff (the datasheet's Preamplifier section), so expect a much longer recovery at ss and a much shorter one at ff.
+
+The recovery rests on femtoampere currents on the preamplifier's input node, and ngspice's gmin, which the sign-off configuration sets to 1e-15 S across each junction, carries a large share of them. With gmin lowered until the result stopped moving, VOUT took about 10 s longer to recover from the same step in silence (the design notes, on the recovery time and gmin). Read the figures as the recovery at the sign-off settings, which underestimates that of the transistors alone.
 """
     if failures:
         text += "\n## Failures\n\n" + "\n".join(f"- {failure}" for failure in failures) + "\n"

@@ -85,3 +85,11 @@ With the drawn bias block, an SPD change at ss no longer pulled RDY low. The kic
 ## Threshold bench without an operating point at two crossings
 
 At ss with 1.62 V and 70 C, and at ff with high resistors and capacitors, the threshold bench's operating point failed and ngspice started the run from a transient operating point, which left VTH on VOUT with no tracking (crossings table). The same bench found its operating point at those crossings before the threshold gained its copy tie, follower precharge and unit precharge replicas, and it finds it at tt, ss and ff. At ss, 1.62 V and 70 C the solver stopped on a singular matrix at a node between two res_xhigh_po segments of the drawn bias block's resistor string, after gmin and source stepping, which points at the known operating-point hazard of that resistor rather than a dead circuit. A copy of the same deck that saved other vectors converged by gmin stepping and came up working (VOUT and VCM at 0.481 V, RDY high). The fix, for example a nodeset on the resistor string or a different operating-point strategy in that bench, has not been made, and the case stays open in signoff/pending.
+
+## Recovery bench too slow at the call benches' step
+
+A 20 mV step of the envelope at tt holds VOUT below 0.1 V for about 20 s (scratch decks on the extracted core, not kept), so the recovery benches must simulate about 30 s of the whole chain. At the call benches' fixed step that is 15 million steps at 1 kb/s and 150 million at 10 kb/s, and the chain takes about 2.7 ms a step (bench detect_1k, 31,000 steps in 85 s). Between calls the chain is quiet, and 60 s of silence took 23 s with steps of up to 5 ms. The benches now allow steps of up to 1 ms and hold the step inside each call with breakpoints from a PULSE source that covers only that call. After a breakpoint ngspice restarts at a tenth of the spacing and at most doubles each step, so the step can reach about half the spacing. Marks every 5 us let it reach 2.67 us at 1 kb/s, above the 2 us of the call benches. They are every 3.5 us now (0.35 us at 10 kb/s), which gave at most 1.87 us (0.187 us), and the post fails any call that ran at a longer step. A PULSE of zero width set breakpoints in its first pulse only, so the marks have equal rise, width and fall. A call then costs about 54,000 steps, and each bench about an hour.
+
+## Recovery time set partly by gmin
+
+After the step the OTA's input node sits about 6 mV above its rest, and VOUT comes back only as femtoampere currents drain the charge that the step left there (about 0.4 mV/s on that node at first). ngspice's gmin across the junctions of the node is of the same order. In silence at 10 kb/s, VOUT reached 0.1 V about 19 s after the step at the sign-off gmin of 1e-15 S, about 26 s at 1e-16 S and about 28 s at 1e-17 and 1e-18 S, where the result stops moving, and about 5 s at 1e-14 S (scratch decks on the extracted core at tt, not kept). The rest level of the input node moves too, from 0.460 V at 1e-15 S to 0.470 V at 1e-17 S, with VOUT unchanged. The recovery benches keep the sign-off configuration's gmin, so their figures understate the recovery of the transistors alone by about a third, and the recovery record says so. No fix has been made.
