@@ -101,3 +101,11 @@ The comparator's delay was first fitted on an edge of the preamplifier's measure
 ## Input pair a hundred times too narrow passes the model rows
 
 The first choice of planted preamplifier fault was an input pair of 2 um instead of 200 um. The preamplifier's output noise rose only from 1.2 to 2.4 mVrms at tt and 10 kb/s, and the model's 1000 bits and 1000 silent bit times stayed free of errors and edges, because the upper trip point lies more than six times that noise above VTH. A minimum-width pair (0.42 um) gave 3.8 mVrms and still no edge. The chain therefore tolerates that slip, and the planted fault is a feedback capacitor drawn at the common-mode capacitor's size instead.
+
+## Recovery bench too slow at the call benches' step
+
+A 20 mV step of the envelope at tt holds VOUT below 0.1 V for about 20 s (scratch decks on the extracted core, not kept), so the recovery benches must simulate about 30 s of the whole chain. At the call benches' fixed step that is 15 million steps at 1 kb/s and 150 million at 10 kb/s, and the chain takes about 2.7 ms a step (bench detect_1k, 31,000 steps in 85 s). Between calls the chain is quiet, and 60 s of silence took 23 s with steps of up to 5 ms. The benches now allow steps of up to 1 ms and hold the step inside each call with breakpoints from a PULSE source that covers only that call. After a breakpoint ngspice restarts at a tenth of the spacing and at most doubles each step, so the step can reach about half the spacing. Marks every 5 us let it reach 2.67 us at 1 kb/s, above the 2 us of the call benches. They are every 3.5 us now (0.35 us at 10 kb/s), which gave at most 1.87 us (0.187 us), and the post fails any call that ran at a longer step. A PULSE of zero width set breakpoints in its first pulse only, so the marks have equal rise, width and fall. A call then costs about 54,000 steps, and each bench about an hour.
+
+## Recovery time set partly by gmin
+
+After the step the OTA's input node sits about 6 mV above its rest, and VOUT comes back only as femtoampere currents drain the charge that the step left there (about 0.4 mV/s on that node at first). ngspice's gmin across the junctions of the node is of the same order. In silence at 10 kb/s, VOUT reached 0.1 V about 19 s after the step at the sign-off gmin of 1e-15 S, about 26 s at 1e-16 S and about 28 s at 1e-17 and 1e-18 S, where the result stops moving, and about 5 s at 1e-14 S (scratch decks on the extracted core at tt, not kept). The rest level of the input node moves too, from 0.460 V at 1e-15 S to 0.470 V at 1e-17 S, with VOUT unchanged. The recovery benches keep the sign-off configuration's gmin, so their figures understate the recovery of the transistors alone by about a third, and the recovery record says so. No fix has been made.
