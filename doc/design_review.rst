@@ -147,9 +147,10 @@ case has a part that comes with the behavioural model, that part is named.
    * - D4
      - A 20 mV step of the envelope holds VOUT away from VTH for more than 290 ms at 10 kb/s, tt.
      - a deaf receiver after a blocker
-     - None in the circuit. The recovery time is to be measured by a recorded make target and
-       stated among the datasheet's limitations, which comes with the behavioural model.
-     - not built yet
+     - None in the circuit. ``make recovery`` measures the time until a 2 mV call riding on the
+       interferer is received again: 18 s at 1 kb/s and 24 s at 10 kb/s at tt, stated among the
+       datasheet's limitations.
+     - ``recovery_1k``, ``recovery_10k`` in benches/recovery.toml (tt only, not run by CI)
    * - D5
      - A 20 mV call at 1 kb/s gave a DATA glitch of 1.1 us, and the call benches, which sample DATA
        at mid-chip, could not see it.
@@ -167,8 +168,9 @@ case has a part that comes with the behavioural model, that part is named.
      - Not taken in the circuit: the 10 kb/s delay on the extracted core leaves too little margin
        for larger first-stage devices. The whole-chain mismatch bench covers the spread without
        noise.
-     - ``mismatch_10k`` (30 samples at tt); the long silent records with noise at both 3-sigma trip
-       points come with the model
+     - ``mismatch_10k`` (30 samples at tt and ss), and ``model_3sigma_1k`` and ``model_3sigma_10k``:
+       1000 bits and 1000 silent bit times with noise on the model, with both trip points moved by
+       3 sigma of 16 fixed-seed comparator samples each way, every corner
    * - D7
      - The narrowest low chip of DATA at 10 kb/s and ss was 0.44 of a chip, and no row covered it.
      - costs the correlator's sampling margin

@@ -78,6 +78,8 @@ CI runs `bash .ci/run`, which installs the packages, builds the stimuli and the 
 
 The chain holds no digital logic, so the project has no OpenROAD flow, no logic bench and no logic fault. Its three planted faults are in tests/faults/: fault_comparator and fault_layout in signoff/core.toml, and fault_preamp, which fails a model row, in signoff/ishel.toml.
 
+`make recovery` runs outside CI, at tt only, for about 50 minutes a speed. It measures how long the chain takes to receive a 2 mV call again after a 20 mV step of the envelope, and writes doc/recovery.md.
+
 `make crossings` runs outside CI. It runs each block's shortest bench at the crossings of the supply and temperature ranges, one at a time, and writes doc/crossings.md. `make layout` draws the core into build/layout, which `make build` also does, and needs the Python that has the klayout module in `PYTHON_EXE`.
 
 ## Layout of the repository

@@ -151,7 +151,7 @@ The areas come from the `signoff run signoff/core.toml` of the same CI run, whic
 
 On an envelope of several millivolts the threshold element saturates in both directions, so VTH has almost no pull toward the mean inside the swing and settles off it (8 mV row above, not met). Detection is not affected up to 20 mV, the largest envelope simulated, because VTH stays well inside the swing.
 
-A large step of the envelope, such as an interferer that appears, holds VOUT away from VTH for a long time, because the preamplifier's high-pass corner is far below 1 Hz. A time of more than 290 ms after a 20 mV step at 10 kb/s was seen in review. Its measurement by a recorded make target is not built yet.
+A 20 mV step of the envelope, such as an interferer that appears and stays, holds VOUT near its lower rail until femtoampere currents drain the preamplifier's input node, and DATA stays high from the step until a call arrives. At tt, with the extracted core, a 2 mV call riding on the interferer is first received 18 s after the step at 1 kb/s and 24 s after it at 10 kb/s (benches recovery_1k and recovery_10k of `make recovery`, commit 334df4a, recorded in doc/recovery.md). These times are taken at the sign-off gmin of 1e-15 S, which carries a large share of that current, so expect a longer recovery from the transistors alone, and a much longer one at ss, where the high-pass corner is lowest.
 
 The silent benches start from the operating point with a nodeset on the comparator's first stage. The power-up benches start from a supply ramp with no nodeset.
 
