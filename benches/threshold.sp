@@ -19,6 +19,11 @@ xdut_8 vdd 0 env_8 0 data_8 ishel_top
 xbuf_2 data_2 0 0 vbuf vbuf out_2 sky130_fd_sc_hd__buf_1
 xbuf_8 data_8 0 0 vbuf vbuf out_8 sky130_fd_sc_hd__buf_1
 
+* operating point
+* Allow 1000 direct iterations. With the default 100 the solver falls back to gmin and source stepping
+* at every corner, and at some crossings to a transient operating point that leaves VTH on VOUT.
+.options itl1=1000
+
 .control
 set num_threads=1
 set wr_singlescale
