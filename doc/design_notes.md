@@ -36,7 +36,7 @@ With the screened inverter and xkick still in place, the function bench at 10 kb
 
 ## Threshold element walked off the mean on large envelopes
 
-The first element, with its gate set only by the ITH replica, settled 31 mV from the mean of VOUT on an 8 mV envelope, because the middle node swings by most of the envelope each chip and the two devices then conduct unequally. A 3.2 pF capacitor now holds the gate on the middle node, and the replica sets only its average. On an 8 mV envelope the element still saturates in both directions, so VTH has almost no pull toward the mean anywhere inside the swing and drifts slowly. This stays open (threshold bench, 8 mV row). Detection is not affected at that level, because VTH stays well inside the swing.
+The first element, with its gate set only by the ITH replica, settled 31 mV from the mean of VOUT on an 8 mV envelope, because the middle node swings by most of the envelope each chip and the two devices then conduct unequally. A 3.2 pF capacitor now holds the gate on the middle node, and the replica sets only its average. On an 8 mV envelope the element still saturates in both directions, so VTH has almost no pull toward the mean anywhere inside the swing and drifts slowly. Detection was not affected at that level, because VTH stays well inside the swing. The 8 mV row stayed open until the element was replaced (see Threshold element too weak inside a large swing).
 
 ## Preamplifier gain short at 10 kb/s
 
@@ -84,4 +84,36 @@ With the drawn bias block, an SPD change at ss no longer pulled RDY low. The kic
 
 ## Threshold bench without an operating point at two crossings
 
-At ss with 1.62 V and 70 C, and at ff with high resistors and capacitors, the threshold bench's operating point failed and ngspice started the run from a transient operating point, which left VTH on VOUT with no tracking (crossings table). The same bench found its operating point at those crossings before the threshold gained its copy tie, follower precharge and unit precharge replicas, and it finds it at tt, ss and ff. At ss, 1.62 V and 70 C the solver stopped on a singular matrix at a node between two res_xhigh_po segments of the drawn bias block's resistor string, after gmin and source stepping, which points at the known operating-point hazard of that resistor rather than a dead circuit. A copy of the same deck that saved other vectors converged by gmin stepping and came up working (VOUT and VCM at 0.481 V, RDY high). The fix, for example a nodeset on the resistor string or a different operating-point strategy in that bench, has not been made, and the case stays open in signoff/pending.
+At ss with 1.62 V and 70 C, and at ff with high resistors and capacitors, the threshold bench's operating point failed and ngspice started the run from a transient operating point, which left VTH on VOUT with no tracking (crossings table of commit ee5dd8e). At ss, 1.62 V and 70 C the solver stopped on a singular matrix at a node between two res_xhigh_po segments of the drawn bias block's resistor string, after gmin and source stepping, while a copy of the same deck that saved other vectors converged by gmin stepping and came up working (VOUT and VCM at 0.481 V, RDY high).
+
+The run logs show the cause. The direct Newton iteration used up its default limit of 100 iterations at every corner, including tt, ss and ff, so each run went on to gmin stepping and, where that failed, to source stepping. Whether those succeeded depended on small details of the deck. An operating-point copy of the bench with the first threshold element failed the same way at ss, 1.62 V and 70 C, and with the present element the bench still needed true gmin stepping there and source stepping at ff with high resistors and capacitors. Nodesets on rs, pg and ng of the bias block did not change this. The threshold bench now sets itl1 to 1000. The direct iteration then converges at tt, ss, ff and all six crossings with the present element. In the operating-point copy with the first element it converges at six of those nine, and gmin stepping finds the other three. The bias nodes come out within 10 nV of the stepped solutions. VOUT differs by up to 0.6 mV at ss, because the preamplifier sets its rest level through a pseudo-resistor of very high resistance and the solver's tolerances allow that much, and the figures moved by less than 0.01 mV (threshold bench, commit 38b3971 against cd87e39).
+
+| figure (mV) | tt, 100 | tt, 1000 | ss, 100 | ss, 1000 | ff, 100 | ff, 1000 |
+|---|---|---|---|---|---|---|
+| tracking, 2 mV call | 0.427 | 0.429 | 0.864 | 0.865 | -0.567 | -0.567 |
+| tracking, 8 mV call | -0.233 | -0.227 | 0.005 | 0.013 | -0.175 | -0.174 |
+| ripple, 2 mV call | 7.750 | 7.750 | 6.964 | 6.964 | 16.195 | 16.194 |
+
+Note that the headroom, hysteresis and stability benches also fall back to gmin stepping at ss or ff, although they converge there.
+
+## Threshold element too weak inside a large swing
+
+The element with its gate held on the middle node conducts as I0 tanh(V/2UT), so it saturates beyond about 50 mV. On the 8 mV call VOUT swings 126 mV either side of its mean, and the element then delivers I0 one way or the other almost all the time. Its net pull on VTH comes only from the share of time that VOUT spends on either side, which moves with VTH only at the edges. In the threshold bench at commit dc0293f (extracted core, schematic threshold), VTH came down from VCM toward the call's mean with a time constant of about 37 ms at tt instead of 6 ms. It was 107 mV above the mean in the first bits, still 13 mV above it when the judged bits began, and 5.8 mV above it on average over them. At ss the time constant was about 55 ms, and VTH was still 29 mV above the mean when the judged bits began. At ff the preamplifier's lower corner of 2.7 Hz lets the mean of VOUT rise by about 0.17 mV/ms during the judged bits, and VTH trailed it by 9 to 13 mV (figure -11.7 mV). The weak pull, not unequal saturation currents, leakage or the replica, set these figures, because with so little pull any of them moves VTH by many millivolts.
+
+The element is now two branches in parallel. One has its gate and p-well referred to VTH, through the follower pair and a replica on copy, and conducts as Is (1 - exp(-V/UT)). The other has them referred to VOUT, through a replica whose source is VOUT, and conducts as Is (exp(V/UT) - 1). Together they conduct as 2 Is sinh(V/UT), whose pull grows with the error at any swing. With a ratio r between the branch currents, VTH sits about (UT/2) ln r from the mean on a large swing, whatever the swing, whereas the same imbalance moved the first element by a share of the swing. Each branch's gate settles on its own replica in about 0.1 ms at 1 kb/s (an estimate from the gate capacitance and the replica's transconductance), so the 3.2 pF gate capacitor, its 32 precharge replicas and the middle-node tie are gone. The small-signal time constant in silence is 8.4 ms at tt, 12.9 ms at ss and 5.2 ms at ff, and a tenth of that at 10 kb/s (an AC run of the element with its bias block, against 5.9, 8.7 and 4.0 ms for the first element). It is longer on purpose, because on the 2 mV call the sinh law conducts about 1.4 times more than the tanh law at equal small-signal conductance, and the ripple on VTH then stays no larger than before.
+
+| figure, threshold bench (mV) | tt, before | tt | ss, before | ss | ff, before | ff |
+|---|---|---|---|---|---|---|
+| tracking, 8 mV call (-2 to 2) | 5.79 | -0.23 | 18.31 | 0.01 | -11.72 | -0.17 |
+| tracking, 2 mV call (-2 to 2) | 0.11 | 0.43 | 1.13 | 0.86 | -1.26 | -0.57 |
+| VTH ripple, 2 mV call | 8.73 | 7.75 | 9.00 | 6.96 | 16.6 | 16.2 |
+
+The "before" figures at tt and ff come from runs at commit dc0293f, and at ss from a copy of the same bench with the first element, which gives the same figures as the bench at tt. The new figures come from commit 38b3971. All are whole-chain runs with the extracted core and the schematic threshold. At commit cd87e39 the benches headroom, detect_1k, detect_10k, detect_20mv_1k, detect_20mv_10k, silent_1k, silent_10k, aftercall_1k, aftercall_10k, powerup_1k, spd_up, spd_down, preamp, stability, delay_1k, delay_10k and hysteresis met every row at tt, ss and ff, as did the stretch row detect_1mv_1k, and function, noise, idd_1k and idd_10k met theirs at tt. mismatch_10k gave no bit error and no DATA edge in any of its 30 samples at tt and ss. The 10 kb/s delay at ss rose from 22.1 to 23.1 us (limit 25 us), because VTH moves further toward VOUT in the silent bit before the step. The input-referred noise rose from 38.4 to 39.1 uVrms, and the supply current to 49.9 nA at 1 kb/s and 346.8 nA at 10 kb/s. The threshold draws 0.42 nA at 1 kb/s and 4.2 nA at 10 kb/s (idd_split at tt), one unit more than before for the VOUT replica.
+
+## Copy node 5 mV below VTH
+
+With the two-branch element, VTH sat 1.0 mV above the mean of an 8 mV swing at tt in a block deck that drove VOUT from an ideal source, with equal replicas. Copy was 5.4 mV below VTH at tt (4.9 mV at ss, 6.9 mV at ff), which leaves the VTH branch weaker. The follower pair does not split its two units evenly. The copy sink's units run near 33.7 pA at a drain voltage of 0.46 V, the shift units near 32.3 pA, and so XMFA carried 29.8 pA and XMFB 34.8 pA at tt. A cascode under XMFA left the offset at 5.2 mV, which ruled out XMFA's own drain voltage. XMRB is now 6% wider than XMRA, which brought that deck to 0.2 mV at tt and 0.5 mV at ff.
+
+## Threshold time constant spread by narrow element devices
+
+The first two-branch element used 0.42/4 halves with 2.7/4 replicas. Its small-signal time constant was 8.8 ms at tt, 15.7 ms at ss and 5.1 ms at ff, a wider spread than the first element's, and in the threshold bench at ss VTH was still settling from the start of the 2 mV call when the judged bits began (tracking 1.54 mV against a bound of 2 mV). The narrow halves were the cause. With 1 um wide halves the spread over corners fell from 1.78 and 0.58 times the tt value to 1.56 and 0.61, and with 1/2 halves and replicas of the same length (3.2/2 and 3.4/2) to 1.54 and 0.62, against the first element's 1.48 and 0.67. The 2 mV figure at ss is now 0.86 mV.
