@@ -86,7 +86,7 @@ With the drawn bias block, an SPD change at ss no longer pulled RDY low. The kic
 
 At ss with 1.62 V and 70 C, and at ff with high resistors and capacitors, the threshold bench's operating point failed and ngspice started the run from a transient operating point, which left VTH on VOUT with no tracking (crossings table of commit ee5dd8e). At ss, 1.62 V and 70 C the solver stopped on a singular matrix at a node between two res_xhigh_po segments of the drawn bias block's resistor string, after gmin and source stepping, while a copy of the same deck that saved other vectors converged by gmin stepping and came up working (VOUT and VCM at 0.481 V, RDY high).
 
-The run logs show the cause. The direct Newton iteration used up its default limit of 100 iterations at every corner, including tt, ss and ff, so each run went on to gmin stepping and, where that failed, to source stepping. Whether those succeeded depended on small details of the deck. An operating-point copy of the bench with the first threshold element failed the same way at ss, 1.62 V and 70 C, and with the present element the bench still needed true gmin stepping there and source stepping at ff with high resistors and capacitors. Nodesets on rs, pg and ng of the bias block did not change this. The threshold bench now sets itl1 to 1000. The direct iteration then converges at tt, ss, ff and all six crossings with the present element. In the operating-point copy with the first element it converges at six of those nine, and gmin stepping finds the other three. The bias nodes come out within 10 nV of the stepped solutions. VOUT differs by up to 0.6 mV at ss, because the preamplifier sets its rest level through a pseudo-resistor of very high resistance and the solver's tolerances allow that much, and the figures moved by less than 0.01 mV (threshold bench, commit 38b3971 against cd87e39).
+The run logs show the cause. The direct Newton iteration used up its default limit of 100 iterations at every corner, including tt, ss and ff, so each run went on to gmin stepping and, where that failed, to source stepping. Whether those succeeded depended on small details of the deck. An operating-point copy of the bench with the first threshold element failed the same way at ss, 1.62 V and 70 C, and with the present element the bench still needed true gmin stepping there and source stepping at ff with high resistors and capacitors. Nodesets on rs, pg and ng of the bias block still left the solver to gmin or source stepping. The threshold bench now sets itl1 to 1000. The direct iteration then converges at tt, ss, ff and all six crossings with the present element. In the operating-point copy with the first element it converges at six of those nine, and gmin stepping finds the other three. The bias nodes come out within 10 nV of the stepped solutions. VOUT differs by up to 0.6 mV at ss, because the preamplifier sets its rest level through a pseudo-resistor of very high resistance and the solver's tolerances allow that much, and the figures moved by less than 0.01 mV (threshold bench, commit 38b3971 against cd87e39).
 
 | figure (mV) | tt, 100 | tt, 1000 | ss, 100 | ss, 1000 | ff, 100 | ff, 1000 |
 |---|---|---|---|---|---|---|
