@@ -20,7 +20,9 @@ simulation in the first cut of the chain. Bench names are those of ``signoff/ish
        plus and minus 31.6 mV VTH settles about 16 mV off the mean of VOUT.
      - blocks
      - Two matched devices back to back, bodies on their middle node, gate held on that node, so
-       the current is odd in the voltage.
+       the current is odd in the voltage. That element saturated on an 8 mV envelope, so it was
+       replaced by two such branches in parallel, one referred to VTH and one to VOUT, which
+       together conduct as a sinh of the voltage and track the mean at any swing.
      - ``threshold`` (2 mV and 8 mV calls)
    * - R2
      - The threshold element loads the OTA's closed-loop output resistance and costs 0.7 to 2 dB of

@@ -44,7 +44,7 @@ def calls():
     result["detect_1mv_1k"] = call(BIT_TIME["1k"], 1e-3, PAYLOAD_32)
     for speed, bit_time in BIT_TIME.items():
         result[f"detect_20mv_{speed}"] = call(bit_time, 20e-3, PAYLOAD_32)
-    # VTH slews at its element's saturation current on a large envelope, so this call gets a long preamble.
+    # A long preamble lets VTH settle on the mean of a large envelope before the judged bits.
     result["threshold_8mv_1k"] = call(BIT_TIME["1k"], 8e-3, PAYLOAD_32, preamble=80)
     for speed, bit_time in BIT_TIME.items():
         result[f"recovery_{speed}"] = recovery_call(bit_time)

@@ -60,7 +60,7 @@ A triangle of 4 mV/ms widened the measured hysteresis by about 1.5 mV at 1 kb/s,
 
 ## Receiver deaf after power-up
 
-A call that began 1.9 ms after a 100 us supply ramp from 0 V gave 16 bit errors in 16 at tt and ss, and 8 at ff, although every bench that starts from the operating point passed. Two causes were found. The threshold element's gate sits on a 3.2 pF capacitor to the middle node, which the replica charges at ITH/8, about 30 pA at 1 kb/s, so the element stayed off for about 30 ms after RDY rose. Meanwhile the middle node, which has no DC path of its own, was pulled up with the charging gate, and the current that it then pushed into VOUT shifted the preamplifier's rest level by 25 mV, which the reset had stored on Cf. The fix has three parts. While RDY is low the threshold ties its middle node to VOUT and charges the gate capacitor through a replica 32 times wider at 32 times the current, so it ends the reset at its operating gate-source voltage. The preamplifier releases Cf about 0.2 ms after RDY rises, through a nanoampere pull-down on its reset node, so the OTA settles as a follower once the precharge current stops. RDY rises about 0.9 ms after the ramp instead of 0.56 ms. The power-up bench now gives no bit error at tt, ss and ff. A first attempt that ran the replica at the full ITH instead of a reset-time precharge worsened VTH's tracking to 6.6 mV at ss, and was dropped.
+A call that began 1.9 ms after a 100 us supply ramp from 0 V gave 16 bit errors in 16 at tt and ss, and 8 at ff, although every bench that starts from the operating point passed. Two causes were found. The threshold element's gate sits on a 3.2 pF capacitor to the middle node, which the replica charges at ITH/8, about 30 pA at 1 kb/s, so the element stayed off for about 30 ms after RDY rose. Meanwhile the middle node, which has no DC path of its own, was pulled up with the charging gate, and the current that it then pushed into VOUT shifted the preamplifier's rest level by 25 mV, which the reset had stored on Cf. The fix has three parts. While RDY is low the threshold ties its middle node to VOUT and charges the gate capacitor through a replica 32 times wider at 32 times the current, so it ends the reset at its operating gate-source voltage. The preamplifier releases Cf about 0.2 ms after RDY rises, through a nanoampere pull-down on its reset node, so the OTA settles as a follower once the precharge current stops. RDY rises about 0.9 ms after the ramp instead of 0.56 ms. The power-up bench now gives no bit error at tt, ss and ff. A first attempt that ran the replica at the full ITH instead of a reset-time precharge worsened VTH's tracking to 6.6 mV at ss, and was dropped. The two-branch threshold element that replaced the first one later has no gate capacitor and no precharge, so the first cause no longer applies, and the power-up bench still gives no bit error at tt, ss and ff with it.
 
 ## DATA stuck high after an SPD change in silence
 
