@@ -3,10 +3,12 @@
 import argparse
 import csv
 import re
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
+
+import records
+from records import git, table
 
 CONFIG = Path("benches/crossings.toml")
 PENDING = Path("signoff/pending")
@@ -103,16 +105,10 @@ def read_run(bench, corner):
 
 
 def netlists(path):
-    """Each cell of a run, and whether signoff took it from an extraction or from its schematic."""
+    """Each cell of a run and its source, or a failed run where signoff wrote no cells file."""
     if not path.is_file():
         raise Failed(f"{path} is missing")
-    lines = path.read_text().splitlines()
-    found = {}
-    for heading, line in zip(lines, lines[1:]):
-        if line.lower().startswith(".subckt") and heading.startswith("* "):
-            name, _, source = heading[2:].partition(", ")
-            found[name] = source or "schematic"
-    return found
+    return records.netlists(path)
 
 
 def cells(bench, corners, rows, pending):
@@ -183,14 +179,8 @@ def cells(bench, corners, rows, pending):
     return lines, misses, sources
 
 
-def table(header, lines):
-    text = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    text += ["| " + " | ".join(line) + " |" for line in lines]
-    return "\n".join(text)
 
 
-def git(*words):
-    return subprocess.run(["git", *words], capture_output=True, text=True, check=True).stdout.strip()
 
 
 def main(argv=None):

@@ -2,9 +2,10 @@
 
 import argparse
 import re
-import subprocess
 import sys
 from pathlib import Path
+
+from records import git, netlists, table
 
 RUNS = Path("build/recovery")
 STAMP = RUNS / "commit"
@@ -60,15 +61,6 @@ def read_run(bench):
     return figures, calls, netlists(folder / "cells.spice"), int(seconds.read_text())
 
 
-def netlists(path):
-    """Each cell of a run, and whether signoff took it from an extraction or from its schematic."""
-    lines = path.read_text().splitlines()
-    found = {}
-    for heading, line in zip(lines, lines[1:]):
-        if line.lower().startswith(".subckt") and heading.startswith("* "):
-            name, _, source = heading[2:].partition(", ")
-            found[name] = source or "schematic"
-    return found
 
 
 def result_text(figures):
@@ -82,14 +74,8 @@ def result_text(figures):
     return "no figure"
 
 
-def table(header, lines):
-    text = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    text += ["| " + " | ".join(line) + " |" for line in lines]
-    return "\n".join(text)
 
 
-def git(*words):
-    return subprocess.run(["git", *words], capture_output=True, text=True, check=True).stdout.strip()
 
 
 def stamp():

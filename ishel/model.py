@@ -224,11 +224,9 @@ def threshold(bench, speed):
     return tau
 
 
-def comparator_deck(bench, speed, seed=None):
-    """A triangle on the comparator and its own bias block, INP at VCM, as the offset bench drives it."""
-    return "\n".join([
-        f"* comparator trip points for the model, {speed}" + ("" if seed is None else f", mismatch seed {seed}"),
-        bench.transistor_header(seed),
+def comparator_fixture(speed):
+    """The comparator with its own bias block and DATA load, INP and INN left to the deck."""
+    return [
         "vdd vdd 0 {vdd}",
         "vbuf vbuf 0 {vdd}",
         f"xbias vdd 0 {spd(speed)} vcm ipre icmp ith rdy ishel_bias",
@@ -236,6 +234,15 @@ def comparator_deck(bench, speed, seed=None):
         "vith vdd ith 0",
         f"xcmp vdd 0 inp inn icmp {spd(speed)} rdy data ishel_comparator",
         f"xbuf data 0 0 vbuf vbuf out {BUFFER}",
+    ]
+
+
+def comparator_deck(bench, speed, seed=None):
+    """A triangle on the comparator and its own bias block, INP at VCM, as the offset bench drives it."""
+    return "\n".join([
+        f"* comparator trip points for the model, {speed}" + ("" if seed is None else f", mismatch seed {seed}"),
+        bench.transistor_header(seed),
+        *comparator_fixture(speed),
         "vtri tri 0 pwl(0 0.04 2m 0.04 22m -0.04 42m 0.04)",
         "ecopy source 0 vcm 0 1",
         "esum sum source tri 0 1",
@@ -269,13 +276,7 @@ def comparator_edges(bench, speed, amplitude, tau_edge):
     deck = "\n".join([
         f"* comparator edges for the model, {speed}",
         bench.transistor_header(),
-        "vdd vdd 0 {vdd}",
-        "vbuf vbuf 0 {vdd}",
-        f"xbias vdd 0 {spd(speed)} vcm ipre icmp ith rdy ishel_bias",
-        "vipre vdd ipre 0",
-        "vith vdd ith 0",
-        f"xcmp vdd 0 inp inn icmp {spd(speed)} rdy data ishel_comparator",
-        f"xbuf data 0 0 vbuf vbuf out {BUFFER}",
+        *comparator_fixture(speed),
         f"vedge edge 0 pwl(0 {-amplitude:g} {rise:g} {-amplitude:g} {rise + 1e-9:g} {amplitude:g} "
         f"{fall:g} {amplitude:g} {fall + 1e-9:g} {-amplitude:g})",
         "redge edge shaped 1meg",

@@ -1,0 +1,24 @@
+"""Shared parts of the record generators."""
+
+import subprocess
+
+
+def table(header, lines):
+    text = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    text += ["| " + " | ".join(line) + " |" for line in lines]
+    return "\n".join(text)
+
+
+def git(*words):
+    return subprocess.run(["git", *words], capture_output=True, text=True, check=True).stdout.strip()
+
+
+def netlists(path):
+    """Each cell of a run, and whether signoff took it from an extraction or from its schematic."""
+    lines = path.read_text().splitlines()
+    found = {}
+    for heading, line in zip(lines, lines[1:]):
+        if line.lower().startswith(".subckt") and heading.startswith("* "):
+            name, _, source = heading[2:].partition(", ")
+            found[name] = source or "schematic"
+    return found
