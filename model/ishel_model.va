@@ -24,6 +24,7 @@ module ishel_model(env, vout, vth, state, data);
     parameter real soft = 10e-6 from (0:inf);
     parameter real tau_loop = 100e-9 from (0:inf);
     parameter real tau_cmp = 10e-6 from (0:inf);
+    parameter real sharp = 0.05 from (0:inf);
     parameter real vdd = 1.8 from (0:inf);
 
     real tau_low, tau_high, swing, centre, half, difference;
@@ -53,8 +54,11 @@ module ishel_model(env, vout, vth, state, data);
         difference = V(vth) - V(vout);
         I(state) <+ V(state) - tanh((difference - centre + half * V(state)) / soft) + tau_loop * ddt(V(state));
 
-        // comparator pole and DATA to the rails
+        // comparator pole
         I(pole) <+ V(pole) - V(state) + tau_cmp * ddt(V(pole));
-        V(data) <+ vdd * (1 + V(pole)) / 2;
+
+        // output stage, DATA to the rails
+        // DATA crosses VDD/2 where the pole crosses zero, so sharp shapes the edge and leaves the delay alone.
+        V(data) <+ vdd * (1 + tanh(V(pole) / sharp)) / 2;
     end
 endmodule
