@@ -1,10 +1,10 @@
 # ISHEL
 
-ISHEL is a nanowatt wake-up receiver baseband on SKY130. It takes the envelope of an on-off-keyed, Manchester-coded wake-up call from a passive detector and slices it into the digital chip stream DATA for an address correlator. A 2 mV-peak envelope is sliced without error at 50 nA (1 kb/s) or 346 nA (10 kb/s). The pin SPD selects 1 kb/s (low) or 10 kb/s (high). Every block is a hand-written transistor-level SPICE subcircuit on nfet_01v8, pfet_01v8, res_xhigh_po and cap_mim_m3_1.
+ISHEL is a nanowatt wake-up receiver baseband on SKY130. It takes the envelope of an on-off-keyed, Manchester-coded wake-up call from a passive detector and slices it into the digital chip stream DATA for an address correlator. A 2 mV-peak envelope is sliced without error at 50 nA (1 kb/s) or 347 nA (10 kb/s). The pin SPD selects 1 kb/s (low) or 10 kb/s (high). Every block is a hand-written transistor-level SPICE subcircuit on nfet_01v8, pfet_01v8, res_xhigh_po and cap_mim_m3_1.
 
 ```
            100k                 ishel_preamp               ishel_threshold
- detector --/\/\--+-- ENV --||--+--[OTA -]--+-- VOUT --+--[NMOS pair, odd law]--+-- VTH
+ detector --/\/\--+-- ENV --||--+--[OTA -]--+-- VOUT --+--[two branches, sinh]--+-- VTH
  (bench)          |       Cin  x|    [+]    |          |                        |
                  1p             +---||------+          |                   C_TH 2 pF
                                 +-[pseudo-R]+          |                        |
@@ -30,11 +30,11 @@ The preamplifier inverts with a gain of 30 dB, so VOUT falls during an on chip. 
 
 ## Results
 
-The comparator and the bias reference form the drawn core. Its layout is drawn by layout/core.py and checked by `signoff run signoff/core.toml`, and every whole-chain bench simulates the two cells as Magic extracted them (capacitance only), with the preamplifier and the threshold as schematics with estimated wire loads. The figures below come from the `signoff run signoff/ishel.toml` of one `.ci/run` on a clean clone of commit 7f2bb63, at tt (1.8 V, 27 C), ss (1.62 V, 0 C) and ff (1.98 V, 70 C). The worst corner is given where a row holds at every corner. The model rows are not built yet.
+The comparator and the bias reference form the drawn core. Its layout is drawn by layout/core.py and checked by `signoff run signoff/core.toml`, and every whole-chain bench simulates the two cells as Magic extracted them (capacitance only), with the preamplifier and the threshold as schematics with estimated wire loads. The figures below come from the `signoff run signoff/ishel.toml` of one `.ci/run` on a clean clone of commit 492e9af, at tt (1.8 V, 27 C), ss (1.62 V, 0 C) and ff (1.98 V, 70 C). The worst corner is given where a row holds at every corner.
 
 | row | limit | figure | where | source |
 |---|---|---|---|---|
-| function, 16-bit word at 2 mV, both speeds | 0 errors | 0 | tt | extracted core |
+| function, 16-bit word at 2 mV, both speeds | 0 errors | 0 | tt, ss, ff | extracted core |
 | detection, 32 bits at 2 mV, 1 kb/s and 10 kb/s | 0 errors | 0 | tt, ss, ff | extracted core |
 | detection, 32 bits at 20 mV, 1 kb/s and 10 kb/s | 0 errors | 0 | tt, ss, ff | extracted core |
 | detection, 32 bits at 1 mV, 1 kb/s (stretch) | 0 errors | 0 | tt, ss, ff | extracted core |
@@ -43,18 +43,23 @@ The comparator and the bias reference form the drawn core. Its layout is drawn b
 | power-up in silence, DATA edges after RDY rises, both speeds | 0 | 0 | tt, ss, ff | extracted core |
 | SPD change in silence, DATA edges, then a call at the new speed | 0 edges, 0 errors | 0, 0 | tt, ss, ff | extracted core |
 | call and silence at 10 kb/s, 30 mismatch samples | 0 errors, 0 edges | 0, 0 | tt, ss | extracted core |
-| propagation delay, 1 kb/s | 250 us | 174 us | worst at ss | extracted core |
-| propagation delay, 10 kb/s | 25 us | 22.1 us | worst at ss | extracted core |
-| supply current, 1 kb/s | 60 nA | 49.8 nA | tt | extracted core |
-| supply current, 10 kb/s | 400 nA | 346 nA | tt | extracted core |
-| input-referred noise, 1 kb/s | 60 uVrms (stretch 40) | 38.4 uVrms | tt | schematic preamplifier, extracted core |
+| propagation delay, 1 kb/s | 250 us | 170 us | worst at ss | extracted core |
+| propagation delay, 10 kb/s | 25 us | 23.1 us | worst at ss | extracted core |
+| supply current, 1 kb/s | 60 nA | 49.9 nA | tt | extracted core |
+| supply current, 10 kb/s | 400 nA | 347 nA | tt | extracted core |
+| input-referred noise, 1 kb/s | 60 uVrms (stretch 40) | 39.1 uVrms | tt | schematic preamplifier, extracted core |
 | comparator offset, mean plus 3 sigma, 30 samples | 12 mV | 9.2 mV | tt | extracted comparator |
 | hysteresis over input noise, 1 kb/s | at least 6 | 7.6 | worst at ff | extracted comparator |
-| hysteresis over input noise, 10 kb/s | at least 6 | 10.6 | worst at ff | extracted comparator |
+| hysteresis over input noise, 10 kb/s | at least 6 | 10.7 | worst at ff | extracted comparator |
 | start-up to within 10% of final current | 1 ms | 0.20 ms | worst at ss | extracted bias |
-| preamplifier phase margin, 1 kb/s and 10 kb/s | 60 deg | 80.0 deg | worst at ss | schematic |
+| preamplifier phase margin, 1 kb/s and 10 kb/s | 60 deg | 79.3 deg | worst at ss | schematic |
+| threshold tracking, 2 mV and 8 mV calls | within 2 mV | 0.87 mV | worst at ss | schematic threshold, extracted core |
+| model, 1000 bits at 2 mV, both speeds | 0 errors | 0 | tt, ss, ff | model fitted to the extracted core |
+| model, 1000 silent bit times, both speeds | 0 edges | 0 | tt, ss, ff | model fitted to the extracted core |
+| model delay against the transistors', 10 kb/s | 20% | 8.2% | worst at ss | model and extracted core |
+| model records at both 3-sigma trip points, both speeds | 0 errors, 0 edges | 0, 0 | tt, ss, ff | model fitted to the extracted core |
 
-The comparator's offset row includes a designed skew of about +5 mV of its trip points, which keeps DATA low in silence. Both configurations ended as follows in that run: signoff/core.toml with SIGNOFF PASS, and signoff/ishel.toml with SIGNOFF OPEN, because the five model rows and the 8 mV threshold-tracking row are open. signoff/pending lists these and every other item that is not built yet. The datasheet in doc/datasheet.md gives the block figures, doc/layout.md the drawn core, and doc/crossings.md the runs at the crossings of the supply and temperature ranges.
+The comparator's offset row includes a designed skew of about +5 mV of its trip points, which keeps DATA low in silence. In that run both configurations ended with SIGNOFF PASS: signoff/core.toml (DRC, LVS, extraction, its two rows and its two planted faults) and signoff/ishel.toml (all 63 row items and the planted preamplifier fault), and signoff/pending held no open item. The datasheet in doc/datasheet.md gives the block figures and the model's parameters, doc/layout.md the drawn core, doc/crossings.md the runs at the crossings of the supply and temperature ranges, and doc/recovery.md the recovery after a blocker.
 
 ## Use
 
@@ -72,7 +77,7 @@ make test
 make signoff
 ```
 
-CI runs `bash .ci/run`, which installs the packages, builds the stimuli and the layout, runs `make test`, runs `signoff run` on each configuration in signoff/ and prints signoff/pending. It takes about 37 minutes on 8 cores, most of it in the 60 mismatch samples.
+CI runs `bash .ci/run`, which installs the packages, builds the stimuli and the layout, runs `make test`, runs `signoff run` on each configuration in signoff/ and prints signoff/pending. It took 17 minutes on 8 cores in the run above, and about two hours of processor time in all, so expect it to run much longer on a machine with fewer cores.
 
 `make build` writes the stimuli, draws the core and compiles the behavioural model in model/ with OpenVAF into build/model. The model benches (model_1k, model_10k, model_delay, model_3sigma_1k and model_3sigma_10k) fit the model to block simulations at each corner and then run it, so they need that build.
 

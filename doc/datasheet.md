@@ -2,7 +2,7 @@
 
 ISHEL slices the envelope of an on-off-keyed, Manchester-coded wake-up call into the chip stream DATA. You drive ENV from a passive envelope detector, select the bit rate with SPD, and take DATA into the address correlator through a sky130_fd_sc_hd buffer. The chain is an AC-coupled capacitive-feedback preamplifier of 30 dB, an adaptive threshold that follows the mean of the preamplifier output, and a weak-inversion comparator with hysteresis, all biased by a beta-multiplier reference.
 
-The comparator and the bias reference are drawn (see the guide to the drawn core in doc/layout.md). Unless a table says otherwise, every figure on this page comes from the `signoff run signoff/ishel.toml` of one `.ci/run` on a clean clone of commit 7f2bb63. Those runs simulate the comparator and the bias block as Magic extracted them from the layout (capacitance only), and the preamplifier and the threshold as schematics with junction areas and estimated wire loads. This is called the extracted core below. The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C, resistors and capacitors high) and ff (1.98 V, 70 C, low). No figure comes from the behavioural model, which is not built yet.
+The comparator and the bias reference are drawn (see the guide to the drawn core in doc/layout.md). Unless a table says otherwise, every figure on this page comes from the `signoff run signoff/ishel.toml` of one `.ci/run` on a clean clone of commit 492e9af. Those runs simulate the comparator and the bias block as Magic extracted them from the layout (capacitance only), and the preamplifier and the threshold as schematics with junction areas and estimated wire loads. This is called the extracted core below. The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C, resistors and capacitors high) and ff (1.98 V, 70 C, low). The model section's figures come from the behavioural model, fitted in the same run, and each says so.
 
 ## Ports
 
@@ -16,19 +16,19 @@ The comparator and the bias reference are drawn (see the guide to the drawn core
 
 ## Operation
 
-The preamplifier inverts, so VOUT falls by 63 mV during an on chip of a 2 mV envelope and rests at VCM in silence. The threshold VTH is the running mean of VOUT, with a time constant of six bit times. The comparator takes VTH on INP and VOUT on INN, so DATA is high during an on chip. Its trip points lie near +10 mV and 0 mV of INP minus INN at 1 kb/s, so silence holds DATA low. A call must begin with a preamble of 24 alternating bits, which lets VTH settle on the call's mean.
+The preamplifier inverts, so VOUT falls by 63 mV during an on chip of a 2 mV envelope and rests at VCM in silence. The threshold VTH is the running mean of VOUT, with a time constant of about eight bit times at tt. The comparator takes VTH on INP and VOUT on INN, so DATA is high during an on chip. Its trip points lie near +10 mV and 0 mV of INP minus INN at 1 kb/s, so silence holds DATA low. A call must begin with a preamble of 24 alternating bits, which lets VTH settle on the call's mean.
 
-At power-up the bias block holds RDY low until about 1.6 ms after a 100 us supply ramp at tt (1.1 ms at ff, 2.3 ms at ss). While RDY is low, the preamplifier shorts its feedback capacitor and the VCM filter, the threshold ties VTH and its inner nodes to VOUT and precharges its element's gate and followers, and the comparator is held in its DATA-low state. DATA therefore stays low through power-up in silence, and a call that begins 1.9 ms after the ramp is received without error (bench powerup_1k).
+At power-up the bias block holds RDY low until about 1.6 ms after a 100 us supply ramp at tt (1.1 ms at ff, 2.3 ms at ss). While RDY is low, the preamplifier shorts its feedback capacitor and the VCM filter, the threshold ties VTH and its copy node to VOUT and precharges its followers, and the comparator is held in its DATA-low state. DATA therefore stays low through power-up in silence, and a call that begins 1.9 ms after the ramp is received without error (bench powerup_1k).
 
 Each edge of SPD re-arms the same sequence, so RDY falls again for 1.6 ms at tt (1.1 ms at ff, 2.2 ms at ss). DATA stays low while the blocks take up their new currents, and you can send a call at the new speed once RDY has risen again. The re-arm detects the edge of SPD through two 72 fF capacitors against 0.1 nA pull-ups, so SPD must change fast. The benches drive it with a 100 ns edge. An estimate from those currents puts the slowest edge that still re-arms near 0.5 ms, which no bench has run, so drive SPD from a logic gate.
 
-![A 2 mV call at 1 kb/s, tt, extracted core (bench threshold of the CI run of commit 7f2bb63)](detection_1k.png)
+![A 2 mV call at 1 kb/s, tt, extracted core (bench threshold of the CI run of commit 492e9af)](detection_1k.png)
 
 ## Whole chain
 
 | figure | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| bit errors, 16-bit word at 2 mV, both speeds | 0 | 0 | | | function |
+| bit errors, 16-bit word at 2 mV, both speeds | 0 | 0 | 0 | 0 | function |
 | bit errors, 32 bits at 2 mV, 1 kb/s | 0 | 0 | 0 | 0 | detect_1k |
 | bit errors, 32 bits at 2 mV, 10 kb/s | 0 | 0 | 0 | 0 | detect_10k |
 | bit errors, 32 bits at 20 mV, 1 kb/s and 10 kb/s | 0 | 0 | 0 | 0 | detect_20mv_1k, detect_20mv_10k |
@@ -40,37 +40,37 @@ Each edge of SPD re-arms the same sequence, so RDY falls again for 1.6 ms at tt 
 | DATA edges in silence after an SPD change, each direction | 0 | 0 | 0 | 0 | spd_up, spd_down |
 | bit errors, 16-bit call at the new speed after an SPD change | 0 | 0 | 0 | 0 | spd_up, spd_down |
 | RDY low after an SPD change, 1 kb/s to 10 kb/s (ms) | | 1.57 | 2.20 | 1.10 | spd_up |
-| RDY low after an SPD change, 10 kb/s to 1 kb/s (ms) | | 1.60 | 2.22 | 1.12 | spd_down |
+| RDY low after an SPD change, 10 kb/s to 1 kb/s (ms) | | 1.59 | 2.23 | 1.12 | spd_down |
 | bit errors, call 1.9 ms after power-up, 1 kb/s | 0 | 0 | 0 | 0 | powerup_1k |
 | bit errors and DATA edges in the silence after, 2 mV call at 10 kb/s, 30 mismatch samples | 0 | 0 | 0 | | mismatch_10k |
-| delay of a 2 mV step, worse edge, 1 kb/s (us) | 250 | 126 | 174 | 91 | delay_1k |
-| delay of a 2 mV step, worse edge, 10 kb/s (us) | 25 | 18.1 | 22.1 | 14.1 | delay_10k |
+| delay of a 2 mV step, worse edge, 1 kb/s (us) | 250 | 126 | 170 | 92 | delay_1k |
+| delay of a 2 mV step, worse edge, 10 kb/s (us) | 25 | 18.5 | 23.1 | 14.4 | delay_10k |
 | supply current, 1 kb/s (nA) | 60 | 49.8 | | | idd_1k |
-| supply current, 10 kb/s (nA) | 400 | 346 | | | idd_10k |
-| smallest VDS of a tail or sink, both modes (mV) | at least 100 | 163 | 122 | 105 | headroom |
+| supply current, 10 kb/s (nA) | 400 | 347 | | | idd_10k |
+| smallest VDS of a tail or sink, both modes (mV) | at least 100 | 164 | 123 | 106 | headroom |
 
-The delay is measured on a one-bit step after the 24-bit preamble, from 50% of the envelope to 50% of DATA, so both edges see the overdrive of a chip within a call. On the schematic with estimated wire loads, before the core was drawn, the 10 kb/s delay was 18.7 us at ss (a `signoff sim` run of the comparator's design work), so the extracted wiring adds about 3.4 us there.
+The delay is measured on a one-bit step after the 24-bit preamble, from 50% of the envelope to 50% of DATA, so both edges see the overdrive of a chip within a call. On the schematic with estimated wire loads, before the core was drawn, the 10 kb/s delay was 18.7 us at ss (a `signoff sim` run of the comparator's design work), so the extracted wiring adds about 3.4 us there. The two-branch threshold element added about 1 us more at ss (22.1 us in the CI run of commit 7f2bb63, before it).
 
 The narrowest DATA pulse over the judged bits of each call, as a fraction of a chip, tells you how much sampling margin the correlator has. It comes from the same runs.
 
 | call | tt | ss | ff |
 |---|---|---|---|
-| 32 bits at 2 mV, 1 kb/s | 0.97 | 0.97 | 0.96 |
-| 32 bits at 2 mV, 10 kb/s | 0.90 | 0.88 | 0.90 |
-| 32 bits at 20 mV, 1 kb/s | 0.83 | 0.74 | 0.90 |
-| 32 bits at 20 mV, 10 kb/s | 0.78 | 0.68 | 0.85 |
+| 32 bits at 2 mV, 1 kb/s | 0.97 | 0.98 | 0.96 |
+| 32 bits at 2 mV, 10 kb/s | 0.90 | 0.89 | 0.91 |
+| 32 bits at 20 mV, 1 kb/s | 0.95 | 0.93 | 0.96 |
+| 32 bits at 20 mV, 10 kb/s | 0.94 | 0.93 | 0.94 |
 
 ## Supply current by block
 
-The split comes from one `signoff sim signoff/ishel.toml idd_split --corner tt` run on the extracted core, with each block on its own supply, averaged over the 32 judged bits of a 2 mV call. The bias block's output sinks are counted in the blocks that they feed.
+The split comes from one `signoff sim signoff/ishel.toml idd_split --corner tt` run on the extracted core at commit cd87e39, which holds the circuit of the CI run, with each block on its own supply, averaged over the 32 judged bits of a 2 mV call. The bias block's output sinks are counted in the blocks that they feed.
 
 | block | 1 kb/s (nA) | 10 kb/s (nA) |
 |---|---|---|
 | ishel_bias (reference, start-up leg, VCM, RDY, SPD re-arm) | 11.1 | 11.1 |
 | ishel_preamp (OTA, IPRE, cascode bias) | 23.1 | 213.6 |
-| ishel_threshold (ITH, replica, follower) | 0.4 | 3.9 |
-| ishel_comparator (ICMP, both stages, output stage) | 15.3 | 118.0 |
-| total | 49.9 | 346.6 |
+| ishel_threshold (ITH, replicas, follower) | 0.4 | 4.2 |
+| ishel_comparator (ICMP, both stages, output stage) | 15.3 | 117.6 |
+| total | 49.9 | 346.5 |
 
 ## Preamplifier
 
@@ -78,29 +78,30 @@ The preamplifier is a telescopic OTA with a PMOS input pair, Cin of 33 MIM units
 
 | figure | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| midband gain, 1 kb/s (dB) | 29.5 to 30.5 | 29.89 | 29.90 | 29.87 | preamp |
-| midband gain, 10 kb/s (dB) | 29.5 to 30.5 | 29.80 | 29.87 | 29.78 | preamp |
-| lower corner, 1 kb/s (Hz) | at most 5 | 0.033 | 0.007 | 2.74 | preamp |
-| upper corner, 1 kb/s (kHz) | 2 to 6 | 3.81 | 3.00 | 4.80 | preamp |
-| upper corner, 10 kb/s (kHz) | 20 to 60 | 28.4 | 24.5 | 34.3 | preamp |
-| loop phase margin, 1 kb/s (deg) | at least 60 | 80.6 | 80.0 | 81.7 | stability |
-| loop phase margin, 10 kb/s (deg) | at least 60 | 84.8 | 83.8 | 86.4 | stability |
-| input-referred noise, 1 Hz to 1 MHz, 1 kb/s (uVrms) | 60 (stretch 40) | 38.4 | | | noise |
+| midband gain, 1 kb/s (dB) | 29.5 to 30.5 | 29.98 | 29.99 | 29.94 | preamp |
+| midband gain, 10 kb/s (dB) | 29.5 to 30.5 | 29.89 | 29.91 | 29.86 | preamp |
+| lower corner, 1 kb/s (Hz) | at most 5 | 0.034 | 0.008 | 2.78 | preamp |
+| upper corner, 1 kb/s (kHz) | 2 to 6 | 3.76 | 2.95 | 4.74 | preamp |
+| upper corner, 10 kb/s (kHz) | 20 to 60 | 27.8 | 22.7 | 33.8 | preamp |
+| loop phase margin, 1 kb/s (deg) | at least 60 | 79.9 | 79.3 | 81.1 | stability |
+| loop phase margin, 10 kb/s (deg) | at least 60 | 84.1 | 83.2 | 85.7 | stability |
+| input-referred noise, 1 Hz to 1 MHz, 1 kb/s (uVrms) | 60 (stretch 40) | 39.1 | | | noise |
 
 The loop is opened at the OTA's inverting gate and measured by series voltage and shunt current injection. The noise is the output noise of a .noise run over 1 Hz to 1 MHz, divided by the midband gain at 100 Hz.
 
-![Preamplifier response with its loads, tt, extracted core (bench preamp of the CI run of commit 7f2bb63)](preamp_response.png)
+![Preamplifier response with its loads, tt, extracted core (bench preamp of the CI run of commit 492e9af)](preamp_response.png)
 
 ## Threshold
 
-The element is two nfet_01v8 devices back to back in an isolated p-well tied to their middle node. Its gate is held on the middle node by a capacitor and biased by an ITH replica above a buffered copy of that node, so its current is odd in its voltage.
+The element is two branches in parallel between VOUT and VTH, each made of two nfet_01v8 halves in isolated p-wells. One branch has its gates and wells referred to VTH, through a follower pair and an ITH replica on a buffered copy of VTH, and conducts as exp(V/UT) - 1 in one direction. The other is referred to VOUT through a replica whose source is VOUT, and conducts the same way in the other direction. Together they conduct as 2 Is sinh(V/UT) into C_TH of 2 pF, so their pull on VTH grows with its distance from VOUT at any swing. The small-signal time constant is about 8 bit times at tt.
 
 | figure | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| VTH minus mean of VOUT, 2 mV call (mV) | -2 to 2 | 0.11 | 1.13 | -1.26 | threshold |
-| VTH minus mean of VOUT, 8 mV call (mV) | -2 to 2 | 5.8 | 18.3 | -11.7 | threshold |
+| VTH minus mean of VOUT, 2 mV call (mV) | -2 to 2 | 0.43 | 0.87 | -0.57 | threshold |
+| VTH minus mean of VOUT, 8 mV call (mV) | -2 to 2 | -0.23 | 0.01 | -0.17 | threshold |
+| VTH ripple, 2 mV call (mV) | | 7.75 | 6.96 | 16.2 | threshold |
 
-The 8 mV row is not met. On a 250 mV swing the element saturates in both directions, so VTH has almost no pull toward the mean anywhere inside the swing. Detection is not affected at that level, because VTH stays well inside the swing, but you should expect VTH to sit off the mean on envelopes of several millivolts. The 8 mV call has an 80-bit preamble, because VTH slews at the element's saturation current on a large envelope.
+The threshold bench raises ngspice's limit of direct operating-point iterations to 1000, because the default of 100 ran out at every corner and the run then depended on gmin or source stepping.
 
 ## Comparator
 
@@ -109,30 +110,122 @@ The comparator's first stage is a PMOS pair on NMOS diode and cross-coupled load
 | figure | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
 | offset, mean plus 3 sigma of 30 samples (mV) | -12 to 12 | 9.2 | | | offset |
-| hysteresis over input noise, 1 kb/s | at least 6 | 8.5 | 9.7 | 7.6 | hysteresis |
-| hysteresis over input noise, 10 kb/s | at least 6 | 11.6 | 14.1 | 10.6 | hysteresis |
+| hysteresis over input noise, 1 kb/s | at least 6 | 8.5 | 9.8 | 7.6 | hysteresis |
+| hysteresis over input noise, 10 kb/s | at least 6 | 12.0 | 14.0 | 10.7 | hysteresis |
 
 The offset is the centre of the trip points, which includes a designed skew of about +5 mV. The trip points and the rms noise at the comparator input are given below.
 
 | speed | corner | upper trip (mV) | lower trip (mV) | noise (mVrms) |
 |---|---|---|---|---|
 | 1 kb/s | tt | 10.25 | 0.52 | 1.14 |
-| 1 kb/s | ss | 10.32 | 0.20 | 1.04 |
+| 1 kb/s | ss | 10.32 | 0.13 | 1.04 |
 | 1 kb/s | ff | 10.50 | 0.84 | 1.27 |
-| 10 kb/s | tt | 13.48 | -0.21 | 1.18 |
-| 10 kb/s | ss | 14.01 | -0.54 | 1.04 |
-| 10 kb/s | ff | 12.99 | -0.21 | 1.25 |
+| 10 kb/s | tt | 13.42 | -0.11 | 1.12 |
+| 10 kb/s | ss | 14.23 | -0.25 | 1.03 |
+| 10 kb/s | ff | 13.17 | -0.17 | 1.24 |
 
-![Comparator trip points, tt, extracted comparator (bench hysteresis of the CI run of commit 7f2bb63)](comparator_hysteresis.png)
+![Comparator trip points, tt, extracted comparator (bench hysteresis of the CI run of commit 492e9af)](comparator_hysteresis.png)
 
 ## Bias
 
 | figure | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
 | start-up, end of ramp to within 10% of final IPRE current (ms) | 1 | 0.15 | 0.20 | 0.11 | startup |
-| RDY, end of ramp to its rise (ms) | | 1.63 | 2.32 | 1.11 | startup |
+| RDY, end of ramp to its rise (ms) | | 1.64 | 2.33 | 1.11 | startup |
 
 The start-up figure takes the median of the IPRE current over 20 us, so that the displacement current of a switching edge on the IPRE line is not counted. The reference is PTAT and follows the resistor corner. Its IPRE output at 1 kb/s is 2.07 nA at tt, 1.66 nA at ss and 2.72 nA at ff (bench startup).
+
+## Behavioural model
+
+model/ishel_model.va is an event-free Verilog-A model of the whole chain, which `make build` compiles with OpenVAF into build/model/ishel_model.osdi. It runs in ngspice, loaded by `pre_osdi`, and it is fast enough for records of 1000 bits with noise, which the transistor chain is not. Its equations are the following.
+
+| part | equation |
+|---|---|
+| preamplifier high-pass | tau_low d(hp)/dt = tau_low d(env)/dt - hp, with tau_low = 1/(2 pi f_low) |
+| preamplifier gain and upper corner | tau_high d(lp)/dt = gain hp - lp, with tau_high = 1/(2 pi f_high) |
+| preamplifier output swing | VOUT = rest + swing tanh(lp/swing), with swing_high above rest and swing_low below |
+| threshold | tau_th d(VTH)/dt = VOUT - VTH |
+| comparator hysteresis loop | tau_loop d(s)/dt = tanh((VTH - VOUT - centre + half s)/soft) - s |
+| comparator pole | tau_cmp d(p)/dt = s - p |
+| output stage | DATA = VDD (1 + tanh(p/sharp))/2 |
+
+Here centre and half are the middle and half-width of the two trip points, so the state s trips up where INP - INN passes trip_rise and down where it passes trip_fall. soft is 10 uV, and tau_loop is a hundredth of tau_cmp, so that the pole alone sets the delay. sharp is 0.05, which makes DATA's edges about a tenth of tau_cmp and leaves its 50% point where the pole crosses zero.
+
+| port | direction | function |
+|---|---|---|
+| env | input | envelope, after the detector's 100 kOhm and 1 pF |
+| vout | output | preamplifier output |
+| vth | output | threshold |
+| state | output | hysteresis state, -1 with DATA low and +1 with DATA high; the benches set it to -1 by `.ic` |
+| data | output | DATA, rail to rail |
+
+### Parameters
+
+Every model bench fits its own parameters at its corner from block simulations that it makes through the corner's header and netlist, with the comparator and the bias block extracted. It shares nothing with the other benches.
+
+| parameter | block simulation |
+|---|---|
+| gain, f_low, f_high | AC run of the whole chain with its loads, gain at a tenth of the bit rate, corners 3 dB below it |
+| swing_high, swing_low, rest | transient of the whole chain with envelope steps of 100 mV down and 200 mV up, largest excursions from the rest level |
+| tau_th | bias and threshold blocks, VOUT stepped by 5 mV, least-squares fit of one exponential |
+| trip_rise, trip_fall | bias and comparator blocks, the offset bench's triangle of 4 mV/ms at INN |
+| tau_cmp | bias and comparator blocks, INP - INN driven by first-order edges from -31.6 mV to +31.6 mV and back with the preamplifier's tau_high; the pole is the delay to DATA's 50% point less the edge's own time to reach the trip point, over ln 2, averaged over both edges |
+| noise | .noise run of the whole chain, VOUT integrated from 1 Hz to 1 MHz |
+
+The input noise is an ngspice trrandom source in series with the envelope, Gaussian with a fixed seed and held for 12.5 us at 1 kb/s and 1.25 us at 10 kb/s. Its sigma is set so that its one-sided density, 2 sigma^2 step sinc^2(f step), through the model's band-pass gives the transistors' output noise from 1 Hz to 1 MHz. Each silent record compares the model's VOUT noise with that figure and stops the bench if the two differ by more than 25%.
+
+The parameters of the CI run of commit 492e9af, as benches model_1k and model_10k fitted them at each corner, are these. Benches model_delay and model_3sigma_SPEED fit the same figures again in their own runs.
+
+| parameter | 1 kb/s tt | 1 kb/s ss | 1 kb/s ff | 10 kb/s tt | 10 kb/s ss | 10 kb/s ff |
+|---|---|---|---|---|---|---|
+| gain (dB, inverting) | 30.01 | 29.99 | 29.94 | 29.89 | 29.91 | 29.86 |
+| f_low (Hz) | 0.034 | 0.0077 | 2.78 | 0.033 | 0.0076 | 2.74 |
+| f_high (kHz) | 4.05 | 2.95 | 4.74 | 27.8 | 22.7 | 33.8 |
+| swing_high (mV) | 496 | 495 | 395 | 569 | 563 | 475 |
+| swing_low (mV) | 497 | 532 | 452 | 497 | 532 | 452 |
+| tau_th (ms) | 8.38 | 13.0 | 5.15 | 0.76 | 1.12 | 0.51 |
+| trip_rise (mV) | 11.36 | 11.69 | 11.39 | 13.43 | 14.29 | 12.87 |
+| trip_fall (mV) | -0.49 | -0.98 | 0.05 | -0.10 | -1.00 | 0.15 |
+| tau_cmp (us) | 112 | 149 | 83 | 16.5 | 20.1 | 13.1 |
+| transistor output noise, 1 Hz to 1 MHz (uVrms) | 1239 | 1090 | 1339 | 1204 | 1105 | 1336 |
+| model output noise, silent record (uVrms) | 1193 | 1047 | 1294 | 1155 | 1058 | 1284 |
+
+The model bench's own AC run gives gains within 0.03 dB of the preamp bench's. The trip points come from a triangle of 4 mV/ms, as in the offset bench, which puts the upper trip point about 1.1 mV further out at 1 kb/s than the hysteresis bench's 0.4 mV/ms sweep, and at the same place at 10 kb/s. A noise excursion is fast too, so the faster sweep is the closer one for the silent records, but read the upper trip point as that much optimistic for slow drifts.
+
+### Records
+
+Every record runs with the noise on. The call is the 24-bit preamble followed by 1000 bits of a fixed-seed pattern at 2 mV, judged mid-chip after the chain delay as the call benches do. The silence is 1000 bit times from the operating point with DATA low.
+
+| row | limit | tt | ss | ff | bench |
+|---|---|---|---|---|---|
+| bit errors over 1000 bits at 2 mV, 1 kb/s | 0 | 0 | 0 | 0 | model_1k |
+| DATA edges over 1000 silent bit times, 1 kb/s | 0 | 0 | 0 | 0 | model_1k |
+| bit errors over 1000 bits at 2 mV, 10 kb/s | 0 | 0 | 0 | 0 | model_10k |
+| DATA edges over 1000 silent bit times, 10 kb/s | 0 | 0 | 0 | 0 | model_10k |
+| delay of a 2 mV step at 10 kb/s, transistors with the extracted core (us) | | 18.54 | 23.09 | 14.44 | model_delay |
+| the same delay, model (us) | | 17.49 | 21.19 | 13.93 | model_delay |
+| model against transistors (%) | 20 | 5.6 | 8.2 | 3.6 | model_delay |
+
+model_delay simulates the transistor chain on the delay bench's call in its own run, then the model on the same call without noise, and takes the worse of the step's two edges from each.
+
+### Trip points at 3 sigma
+
+The design review's point D6 asks what the tail of the comparator's offset does to long records with noise. Benches model_3sigma_1k and model_3sigma_10k measure the trip points of 16 fixed-seed mismatch samples of the comparator with its own bias block, on the same triangle, and take each trip point's sample sigma. They then run the 1000-bit call and the 1000 silent bit times with both trip points moved down by three of their sigmas, and again with both moved up. Their rows are the project's own.
+
+| figure | 1 kb/s tt | 1 kb/s ss | 1 kb/s ff | 10 kb/s tt | 10 kb/s ss | 10 kb/s ff |
+|---|---|---|---|---|---|---|
+| sigma of the upper trip point (mV) | 1.55 | 1.61 | 1.49 | 1.75 | 1.93 | 1.65 |
+| sigma of the lower trip point (mV) | 1.17 | 1.17 | 1.17 | 1.30 | 1.38 | 1.32 |
+| bit errors and silent edges, trip points 3 sigma low | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| bit errors and silent edges, trip points 3 sigma high | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+
+At 3 sigma low the upper trip point of 1 kb/s at tt lies at 6.7 mV, about 5.4 times the preamplifier's output noise of 1.24 mVrms, and no silent record gave an edge.
+
+These records leave out the following. The sigma of 16 samples is itself uncertain by about 18%. The two trip points move together by their own sigmas, so a sample whose hysteresis narrows while its centre moves is not represented. Mismatch of the threshold, which shifts VTH from the mean of VOUT, and the preamplifier's offset, which Cf stores, are not included. The comparator's and the threshold's own noise is not in the model, only the preamplifier's.
+
+### Model against transistors
+
+![Model against transistors on the end of the preamble and a one-bit step at 10 kb/s, tt (a `signoff sim signoff/ishel.toml model_delay --corner tt` run of commit 02b84e8, with the model's output stage of this page; the CI run of commit 492e9af gave the same delays with a model whose DATA followed the pole without the output stage)](model_call.png)
 
 ## Drawn core
 
@@ -149,10 +242,10 @@ The areas come from the `signoff run signoff/core.toml` of the same CI run, whic
 
 ## Limitations
 
-On an envelope of several millivolts the threshold element saturates in both directions, so VTH has almost no pull toward the mean inside the swing and settles off it (8 mV row above, not met). Detection is not affected up to 20 mV, the largest envelope simulated, because VTH stays well inside the swing.
-
 A 20 mV step of the envelope, such as an interferer that appears and stays, holds VOUT near its lower rail until femtoampere currents drain the preamplifier's input node, and DATA stays high from the step until a call arrives. At tt, with the extracted core, a 2 mV call riding on the interferer is first received 18 s after the step at 1 kb/s and 24 s after it at 10 kb/s (benches recovery_1k and recovery_10k of `make recovery`, commit 334df4a, recorded in doc/recovery.md). These times are taken at the sign-off gmin of 1e-15 S, which carries a large share of that current, so expect a longer recovery from the transistors alone, and a much longer one at ss, where the high-pass corner is lowest.
 
 The silent benches start from the operating point with a nodeset on the comparator's first stage. The power-up benches start from a supply ramp with no nodeset.
 
-The long records with noise, including silence at the comparator's -3 sigma and +3 sigma trip points, run on the behavioural model, which is not built yet. The open items are listed in signoff/pending.
+The threshold draws about 4.2 nA at 10 kb/s (bench idd_split at tt), because ITH's fast share runs through its mirror diode. That is within the chain's supply row but above the 2 nA that ISHEL architecture (section Budgets) gives the threshold.
+
+The model carries only the preamplifier's noise, so the comparator's and the threshold's own noise is not in its long records. Its records at both 3-sigma trip points leave out the threshold's mismatch, as the model section says.
