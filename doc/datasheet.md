@@ -206,7 +206,7 @@ Every record runs with the noise on. The call is the 24-bit preamble followed by
 | the same delay, model (us) | | 17.49 | 21.19 | 13.93 | model_delay |
 | model against transistors (%) | 20 | 5.6 | 8.2 | 3.6 | model_delay |
 
-model_delay simulates the transistor chain on the delay bench's call in its own run, then the model on the same call without noise, and takes the worse of the step's two edges from each.
+model_delay simulates the transistor chain on the delay bench's call in its own run, then the model on the same call without noise, and takes the worse of the step's two edges from each. In the CI run of commit 492e9af the model's DATA still followed the pole without the output stage above. Runs of model_10k and model_delay at tt with the output stage (`signoff sim`, commit 02b84e8) gave the same errors, edges and delays.
 
 ### Trip points at 3 sigma
 
