@@ -12,6 +12,7 @@ import numpy as np
 
 from . import fit, measure, stimulus
 from .manchester import call, judge, step_delays
+from .post import MIDBAND
 from .waves import WaveError, read, read_complex
 
 OSDI = Path("build/model/ishel_model.osdi")
@@ -180,10 +181,10 @@ def preamplifier(bench, speed):
 
     response = read_complex(bench.folder / "gain.txt")
     gain_response = response["v(xdut.vout)"]
-    midband = measure.gain_at(response.scale, gain_response, {"1k": 100.0, "10k": 1000.0}[speed])
-    index = int(np.searchsorted(response.scale, {"1k": 100.0, "10k": 1000.0}[speed]))
+    midband = measure.gain_at(response.scale, gain_response, MIDBAND[speed])
+    index = int(np.searchsorted(response.scale, MIDBAND[speed]))
     sign = -1.0 if gain_response[index].real < 0 else 1.0
-    f_low, f_high = measure.corners(response.scale, gain_response, {"1k": 100.0, "10k": 1000.0}[speed])
+    f_low, f_high = measure.corners(response.scale, gain_response, MIDBAND[speed])
     spectrum = read_complex(bench.folder / "noise.txt")
     noise = measure.integrate_noise(spectrum.scale, spectrum["onoise_spectrum"])
     waves = read(bench.folder / "swing.txt")
@@ -465,11 +466,12 @@ def delay(bench):
 
 
 def worst_step_delay(schedule, time, data, vdd, what):
-    edges, delays = step_delays(schedule, time, data, vdd / 2)
-    if any(value is None for value in delays):
+    _, delays = step_delays(schedule, time, data, vdd / 2)
+    worst = measure.worse(delays)
+    if worst is None:
         raise WaveError(f"{what}: a DATA edge of the step is missing")
     note(f"{what} step delays {', '.join(f'{value * 1e6:.2f} us' for value in delays)}")
-    return max(delays)
+    return worst
 
 
 def main(argv=None):
