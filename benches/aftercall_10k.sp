@@ -1,6 +1,6 @@
 * silence after a call bench at 10k
 .include ../ip/ishel_top.spice
-.include stim/aftercall_10k.inc
+.include ../tests/cases/aftercall_10k.inc
 
 * supplies
 vdd vdd 0 {vdd}

@@ -1,6 +1,6 @@
 * silence after a call bench at 1k
 .include ../ip/ishel_top.spice
-.include stim/aftercall_1k.inc
+.include ../tests/cases/aftercall_1k.inc
 
 * supplies
 vdd vdd 0 {vdd}

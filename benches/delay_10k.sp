@@ -1,6 +1,6 @@
 * propagation delay bench at 10k
 .include ../ip/ishel_top.spice
-.include stim/delay_10k.inc
+.include ../tests/cases/delay_10k.inc
 
 * supplies
 vdd vdd 0 {vdd}

@@ -1,6 +1,6 @@
 * propagation delay bench at 1k
 .include ../ip/ishel_top.spice
-.include stim/delay_1k.inc
+.include ../tests/cases/delay_1k.inc
 
 * supplies
 vdd vdd 0 {vdd}

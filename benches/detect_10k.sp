@@ -1,6 +1,6 @@
 * detection bench at 10k
 .include ../ip/ishel_top.spice
-.include stim/detect_10k.inc
+.include ../tests/cases/detect_10k.inc
 
 * supplies
 vdd vdd 0 {vdd}

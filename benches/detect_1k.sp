@@ -1,6 +1,6 @@
 * detection bench at 1k
 .include ../ip/ishel_top.spice
-.include stim/detect_1k.inc
+.include ../tests/cases/detect_1k.inc
 
 * supplies
 vdd vdd 0 {vdd}

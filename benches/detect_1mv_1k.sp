@@ -1,6 +1,6 @@
 * detection bench at 1 mV and 1k
 .include ../ip/ishel_top.spice
-.include stim/detect_1mv_1k.inc
+.include ../tests/cases/detect_1mv_1k.inc
 
 * supplies
 vdd vdd 0 {vdd}

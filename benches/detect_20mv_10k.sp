@@ -1,6 +1,6 @@
 * large-envelope detection bench at 10k, 20 mV peak
 .include ../ip/ishel_top.spice
-.include stim/detect_20mv_10k.inc
+.include ../tests/cases/detect_20mv_10k.inc
 
 * supplies
 vdd vdd 0 {vdd}

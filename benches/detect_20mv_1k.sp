@@ -1,6 +1,6 @@
 * large-envelope detection bench at 1k, 20 mV peak
 .include ../ip/ishel_top.spice
-.include stim/detect_20mv_1k.inc
+.include ../tests/cases/detect_20mv_1k.inc
 
 * supplies
 vdd vdd 0 {vdd}

@@ -1,7 +1,7 @@
 * function bench
 .include ../ip/ishel_top.spice
-.include stim/function_1k.inc
-.include stim/function_10k.inc
+.include ../tests/cases/function_1k.inc
+.include ../tests/cases/function_10k.inc
 
 * supplies
 vdd vdd 0 {vdd}

@@ -1,7 +1,7 @@
 * supply current split bench
 * Each block has its own supply, so the bias sinks count in the blocks that they feed.
-.include stim/detect_1k.inc
-.include stim/detect_10k.inc
+.include ../tests/cases/detect_1k.inc
+.include ../tests/cases/detect_10k.inc
 
 * supplies
 vbias_1k vdd_bias_1k 0 {vdd}

@@ -1,14 +1,14 @@
 * whole-chain mismatch bench at 10k
-* A 2 mV call then 40 silent bit times, run once for each fixed-seed mismatch sample.
+* A 2 mV call, the one-bit delay step and 40 silent bit times, run once for each fixed-seed mismatch sample.
 .include ../ip/ishel_top.spice
-.include stim/aftercall_10k.inc
+.include ../tests/cases/mismatch_10k.inc
 
 * supplies
 vdd vdd 0 {vdd}
 vbuf vbuf 0 {vdd}
 
 * detector model
-rdet aftercall_10k env 100k
+rdet mismatch_10k env 100k
 cenv env 0 1p
 
 xdut vdd 0 env vdd data ishel_top
@@ -20,7 +20,7 @@ set wr_singlescale
 set wr_vecnames
 save v(data) v(xdut.vout) v(xdut.vth)
 * A 0.5 us step halves the 60 samples' time and moved the narrowest pulse by 0.1% in a trial at ss.
-tran 0.5u 8.4m 0 0.5u
+tran 0.5u 8.5m 0 0.5u
 let vout = v(xdut.vout)
 let vth = v(xdut.vth)
 let data = v(data)

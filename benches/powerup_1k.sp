@@ -1,7 +1,7 @@
 * power-up to first correct bit bench at 1k
 * Every node starts at 0 V with the supply; the call begins 1.9 ms after the 100 us ramp.
 .include ../ip/ishel_top.spice
-.include stim/powerup_1k.inc
+.include ../tests/cases/powerup_1k.inc
 
 * supplies, 100 us ramp
 vdd vdd 0 pwl(0 0 100u {vdd})

@@ -1,7 +1,7 @@
 * blocker recovery bench at 10k
 * The envelope steps from 0 to 20 mV at 2 ms and stays there, and a 2 mV call rides on it every second.
 .include ../ip/ishel_top.spice
-.include stim/recovery_10k.inc
+.include ../tests/cases/recovery_10k.inc
 
 * supplies
 vdd vdd 0 {vdd}

@@ -1,7 +1,7 @@
 * blocker recovery bench at 1k
 * The envelope steps from 0 to 20 mV at 20 ms and stays there, and a 2 mV call rides on it every second.
 .include ../ip/ishel_top.spice
-.include stim/recovery_1k.inc
+.include ../tests/cases/recovery_1k.inc
 
 * supplies
 vdd vdd 0 {vdd}

@@ -1,7 +1,7 @@
 * SPD toggle bench, 1 kb/s to 10 kb/s
 * Every node starts at 0 V with the supply, SPD changes in silence, and a call at the new speed follows.
 .include ../ip/ishel_top.spice
-.include stim/spd_up.inc
+.include ../tests/cases/spd_up.inc
 
 * supplies, 100 us ramp
 vdd vdd 0 pwl(0 0 100u {vdd})

@@ -1,8 +1,8 @@
 * threshold tracking bench at 1k
 * Two chains take the 2 mV call and an 8 mV call, the largest envelope tried.
 .include ../ip/ishel_top.spice
-.include stim/detect_1k.inc
-.include stim/threshold_8mv_1k.inc
+.include ../tests/cases/detect_1k.inc
+.include ../tests/cases/threshold_8mv_1k.inc
 
 * supplies
 vdd vdd 0 {vdd}

@@ -97,9 +97,12 @@ def edge_delays(edges, time, data, threshold, window):
     return delays
 
 
-def step_delays(schedule, time, data, threshold):
-    """Delays of the two envelope edges of a one-bit step after the preamble, each within two chips."""
-    step = 2 * schedule.judged.start + 2
+def step_delays(schedule, time, data, threshold, step=None):
+    """Delays of the two envelope edges of a one-bit step, each within two chips.
+
+    The step's first chip is step, by default the one after a silent bit that follows the preamble.
+    """
+    step = 2 * schedule.judged.start + 2 if step is None else step
     edges = schedule.edges(step, step + 2)
     if len(edges) != 2:
         raise WaveError(f"expected two step edges, found {len(edges)}")

@@ -164,14 +164,9 @@ def run_silent(args):
     figure(args.figure, edges)
 
 
-def run_delay(args):
-    """Worse of the two edges of a one-bit step after the preamble, 50% to 50%."""
-    vdd = supply(args)
-    schedule = stimulus.calls()[args.call]
-    waves = read(args.dir / args.file)
-    time, data = waves.scale, waves[args.data]
-    step = 2 * schedule.judged.start + 2
-    edges, delays = step_delays(schedule, time, data, vdd / 2)
+def step_figure(schedule, time, data, vdd, step, name):
+    """Worse delay of the one-bit step that starts at chip step, or the window where a DATA edge is missing."""
+    edges, delays = step_delays(schedule, time, data, vdd / 2, step)
     window = 2 * schedule.chip_time
     for (instant, sense), delay in zip(edges, delays):
         text = "none" if delay is None else f"{delay * 1e6:.2f} us"
@@ -180,7 +175,18 @@ def run_delay(args):
     if worst is None:
         note(f"a DATA edge is missing, so the figure is the window of {window * 1e6:g} us, a lower bound")
         worst = window
-    figure(args.figure, worst * 1e6)
+    figure(name, worst * 1e6)
+    return worst
+
+
+def run_delay(args):
+    """Worse of the two edges of a one-bit step after the preamble, 50% to 50%."""
+    vdd = supply(args)
+    schedule = stimulus.calls()[args.call]
+    waves = read(args.dir / args.file)
+    time, data = waves.scale, waves[args.data]
+    step = 2 * schedule.judged.start + 2
+    step_figure(schedule, time, data, vdd, step, args.figure)
 
     # Count from mid-way through the second silent chip, so that the preamble's last edge is left out.
     edges = measure.count_edges(time, data, vdd / 2, schedule.chip_start(step - 1) + schedule.chip_time / 2, time[-1])
@@ -329,14 +335,15 @@ def run_aftercall(args):
 
 
 def run_mismatch(args):
-    """Bit errors of a call and DATA edges in the silence after it, for one mismatch sample."""
+    """Bit errors of a call, the delay of the one-bit step after it and DATA edges in the silence, for one mismatch sample."""
     vdd = supply(args)
     waves = read(args.dir / args.file)
     time, data = waves.scale, waves[args.data]
     schedule, errors = call_figures(args.call, time, data, vdd)
+    delay = step_figure(schedule, time, data, vdd, stimulus.mismatch_step(schedule), "delay_us")
     edges, start, final = after_call(schedule, time, data, vdd)
-    note(f"seed {os.environ.get('SIGNOFF_SEED', 'not set')}: {errors} bit errors, {edges} edges after "
-         f"{start * 1e3:g} ms, DATA ends {'high' if final else 'low'}")
+    note(f"seed {os.environ.get('SIGNOFF_SEED', 'not set')}: {errors} bit errors, step delay {delay * 1e6:.2f} us, "
+         f"{edges} edges after {start * 1e3:g} ms, DATA ends {'high' if final else 'low'}")
     figure("data_edges", edges)
     figure("data_high", final)
 

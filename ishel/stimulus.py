@@ -2,6 +2,7 @@
 
 import argparse
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 from .manchester import Call, call, word
@@ -24,6 +25,17 @@ def aftercall_call(bit_time, amplitude):
     return call(bit_time, amplitude, word(0xC5A3, 16), tail_bits=40)
 
 
+def mismatch_call(bit_time, amplitude):
+    """A 16-bit call, one silent bit, the one-bit delay step, then 40 bit times of silence."""
+    base = call(bit_time, amplitude, PAYLOAD_16, tail_bits=40)
+    return replace(base, chips=base.chips + [0, 0, 1, 1])
+
+
+def mismatch_step(schedule):
+    """First chip of the delay step in a mismatch call."""
+    return 2 * schedule.judged.stop + 2
+
+
 def recovery_call(bit_time):
     """A 20 mV step of the envelope, then a 2 mV call on top of it every second for 30 s."""
     return blocker(bit_time, 20e-3, 2e-3, PAYLOAD_16, onset=20 * bit_time, interval=1.0, count=30)
@@ -37,6 +49,7 @@ def calls():
         result[f"function_{speed}"] = call(bit_time, 2e-3, PAYLOAD_16)
         result[f"delay_{speed}"] = delay_call(bit_time, 2e-3)
         result[f"aftercall_{speed}"] = aftercall_call(bit_time, 2e-3)
+    result["mismatch_10k"] = mismatch_call(BIT_TIME["10k"], 2e-3)
     result["powerup_1k"] = call(BIT_TIME["1k"], 2e-3, PAYLOAD_16, lead_bits=2)
     # The toggle benches change SPD in silence and then send a call at the new speed.
     result["spd_up"] = call(BIT_TIME["10k"], 2e-3, PAYLOAD_16, lead_bits=140)
