@@ -8,18 +8,21 @@ from ishel import stimulus
 from test_manchester import ideal_data
 from test_post import VDD, figures, run
 
-CALL = "aftercall_10k"
+CALL = "mismatch_10k"
 
 
 def mismatch(capsys, folder, name):
     return run(capsys, "--dir", str(folder), "mismatch", CALL, "--file", name)
 
 
-def call_record(flip=(), pulse=None):
+def call_record(flip=(), pulse=None, late_fall=0.0):
     schedule = stimulus.calls()[CALL]
     time, data = ideal_data(schedule, 15e-6, flip=flip, step=0.5e-6)
     if pulse is not None:
         data[(time > pulse) & (time < pulse + 20e-6)] = VDD
+    if late_fall:
+        fall = schedule.chip_start(stimulus.mismatch_step(schedule) + 2) + 15e-6
+        data[(time >= fall - 5e-6) & (time < fall + late_fall)] = VDD
     return time, data
 
 
@@ -30,6 +33,26 @@ def test_clean_call_and_quiet_silence(tmp_path, capsys):
     assert code == 0
     assert values["bit_errors"] == [0.0] and values["extra_edges"] == [0.0]
     assert values["data_edges"] == [0.0] and values["data_high"] == [0.0]
+    assert values["delay_us"][0] == pytest.approx(15.0, abs=0.6)
+
+
+def test_takes_the_slower_edge_of_the_step(tmp_path, capsys):
+    write_table(tmp_path / "m.txt", ["time", "data"], call_record(late_fall=12e-6))
+    code, out = mismatch(capsys, tmp_path, "m.txt")
+    values = figures(out.out)
+    assert code == 0
+    assert values["delay_us"][0] == pytest.approx(27.0, abs=0.6)
+    assert values["data_edges"] == [0.0]
+
+
+def test_gives_the_window_when_the_step_is_missed(tmp_path, capsys):
+    schedule = stimulus.calls()[CALL]
+    step = stimulus.mismatch_step(schedule)
+    write_table(tmp_path / "m.txt", ["time", "data"], call_record(flip={step, step + 1}))
+    code, out = mismatch(capsys, tmp_path, "m.txt")
+    values = figures(out.out)
+    assert code == 0
+    assert values["delay_us"][0] == pytest.approx(2 * schedule.chip_time * 1e6)
 
 
 def test_counts_a_bit_error_and_a_pulse_in_silence(tmp_path, capsys):
