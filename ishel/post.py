@@ -50,6 +50,27 @@ def resistor_corner(args):
     return corner_value(args.res, "SIGNOFF_RES", "resistor corner", str)
 
 
+# Lines of an ngspice log that tell how the operating point was reached, in the order that ngspice tries them
+FALLBACK = "transient op started"
+STEPPING = ("starting dynamic gmin stepping", "starting true gmin stepping", "starting spice3 gmin stepping",
+            "starting source stepping")
+
+
+def operating_point(path):
+    """How a run reached its operating points, from its ngspice log; a fallback to a transient one fails.
+
+    A failed operating point turns silently into a transient one, which leaves latches metastable and
+    gives .noise and .ac figures of a different circuit.
+    """
+    if not path.is_file():
+        raise WaveError(f"no run log {path}, so the operating point cannot be checked")
+    lines = [line.strip().lower() for line in path.read_text(errors="replace").splitlines()]
+    if any(FALLBACK in line for line in lines):
+        raise WaveError(f"{path.name}: the operating point failed and ngspice fell back to a transient one")
+    used = [method for method in STEPPING if any(method in line for line in lines)]
+    return used[-1].removeprefix("starting ") if used else "direct"
+
+
 def figure(name, value):
     """Print a figure under its name within the bench, as signoff reads it."""
     print(f"{name.split('.')[-1]} = {value:.6g}")
@@ -395,6 +416,7 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--temp", type=float)
     parser.add_argument("--res", choices=sorted(SHEET))
+    parser.add_argument("--log", default="run.log", help="ngspice log of the run, checked for a failed operating point")
     commands = parser.add_subparsers(dest="command", required=True)
     data = ("--data", {"default": "v(data)"})
     ramp = ("--ramp-end", {"type": float, "default": 100e-6})
@@ -435,6 +457,7 @@ def main(argv=None):
 
     args = parser.parse_args(argv)
     try:
+        note(f"operating point reached by {operating_point(args.dir / args.log)}")
         args.run(args)
     except (WaveError, KeyError, OSError) as error:
         print(f"post: error: {error}", file=sys.stderr)

@@ -1,9 +1,20 @@
 """Shared helpers for the measurement tests."""
 
+import shutil
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def clean_log(folder):
+    """Put an ngspice log whose operating point converged into a run folder, unless it has one."""
+    log = Path(folder) / "run.log"
+    if not log.exists():
+        shutil.copy(CASES / "ngspice_gmin.log", log)
+    return log
 
 
 def write_table(path, names, columns):

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from conftest import write_table
+from conftest import CASES, clean_log, write_table
 from ishel import post, stimulus
 from test_manchester import ideal_data
 
@@ -11,6 +11,8 @@ VDD = 1.8
 
 
 def run(capsys, *argv):
+    if "--dir" in argv:
+        clean_log(argv[argv.index("--dir") + 1])
     code = post.main(["--vdd", str(VDD), "--temp", "27", "--res", "typ", *argv])
     return code, capsys.readouterr()
 
@@ -136,6 +138,7 @@ def test_noise_divides_by_gain(tmp_path, capsys):
 
 def test_silent_reference_check_follows_temperature(tmp_path, capsys):
     silent_file(tmp_path, 0.0, 2.7e-9)
+    clean_log(tmp_path)
     argv = ["--dir", str(tmp_path), "silent", "1k", "silent_1k.data_edges", "--file", "s.txt"]
     assert post.main(["--vdd", "1.98", "--temp", "70", "--res", "typ", *argv]) == 0
     assert post.main(["--vdd", "1.98", "--temp", "0", "--res", "typ", *argv]) == 1
@@ -144,6 +147,7 @@ def test_silent_reference_check_follows_temperature(tmp_path, capsys):
 
 def test_silent_reference_check_follows_the_resistor_corner(tmp_path, capsys):
     silent_file(tmp_path, 0.0, 2.6e-9)
+    clean_log(tmp_path)
     argv = ["--dir", str(tmp_path), "silent", "1k", "silent_1k.data_edges", "--file", "s.txt"]
     assert post.main(["--vdd", "1.98", "--temp", "0", "--res", "low", *argv]) == 0
     assert post.main(["--vdd", "1.98", "--temp", "0", "--res", "high", *argv]) == 1

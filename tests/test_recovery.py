@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from conftest import write_table
+from conftest import clean_log, write_table
 from ishel import post, recovery, stimulus
 from ishel.manchester import word
 from ishel.waves import WaveError
@@ -82,6 +82,7 @@ def run(capsys, monkeypatch, tmp_path, time, data, vout):
     schedule = small_blocker()
     monkeypatch.setattr(stimulus, "calls", lambda: {"tiny": schedule})
     write_table(tmp_path / "recovery.txt", ["time", "data", "vout"], [time, data, vout])
+    clean_log(tmp_path)
     code = post.main(["--vdd", str(VDD), "--dir", str(tmp_path), "recovery", "tiny", "--max-step", "1e-6"])
     out = capsys.readouterr()
     values = {}
@@ -119,6 +120,7 @@ def test_post_fails_on_a_garbled_file(capsys, monkeypatch, tmp_path):
 
 def test_post_fails_on_a_missing_file(capsys, monkeypatch, tmp_path):
     monkeypatch.setattr(stimulus, "calls", lambda: {"tiny": small_blocker()})
+    clean_log(tmp_path)
     code = post.main(["--vdd", str(VDD), "--dir", str(tmp_path), "recovery", "tiny", "--max-step", "1e-6"])
     assert code == 1 and "no such waveform file" in capsys.readouterr().err
 
