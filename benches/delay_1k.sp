@@ -13,6 +13,12 @@ cenv env 0 1p
 xdut vdd 0 env 0 data ishel_top
 xbuf data 0 0 vbuf vbuf out sky130_fd_sc_hd__buf_1
 
+* operating point
+* Allow 5000 direct iterations and start the comparator in its silent DATA-low state, because a failed
+* operating point turns silently into a transient one.
+.options itl1=5000
+.nodeset v(xdut.xcmp.first_p)=0.45 v(xdut.xcmp.first_n)=0.05
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -15,6 +15,12 @@ xdut_10k vdd 0 env vdd data_10k ishel_top
 xbuf_1k data_1k 0 0 vbuf vbuf out_1k sky130_fd_sc_hd__buf_1
 xbuf_10k data_10k 0 0 vbuf vbuf out_10k sky130_fd_sc_hd__buf_1
 
+* operating point
+* Allow 5000 direct iterations and start each comparator in its DATA-low state, because a failed
+* operating point turns silently into a transient one.
+.options itl1=5000
+.nodeset v(xdut_1k.xcmp.first_p)=0.45 v(xdut_1k.xcmp.first_n)=0.05 v(xdut_10k.xcmp.first_p)=0.45 v(xdut_10k.xcmp.first_n)=0.05
+
 .control
 set num_threads=1
 op

@@ -44,6 +44,13 @@ rinn_t10 sum_t10 inn_t10 10meg
 cinp_t10 inp_t10 0 2p
 cinn_t10 inn_t10 0 0.5p
 
+* operating point
+* Allow 5000 direct iterations and start each comparator in its DATA-low state, because a failed
+* operating point turns silently into a transient one, whose .noise gives a hundredth of the real noise.
+.options itl1=5000
+.nodeset v(xdut_1k.xcmp.first_p)=0.45 v(xdut_1k.xcmp.first_n)=0.05 v(xdut_10k.xcmp.first_p)=0.45 v(xdut_10k.xcmp.first_n)=0.05
++ v(xcmp_t1.first_p)=0.45 v(xcmp_t1.first_n)=0.05 v(xcmp_t10.first_p)=0.45 v(xcmp_t10.first_n)=0.05
+
 .control
 set num_threads=1
 set wr_singlescale

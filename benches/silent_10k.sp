@@ -21,6 +21,8 @@ cw_vout vout 0 5f
 cw_vth vth 0 3f
 
 * DATA-low state
+* Allow 5000 direct iterations, because a failed operating point turns silently into a transient one.
+.options itl1=5000
 .nodeset v(xcmp.first_p)=0.45 v(xcmp.first_n)=0.05
 
 .control

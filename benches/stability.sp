@@ -33,6 +33,12 @@ cw_vth_1k vth_1k 0 3f
 cw_vout_10k vout_10k 0 5f
 cw_vth_10k vth_10k 0 3f
 
+* operating point
+* Allow 5000 direct iterations and start each comparator in its DATA-low state, because a failed
+* operating point turns silently into a transient one.
+.options itl1=5000
+.nodeset v(xcmp_1k.first_p)=0.45 v(xcmp_1k.first_n)=0.05 v(xcmp_10k.first_p)=0.45 v(xcmp_10k.first_n)=0.05
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -20,9 +20,11 @@ xbuf_2 data_2 0 0 vbuf vbuf out_2 sky130_fd_sc_hd__buf_1
 xbuf_8 data_8 0 0 vbuf vbuf out_8 sky130_fd_sc_hd__buf_1
 
 * operating point
-* Allow 1000 direct iterations. With the default 100 the solver falls back to gmin and source stepping
-* at every corner, and at some crossings to a transient operating point that leaves VTH on VOUT.
-.options itl1=1000
+* Allow 5000 direct iterations and start each comparator in its DATA-low state. With the default 100 the
+* solver falls back to gmin and source stepping at every corner, and at some crossings to a transient
+* operating point that leaves VTH on VOUT.
+.options itl1=5000
+.nodeset v(xdut_2.xcmp.first_p)=0.45 v(xdut_2.xcmp.first_n)=0.05 v(xdut_8.xcmp.first_p)=0.45 v(xdut_8.xcmp.first_n)=0.05
 
 .control
 set num_threads=1
