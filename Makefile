@@ -74,3 +74,19 @@ recovery: build
 		grep "^$$bench tt: " build/recovery/$$bench.log || echo "recovery: no summary line"; \
 	done
 	$(PYTHON) doc/recovery.py --benches $(RECOVERY_BENCHES)
+
+HYSTERESIS_CORNER := ff
+HYSTERESIS_SAMPLES := 30
+
+.PHONY: hysteresis-samples
+
+# Runs the hysteresis bench on fixed-seed mismatch samples, outside CI, and keeps going past a failed
+# sample so that the record shows it. It takes about 40 minutes on three cores.
+hysteresis-samples: build
+	@rm -rf build/hysteresis_samples
+	$(PYTHON) doc/hysteresis_samples.py --stamp
+	signoff sim benches/hysteresis_samples.toml hysteresis --corner $(HYSTERESIS_CORNER) \
+		--samples $(HYSTERESIS_SAMPLES) -j 3 --out build/hysteresis_samples/runs \
+		> build/hysteresis_samples/sim.log 2>&1 || true
+	@grep "^row " build/hysteresis_samples/sim.log || echo "hysteresis samples: no row line"
+	$(PYTHON) doc/hysteresis_samples.py --corner $(HYSTERESIS_CORNER) --samples $(HYSTERESIS_SAMPLES)
