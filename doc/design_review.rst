@@ -61,12 +61,14 @@ simulation in the first cut of the chain. Bench names are those of ``signoff/ish
      - costs margin
      - The OTA's input pair and loads stay below an inversion coefficient of 0.3 at the 10 kb/s
        current.
-     - not built yet: the SPD-toggle bench
+     - ``spd_up``, ``spd_down`` (SPD changed in silence each way, then a call at the new speed,
+       every corner)
    * - R8
      - The margin chain left out VTH's tracking error and its residual after the preamble.
      - costs margin
      - A 24-bit preamble and 12 mV of hysteresis at tt.
-     - ``detect_1k``, ``detect_10k`` (the mismatch run at ss is not built yet)
+     - ``detect_1k``, ``detect_10k``, and ``mismatch_10k`` (30 fixed-seed samples of the whole
+       chain at tt and ss)
    * - R9
      - The reference takes more than its budget, and equal bits give 2 edges a bit.
      - costs margin
@@ -91,8 +93,8 @@ simulation in the first cut of the chain. Bench names are those of ``signoff/ish
      - a false DATA edge in silence
      - Trip points skewed by a wider INP device, to about +11 mV and -1 mV of INP minus INN, so
        silence holds DATA low.
-     - ``aftercall_1k``, ``aftercall_10k``; ``offset`` (centre and spread); the runs at both
-       3-sigma offsets are not built yet
+     - ``aftercall_1k``, ``aftercall_10k``; ``offset`` (centre and spread); ``model_3sigma_1k`` and
+       ``model_3sigma_10k`` (1000 bits and 1000 silent bit times at both 3-sigma trip points)
    * - S3
      - A PMOS threshold element at about 100 pA needs its gate below VSS at ss, 0 C.
      - bits lost at ss
