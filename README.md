@@ -92,10 +92,10 @@ The chain holds no digital logic, so the project has no OpenROAD flow, no logic 
 | folder | contents |
 |---|---|
 | ip/ | one block a file, and ishel_top |
-| benches/ | one ngspice deck per row; benches/stim holds the envelope stimuli that `python3 -m ishel.stimulus` generates |
+| benches/ | one ngspice deck per row, and the configurations of the make targets outside CI |
 | ishel/ | Python measurements: waveform reading, Manchester calls and bit judging, figures, bench post scripts, and the model benches with their parameter fits |
 | layout/ | the klayout.db script that draws the core |
 | model/ | the Verilog-A behavioural model of the chain |
 | signoff/ | the sign-off configurations (the chain and the drawn core), the copy of the locked limits and the list of open items |
-| tests/ | pytest cases on known waveforms, and tests/faults/ with the planted faults |
+| tests/ | pytest cases on known waveforms; tests/cases/ holds the envelope stimuli that `python3 -m ishel.stimulus` generates and excerpts of ngspice logs, and tests/faults/ the planted faults |
 | doc/ | datasheet, guide to the drawn core, crossings table, design review table, design notes, small PNG plots |
