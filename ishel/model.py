@@ -19,8 +19,15 @@ OSDI = Path("build/model/ishel_model.osdi")
 BUFFER = "sky130_fd_sc_hd__buf_1"
 ENVELOPE = 2e-3
 
-# The comparator's delay is fitted on the edge that 30 dB makes of a 2 mV envelope, whatever the preamplifier's gain.
+# The comparator is fitted on the edge that 30 dB makes of a 2 mV envelope, whatever the preamplifier's gain, and on
+# two edges that end these overdrives past the swept upper trip point.
 EDGE_AMPLITUDE = 10 ** (30 / 20) * ENVELOPE / 2
+EDGE_OVERDRIVES = (7e-3, 2.5e-3)
+
+# The edges stay in the input pair's linear range and cannot tell its slope factor, which only limits the drive of
+# large overdrives. 1.4 is taken for the pair in weak inversion.
+PAIR_SLOPE = 1.4
+SMALL_ENVELOPE = 1e-3
 RECORD_BITS = 1000
 PAYLOAD_SEED = 1000
 NOISE_SEEDS = {"call": 11, "silent": 12}
@@ -44,13 +51,14 @@ class Parameters:
     tau_th: float
     trip_rise: float
     trip_fall: float
+    tau_rise: float
+    tau_fall: float
+    v_pair: float
     tau_cmp: float
     vdd: float
 
     def card(self):
-        # The loop's own time constant stays a hundredth of the pole, so that the pole alone sets the delay.
-        values = dict(vars(self), tau_loop=self.tau_cmp / 100)
-        return ".model chain ishel_model " + " ".join(f"{name}={value:.6g}" for name, value in values.items())
+        return ".model chain ishel_model " + " ".join(f"{name}={value:.6g}" for name, value in vars(self).items())
 
 
 def figure(name, value):
@@ -66,9 +74,10 @@ def note(text):
 class Bench:
     """One run folder, the corner's header and netlist, and the runs made in it."""
 
-    def __init__(self, folder, header, netlist, vdd, root=Path(".")):
+    def __init__(self, folder, header, netlist, vdd, root=Path("."), temperature=27.0):
         self.folder = Path(folder)
         self.vdd = vdd
+        self.temperature = temperature
         self.root = Path(root).resolve()
         for path, what in ((header, "SIGNOFF_HEADER"), (netlist, "SIGNOFF_NETLIST")):
             if not Path(path).is_file():
@@ -81,17 +90,19 @@ class Bench:
 
     @classmethod
     def from_environment(cls):
-        missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
+        missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP")
                    if name not in os.environ]
         if missing:
             raise WaveError(f"not run under signoff: {', '.join(missing)} not set")
         return cls(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                   float(os.environ["SIGNOFF_VDD"]))
+                   float(os.environ["SIGNOFF_VDD"]), temperature=float(os.environ["SIGNOFF_TEMP"]))
 
     def buffer(self):
         """The kit's DATA load buffer, copied from the kit's netlist into the run folder."""
         if self._buffer is None:
-            library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+            if not os.environ.get("PDK_ROOT"):
+                raise WaveError("PDK_ROOT is not set: point it at the folder that holds sky130A")
+            library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
             if not library.is_file():
                 raise WaveError(f"{library} is missing")
             found = re.search(rf"^\.subckt {BUFFER} .*?^\.ends", library.read_text(), re.MULTILINE | re.DOTALL | re.IGNORECASE)
@@ -269,13 +280,13 @@ def trip_points(bench, speed, seed=None):
     return measure.trip_points(waves.scale, waves["inp"] - waves["inn"], waves["data"], bench.vdd)
 
 
-def comparator_edges(bench, speed, amplitude, tau_edge):
+def comparator_edges(bench, speed, amplitude, tau_edge, label):
     """DATA delays for first-order edges of the input difference between -amplitude and +amplitude."""
     bit = stimulus.BIT_TIME[speed]
     rise, fall, stop = 3 * bit, 5 * bit, 7 * bit
     capacitance = tau_edge / 1e6
     deck = "\n".join([
-        f"* comparator edges for the model, {speed}",
+        f"* comparator edges of {amplitude * 1e3:.2f} mV for the model, {speed}",
         bench.transistor_header(),
         *comparator_fixture(speed),
         f"vedge edge 0 pwl(0 {-amplitude:g} {rise:g} {-amplitude:g} {rise + 1e-9:g} {amplitude:g} "
@@ -290,31 +301,45 @@ def comparator_edges(bench, speed, amplitude, tau_edge):
         control(
             "save v(inp) v(inn) v(data)",
             f"tran {EDGE_STEP[speed]:g} {stop:g} 0 {EDGE_STEP[speed]:g}",
-            "wrdata edges.txt v(data)",
+            f"wrdata edges_{label}.txt v(data)",
         ),
     ])
-    bench.run(f"edges_{speed}", deck, ["edges.txt"])
-    waves = read(bench.folder / "edges.txt")
-    delays = []
-    for instant, sense in ((rise, +1), (fall, -1)):
-        found = measure.crossings_after(waves.scale, waves["v(data)"], bench.vdd / 2, sense, instant, bit)
-        delays.append(found - instant)
-    return delays
+    bench.run(f"edges_{speed}_{label}", deck, [f"edges_{label}.txt"])
+    waves = read(bench.folder / f"edges_{label}.txt")
+
+    # Allow two bit times, since an edge that barely passes the upper trip point is slow.
+    edges = []
+    for instant, start, stop in ((rise, -amplitude, amplitude), (fall, amplitude, -amplitude)):
+        sense = 1 if stop > start else -1
+        found = measure.crossings_after(waves.scale, waves["v(data)"], bench.vdd / 2, sense, instant, 2 * bit)
+        edges.append(fit.Edge(start, stop, tau_edge, found - instant))
+    return edges
 
 
 def fit_comparator(bench, speed, f_high):
-    """Trip points and the pole that gives the comparator's measured delay on the preamplifier's edge."""
-    rise_trip, fall_trip = trip_points(bench, speed)
-    amplitude = EDGE_AMPLITUDE
+    """Trip points, first-stage integration times and the pole that give the comparator's delays at three overdrives."""
+    sweep_rise, sweep_fall = trip_points(bench, speed)
     tau_edge = 1 / (2 * np.pi * f_high)
-    delay_rise, delay_fall = comparator_edges(bench, speed, amplitude, tau_edge)
-    pole_rise = fit.comparator_pole(delay_rise, -amplitude, amplitude, rise_trip, tau_edge)
-    pole_fall = fit.comparator_pole(delay_fall, amplitude, -amplitude, fall_trip, tau_edge)
-    tau_cmp = (pole_rise + pole_fall) / 2
-    note(f"{speed}: trips {rise_trip * 1e3:.3f} / {fall_trip * 1e3:.3f} mV, edge delays "
-         f"{delay_rise * 1e6:.2f} / {delay_fall * 1e6:.2f} us on +-{amplitude * 1e3:.1f} mV, "
-         f"poles {pole_rise * 1e6:.2f} / {pole_fall * 1e6:.2f} us")
-    return dict(trip_rise=rise_trip, trip_fall=fall_trip, tau_cmp=tau_cmp)
+    v_pair = 2 * PAIR_SLOPE * thermal_voltage(bench.temperature)
+    amplitudes = [EDGE_AMPLITUDE] + [sweep_rise + overdrive for overdrive in EDGE_OVERDRIVES]
+    edges = []
+    for index, amplitude in enumerate(amplitudes):
+        edges += comparator_edges(bench, speed, amplitude, tau_edge, str(index))
+    law = fit.comparator_law(edges, sweep_rise, sweep_fall, v_pair)
+    for edge in edges:
+        trip, tau_int = (law["trip_rise"], law["tau_rise"]) if edge.rising else (sweep_fall, law["tau_fall"])
+        model = fit.comparator_delay(edge.start, edge.stop, trip, edge.tau_edge, tau_int, v_pair, law["tau_cmp"])
+        note(f"{speed}: edge {edge.start * 1e3:+.2f} to {edge.stop * 1e3:+.2f} mV, delay {edge.delay * 1e6:.2f} us, "
+             f"law {model * 1e6:.2f} us")
+    note(f"{speed}: swept trips {sweep_rise * 1e3:.3f} / {sweep_fall * 1e3:.3f} mV, upper trip for edges "
+         f"{law['trip_rise'] * 1e3:.3f} mV, integration {law['tau_rise'] * 1e6:.3f} / {law['tau_fall'] * 1e6:.3f} us "
+         f"at {v_pair * 1e3:.1f} mV, pole {law['tau_cmp'] * 1e6:.2f} us, worst misfit {law['residual']:.1%}")
+    return dict(trip_rise=law["trip_rise"], trip_fall=sweep_fall, tau_rise=law["tau_rise"], tau_fall=law["tau_fall"],
+                v_pair=v_pair, tau_cmp=law["tau_cmp"])
+
+
+def thermal_voltage(temperature):
+    return 1.380649e-23 * (temperature + 273.15) / 1.602176634e-19
 
 
 def fit_model(bench, speed):
@@ -335,6 +360,9 @@ def print_parameters(parameters, noise):
     figure("tau_th_ms", parameters.tau_th * 1e3)
     figure("trip_rise_mv", parameters.trip_rise * 1e3)
     figure("trip_fall_mv", parameters.trip_fall * 1e3)
+    figure("tau_rise_us", parameters.tau_rise * 1e6)
+    figure("tau_fall_us", parameters.tau_fall * 1e6)
+    figure("v_pair_mv", parameters.v_pair * 1e3)
     figure("tau_cmp_us", parameters.tau_cmp * 1e6)
     figure("noise_out_uvrms", noise * 1e6)
 
@@ -436,14 +464,24 @@ def extremes(bench, speed):
 
 
 def delay(bench):
-    """Figures of bench model_delay: the model's 2 mV step delay at 10 kb/s against the transistor chain's."""
+    """Figures of bench model_delay: the model's step delays at 2 mV and 1 mV, 10 kb/s, against the transistor chain's."""
     speed = "10k"
     parameters, noise = fit_model(bench, speed)
     print_parameters(parameters, noise)
-    schedule = stimulus.calls()["delay_10k"]
-    source = stimulus.pwl_source("delay_10k", "det", schedule)
+    steps = (("", stimulus.calls()["delay_10k"]),
+             ("_1mv", stimulus.delay_call(stimulus.BIT_TIME[speed], SMALL_ENVELOPE)))
+    for label, schedule in steps:
+        transistor, model = step_comparison(bench, parameters, schedule, label)
+        figure(f"transistor{label}_us", transistor * 1e6)
+        figure(f"model{label}_us", model * 1e6)
+        figure(f"error{label}_pct", abs(model - transistor) / transistor * 100)
+
+
+def step_comparison(bench, parameters, schedule, label):
+    """Worse step delay of the transistor chain and of the model, without noise, on one delay call."""
+    source = stimulus.pwl_source(f"delay{label}_10k", "det", schedule)
     deck = "\n".join([
-        "* transistor chain delay at 10k for the model",
+        f"* transistor chain delay at 10k for the model, {schedule.amplitude * 1e3:g} mV",
         bench.transistor_header(),
         source,
         "vdd vdd 0 {vdd}",
@@ -452,17 +490,16 @@ def delay(bench):
         "cenv env 0 1p",
         "xdut vdd 0 env vdd data ishel_top",
         f"xbuf data 0 0 vbuf vbuf out {BUFFER}",
-        control("save v(xdut.vout) v(xdut.vth) v(data)", "tran 0.2u 3m 0 0.2u",
-                "wrdata chain.txt v(xdut.vout) v(xdut.vth) v(data)"),
+        control("save v(xdut.vout) v(xdut.vth) v(data)", f"tran 0.2u {schedule.stop:g} 0 0.2u",
+                f"wrdata chain{label}.txt v(xdut.vout) v(xdut.vth) v(data)"),
     ])
-    bench.run("chain_10k", deck, ["chain.txt"])
-    waves = read(bench.folder / "chain.txt")
-    transistor = worst_step_delay(schedule, waves.scale, waves["v(data)"], bench.vdd, "transistors")
-    waves = run_model(bench, "model_delay_10k", parameters, schedule, schedule.stop, 0.05e-6)
-    model = worst_step_delay(schedule, waves.scale, waves["v(data)"], bench.vdd, "model")
-    figure("transistor_us", transistor * 1e6)
-    figure("model_us", model * 1e6)
-    figure("error_pct", abs(model - transistor) / transistor * 100)
+    bench.run(f"chain{label}_10k", deck, [f"chain{label}.txt"])
+    waves = read(bench.folder / f"chain{label}.txt")
+    what = f"{schedule.amplitude * 1e3:g} mV"
+    transistor = worst_step_delay(schedule, waves.scale, waves["v(data)"], bench.vdd, f"transistors, {what}")
+    waves = run_model(bench, f"model_delay{label}_10k", parameters, schedule, schedule.stop, 0.05e-6)
+    model = worst_step_delay(schedule, waves.scale, waves["v(data)"], bench.vdd, f"model, {what}")
+    return transistor, model
 
 
 def worst_step_delay(schedule, time, data, vdd, what):

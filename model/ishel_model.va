@@ -21,16 +21,18 @@ module ishel_model(env, vout, vth, state, data);
     // comparator
     parameter real trip_rise = 10e-3;
     parameter real trip_fall = -1e-3;
-    parameter real soft = 10e-6 from (0:inf);
-    parameter real tau_loop = 100e-9 from (0:inf);
+    parameter real tau_rise = 1e-6 from (0:inf);
+    parameter real tau_fall = 1e-6 from (0:inf);
+    parameter real v_pair = 70e-3 from (0:inf);
+    parameter real knee = 2e-3 from (0:inf);
     parameter real tau_cmp = 10e-6 from (0:inf);
     parameter real sharp = 0.05 from (0:inf);
     parameter real vdd = 1.8 from (0:inf);
 
-    real tau_low, tau_high, swing, centre, half, difference;
+    real tau_low, tau_high, swing, centre, half, difference, decision, overdrive, speed;
 
     analog begin
-        // Each internal node is a state held by a unit conductance, so its current law is its differential equation.
+        // Each internal node is a state whose current law is its differential equation.
         tau_low = 1 / (`M_TWO_PI * f_low);
         tau_high = 1 / (`M_TWO_PI * f_high);
 
@@ -47,15 +49,22 @@ module ishel_model(env, vout, vth, state, data);
         // running mean of VOUT
         I(vth) <+ V(vth) - V(vout) + tau_th * ddt(V(vth));
 
-        // hysteresis loop between the two trip points
-        // The state runs from -1 (DATA low, trips at trip_rise) to +1 (DATA high, trips at trip_fall).
+        // first stage, integrating between rails at -1 and +1
+        // The state runs from -1 (DATA low, trips at trip_rise) to +1 (DATA high, trips at trip_fall). The pair's
+        // tanh-limited current integrates the overdrive past the pending trip point, so a small overdrive takes
+        // about tau v_pair / overdrive to bring the state to zero. The pending trip point then moves to the other
+        // one, which finishes the edge.
         centre = (trip_rise + trip_fall) / 2;
         half = (trip_rise - trip_fall) / 2;
         difference = V(vth) - V(vout);
-        I(state) <+ V(state) - tanh((difference - centre + half * V(state)) / soft) + tau_loop * ddt(V(state));
+        decision = tanh(V(state) / knee);
+        overdrive = difference - centre + half * decision;
+        speed = overdrive > 0 ? 1 : tau_rise / tau_fall;
+        I(state) <+ tau_rise * ddt(V(state)) - speed * tanh(overdrive / v_pair)
+            + limexp((V(state) - 1) / knee) - limexp((-1 - V(state)) / knee);
 
-        // comparator pole
-        I(pole) <+ V(pole) - V(state) + tau_cmp * ddt(V(pole));
+        // second stage pole
+        I(pole) <+ V(pole) - decision + tau_cmp * ddt(V(pole));
 
         // output stage, DATA to the rails
         // DATA crosses VDD/2 where the pole crosses zero, so sharp shapes the edge and leaves the delay alone.

@@ -52,12 +52,93 @@ def test_edge_crossing_both_senses():
         fit.edge_crossing(-30e-3, 30e-3, 40e-3, tau)
 
 
-def test_comparator_pole_recovers_its_time_constant():
-    tau_edge, pole = 4e-6, 7e-6
-    delay = fit.edge_crossing(-30e-3, 30e-3, 12e-3, tau_edge) + pole * np.log(2)
-    assert fit.comparator_pole(delay, -30e-3, 30e-3, 12e-3, tau_edge) == pytest.approx(pole)
+def test_comparator_delay_on_a_step():
+    # On a step the first stage integrates a constant drive, so the delay is tau / tanh(overdrive / v_pair) plus ln 2 of the pole.
+    tau_int, v_pair, tau_cmp = 1e-6, 70e-3, 6e-6
+    expected = tau_int / np.tanh(2e-3 / v_pair) + tau_cmp * np.log(2)
+    assert fit.comparator_delay(-20e-3, 13e-3, 11e-3, 0, tau_int, v_pair, tau_cmp) == pytest.approx(expected, rel=1e-6)
+    falling = tau_int / np.tanh(9e-3 / v_pair) + tau_cmp * np.log(2)
+    assert fit.comparator_delay(20e-3, -10e-3, -1e-3, 0, tau_int, v_pair, tau_cmp) == pytest.approx(falling, rel=1e-6)
+
+
+def test_comparator_delay_integrates_the_edge():
+    # With a wide pair the drive is linear, and the edge's overdrive integrates in closed form from the trip crossing.
+    start, stop, trip, tau_edge, tau_int, v_pair = -31.6e-3, 15e-3, 13e-3, 5.7e-6, 1e-6, 10.0
+    crossing = fit.edge_crossing(start, stop, trip, tau_edge)
+    delay = fit.comparator_delay(start, stop, trip, tau_edge, tau_int, v_pair, 5e-6)
+    end = delay - 5e-6 * np.log(2)
+    area = (stop - trip) * (end - crossing) + (stop - start) * tau_edge * (np.exp(-end / tau_edge)
+                                                                           - np.exp(-crossing / tau_edge))
+    assert area == pytest.approx(tau_int * v_pair, rel=2e-3)
+    assert end - crossing == pytest.approx(tau_int * v_pair / (stop - trip), rel=0.1)
+
+
+def test_comparator_delay_mirrors_and_grows_as_the_overdrive_shrinks():
+    rising = fit.comparator_delay(-30e-3, 20e-3, 11e-3, 5e-6, 1e-6, 70e-3, 6e-6)
+    assert fit.comparator_delay(30e-3, -20e-3, -11e-3, 5e-6, 1e-6, 70e-3, 6e-6) == pytest.approx(rising)
+    assert fit.comparator_delay(-30e-3, 13e-3, 11e-3, 5e-6, 1e-6, 70e-3, 6e-6) > 2 * rising
     with pytest.raises(WaveError):
-        fit.comparator_pole(1e-6, -30e-3, 30e-3, 12e-3, tau_edge)
+        fit.comparator_delay(-30e-3, 10e-3, 11e-3, 5e-6, 1e-6, 70e-3, 6e-6)
+    with pytest.raises(WaveError):
+        fit.comparator_delay(-30e-3, 20e-3, 11e-3, 5e-6, -1e-6, 70e-3, 6e-6)
+
+
+TRUE_LAW = dict(trip_rise=13.4e-3, trip_fall=-0.1e-3, tau_rise=0.95e-6, tau_fall=1.25e-6, tau_cmp=5.8e-6)
+
+
+def synthetic_edges(law, amplitudes=(31.6e-3, 20.4e-3, 15.9e-3), tau_edge=5.7e-6, v_pair=72e-3):
+    edges = []
+    for amplitude in amplitudes:
+        for start, stop in ((-amplitude, amplitude), (amplitude, -amplitude)):
+            rising = stop > start
+            trip = law["trip_rise"] if rising else law["trip_fall"]
+            tau_int = law["tau_rise"] if rising else law["tau_fall"]
+            delay = fit.comparator_delay(start, stop, trip, tau_edge, tau_int, v_pair, law["tau_cmp"])
+            edges.append(fit.Edge(start, stop, tau_edge, delay))
+    return edges
+
+
+def test_comparator_law_recovers_known_parameters():
+    # Start from a swept upper trip point 0.5 mV out, as a triangle sweep leaves it.
+    found = fit.comparator_law(synthetic_edges(TRUE_LAW), 13.9e-3, TRUE_LAW["trip_fall"], 72e-3)
+    print(f"fit: {found}")
+    assert found["trip_rise"] == pytest.approx(TRUE_LAW["trip_rise"], abs=0.05e-3)
+    for name in ("tau_rise", "tau_fall", "tau_cmp"):
+        assert found[name] == pytest.approx(TRUE_LAW[name], rel=0.02)
+    assert found["residual"] < 1e-3
+
+
+def test_comparator_law_tells_rise_from_fall():
+    slow_rise = dict(TRUE_LAW, tau_rise=2.5e-6, tau_fall=0.5e-6)
+    found = fit.comparator_law(synthetic_edges(slow_rise), 13.4e-3, TRUE_LAW["trip_fall"], 72e-3)
+    assert found["tau_rise"] == pytest.approx(2.5e-6, rel=0.02)
+    assert found["tau_fall"] == pytest.approx(0.5e-6, rel=0.02)
+
+
+def test_comparator_law_refuses_delays_that_shrink_with_the_overdrive():
+    edges = synthetic_edges(TRUE_LAW)
+    rising = [edge for edge in edges if edge.rising]
+    swapped = [fit.Edge(edge.start, edge.stop, edge.tau_edge, other.delay)
+               for edge, other in zip(rising, reversed(rising))]
+    with pytest.raises(WaveError):
+        fit.comparator_law(swapped + [edge for edge in edges if not edge.rising], 13.4e-3, -0.1e-3, 72e-3)
+
+
+def test_comparator_law_refuses_missing_or_garbled_edges():
+    edges = synthetic_edges(TRUE_LAW)
+    with pytest.raises(WaveError):
+        fit.comparator_law(edges[:4], 13.4e-3, -0.1e-3, 72e-3)
+    garbled = [fit.Edge(edge.start, edge.stop, edge.tau_edge, float("nan")) if index == 1 else edge
+               for index, edge in enumerate(edges)]
+    with pytest.raises(WaveError):
+        fit.comparator_law(garbled, 13.4e-3, -0.1e-3, 72e-3)
+    negative = [fit.Edge(edge.start, edge.stop, edge.tau_edge, -edge.delay) for edge in edges]
+    with pytest.raises(WaveError):
+        fit.comparator_law(negative, 13.4e-3, -0.1e-3, 72e-3)
+    with pytest.raises(WaveError):
+        fit.comparator_law(edges, 13.4e-3, -20e-3, 72e-3)
+    with pytest.raises(WaveError):
+        fit.comparator_law(edges, 16e-3, -0.1e-3, 72e-3)
 
 
 def test_held_noise_sigma_against_a_plain_low_pass():
