@@ -113,3 +113,17 @@ def test_buffer_needs_pdk_root(bench, monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "no_kit"))
     with pytest.raises(WaveError, match="missing"):
         bench.buffer()
+
+
+def test_bench_needs_the_corner_temperature(monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(header))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    with pytest.raises(WaveError, match="SIGNOFF_TEMP"):
+        model.Bench.from_environment()
+    monkeypatch.setenv("SIGNOFF_TEMP", "70")
+    assert model.Bench.from_environment().temperature == 70
