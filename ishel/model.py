@@ -18,6 +18,7 @@ from .waves import WaveError, read, read_complex
 OSDI = Path("build/model/ishel_model.osdi")
 BUFFER = "sky130_fd_sc_hd__buf_1"
 ENVELOPE = 2e-3
+SMALL_ENVELOPE = 1e-3
 
 # The comparator is fitted on the edge that 30 dB makes of a 2 mV envelope, whatever the preamplifier's gain, and on
 # two edges that end these overdrives past the swept upper trip point.
@@ -27,7 +28,7 @@ EDGE_OVERDRIVES = (7e-3, 2.5e-3)
 # The edges stay in the input pair's linear range and cannot tell its slope factor, which only limits the drive of
 # large overdrives. 1.4 is taken for the pair in weak inversion.
 PAIR_SLOPE = 1.4
-SMALL_ENVELOPE = 1e-3
+
 RECORD_BITS = 1000
 PAYLOAD_SEED = 1000
 NOISE_SEEDS = {"call": 11, "silent": 12}
