@@ -21,6 +21,12 @@ rinn inn_sum inn 100meg
 cinp inp 0 2p
 cinn inn 0 0.5p
 
+* operating point
+* Allow 5000 direct iterations and start the comparator in the DATA-low state that the triangle's start
+* gives it, because a failed operating point turns silently into a transient one.
+.options itl1=5000
+.nodeset v(xcmp.first_p)=0.45 v(xcmp.first_n)=0.05
+
 .control
 set num_threads=1
 set wr_singlescale
