@@ -145,11 +145,11 @@ model/ishel_model.va is an event-free Verilog-A model of the whole chain, which 
 | preamplifier gain and upper corner | tau_high d(lp)/dt = gain hp - lp, with tau_high = 1/(2 pi f_high) |
 | preamplifier output swing | VOUT = rest + swing tanh(lp/swing), with swing_high above rest and swing_low below |
 | threshold | tau_th d(VTH)/dt = VOUT - VTH |
-| comparator hysteresis loop | tau_loop d(s)/dt = tanh((VTH - VOUT - centre + half s)/soft) - s |
-| comparator pole | tau_cmp d(p)/dt = s - p |
+| comparator first stage | tau_rise d(s)/dt = speed tanh(overdrive/v_pair) + rail terms, with overdrive = VTH - VOUT - centre + half tanh(s/knee), and speed 1 for a positive overdrive and tau_rise/tau_fall for a negative one |
+| comparator second stage | tau_cmp d(p)/dt = tanh(s/knee) - p |
 | output stage | DATA = VDD (1 + tanh(p/sharp))/2 |
 
-Here centre and half are the middle and half-width of the two trip points, so the state s trips up where INP - INN passes trip_rise and down where it passes trip_fall. soft is 10 uV, and tau_loop is a hundredth of tau_cmp, so that the pole alone sets the delay. sharp is 0.05, which makes DATA's edges about a tenth of tau_cmp and leaves its 50% point where the pole crosses zero.
+Here centre and half are the middle and half-width of the two trip points, so the overdrive is the distance of INP - INN past the trip point that the present state waits for. The first stage integrates the pair's tanh-limited current onto its node, which soft rails hold between -1 (DATA low) and +1 (DATA high), so an overdrive well inside the pair's linear range v_pair takes about tau_rise v_pair/overdrive to bring the state to zero. Once the state crosses zero, the pending trip point moves to the other one, and the edge completes. The delay therefore grows as the overdrive shrinks, as that of the weak-inversion comparator does. knee is 0.002 of the state, v_pair is 2 n kT/q with a slope factor n of 1.4 taken at the corner's temperature, and sharp is 0.05, which makes DATA's edges a small share of tau_cmp and leaves its 50% point where the pole crosses zero.
 
 | port | direction | function |
 |---|---|---|
@@ -168,8 +168,8 @@ Every model bench fits its own parameters at its corner from block simulations t
 | gain, f_low, f_high | AC run of the whole chain with its loads, gain at a tenth of the bit rate, corners 3 dB below it |
 | swing_high, swing_low, rest | transient of the whole chain with envelope steps of 100 mV down and 200 mV up, largest excursions from the rest level |
 | tau_th | bias and threshold blocks, VOUT stepped by 5 mV, least-squares fit of one exponential |
-| trip_rise, trip_fall | bias and comparator blocks, the offset bench's triangle of 4 mV/ms at INN |
-| tau_cmp | bias and comparator blocks, INP - INN driven by first-order edges from -31.6 mV to +31.6 mV and back with the preamplifier's tau_high; the pole is the delay to DATA's 50% point less the edge's own time to reach the trip point, over ln 2, averaged over both edges |
+| trip_fall, and the start of trip_rise | bias and comparator blocks, the offset bench's triangle of 4 mV/ms at INN |
+| trip_rise, tau_rise, tau_fall, tau_cmp | bias and comparator blocks, INP - INN driven by first-order edges with the preamplifier's tau_high at three amplitudes (plus and minus 31.6 mV, and the swept upper trip point plus 7 mV and plus 2.5 mV), each up and back down; a least-squares fit of the model's delay law on relative error, which stops the bench if any edge misses the law by more than 10%. trip_fall stays at the swept value, because the falling edges pass it with too much overdrive to place it |
 | noise | .noise run of the whole chain, VOUT integrated from 1 Hz to 1 MHz |
 
 The input noise is an ngspice trrandom source in series with the envelope, Gaussian with a fixed seed and held for 12.5 us at 1 kb/s and 1.25 us at 10 kb/s. Its sigma is set so that its one-sided density, 2 sigma^2 step sinc^2(f step), through the model's band-pass gives the transistors' output noise from 1 Hz to 1 MHz. Each silent record compares the model's VOUT noise with that figure and stops the bench if the two differ by more than 25%.
