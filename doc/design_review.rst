@@ -180,3 +180,57 @@ case has a part that comes with the behavioural model, that part is named.
      - costs the correlator's sampling margin
      - Stated in the datasheet.
      - the call benches print narrowest_chip
+
+Review of the second revision
+-----------------------------
+
+The second revision of the plan adds robustness cases and the drawn chain. One reviewer read the
+specification, the plan, the landed netlists and the datasheet and worked by calculation, and two
+cases were measured first with ``signoff sim`` runs of the landed chain on the extracted core. The
+cases that this revision has closed so far are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 10 28 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covering bench
+   * - M1
+     - In 30 fixed-seed mismatch samples of the whole chain at ss, the 10 kb/s delay spread from
+       20.9 to 27.1 us, and 5 samples missed the specification's 25 us.
+     - a binding row fails for about one part in six
+     - @M1_FIX@
+     - ``mismatch_10k`` (the one-bit step after its call, delay in every one of 30 samples at tt
+       and ss, row mismatch_delay_10k)
+   * - M3
+     - In 7 of 30 mismatch samples of the hysteresis bench at ff the operating point failed, and the
+       .noise run from the transient operating point gave about a hundredth of the real noise, so
+       the 1 kb/s ratio passed falsely. The nominal runs reached their operating points only by gmin
+       stepping.
+     - a row can pass falsely
+     - Every bench raises the direct operating-point iterations to 5000 and sets each comparator in
+       its silent DATA-low state by a nodeset, and every bench post fails when the run log shows
+       the fallback to a transient operating point. Each post notes how the operating point was
+       reached.
+     - every bench post; pytest cases on ngspice logs with a direct, a gmin-stepped and a fallen-back
+       operating point; ``make hysteresis-samples`` records the 1 kb/s ratio over 30 samples at ff
+       in doc/hysteresis_samples.md
+   * - M4
+     - The model's comparator was one pole fitted on edges of full overdrive, so at 1 mV and 10 kb/s
+       it kept its delay and lost no bit where the transistors lose many.
+     - the model's long records can pass where the transistors fail
+     - The model's first stage integrates a tanh-limited pair current onto its node, so its delay
+       grows as the overdrive shrinks. Its integration times, the upper trip point and the second
+       stage's pole are fitted at each corner from the comparator's edges at three overdrives.
+     - ``model_delay`` (model against transistors on a 2 mV and a 1 mV step at 10 kb/s, every
+       corner, rows model_delay and model_delay_1mv), and the model rows at both 3-sigma trip points
+   * - E4
+     - Narrowing the hysteresis band by a third from its upper trip point would leave that trip at 3
+       sigma low near three times the comparator-input noise, and the model's silent records there
+       would fail.
+     - blocks a met row
+     - @E4_FIX@
+     - ``model_3sigma_1k``, ``model_3sigma_10k``, ``hysteresis`` and ``mismatch_10k``

@@ -143,3 +143,11 @@ With the two-branch element, VTH sat 1.0 mV above the mean of an 8 mV swing at t
 ## Threshold time constant spread by narrow element devices
 
 The first two-branch element used 0.42/4 halves with 2.7/4 replicas. Its small-signal time constant was 8.8 ms at tt, 15.7 ms at ss and 5.1 ms at ff, a wider spread than the first element's, and in the threshold bench at ss VTH was still settling from the start of the 2 mV call when the judged bits began (tracking 1.54 mV against a bound of 2 mV). The narrow halves were the cause. With 1 um wide halves the spread over corners fell from 1.78 and 0.58 times the tt value to 1.56 and 0.61, and with 1/2 halves and replicas of the same length (3.2/2 and 3.4/2) to 1.54 and 0.62, against the first element's 1.48 and 0.67. The 2 mV figure at ss is now 0.86 mV.
+
+## Noise bench read the comparator's DATA-high state
+
+The noise bench at tt reached its operating point directly, with no nodeset, and left the comparator in its DATA-high state, one of its two stable states in silence. Its input then loads VOUT differently, and the row read 39.1 uVrms. With the DATA-low nodeset that the silent benches use, the same deck gives 38.1 uVrms (bench noise at tt, a `signoff sim` run on the extracted core before the comparator changes of this revision, with v(data) printed at the operating point of each run). Every bench now sets the DATA-low state by a nodeset.
+
+## Operating points reached by gmin stepping or a transient
+
+The nominal runs of the preamp, noise, stability, headroom and hysteresis benches reached their operating points by gmin stepping at ss and ff, and in mismatch samples of the hysteresis bench at ff the operating point failed and ngspice fell back to a transient one, whose .noise gives a hundredth of the real noise (samples 2 and 4 of a `signoff sim benches/hysteresis_samples.toml hysteresis --corner ff --samples 4` run). Gmin stepping also gave another solution than the direct iteration. With 1000 direct iterations the preamp bench at ss still used gmin stepping and gave an upper corner of 3.16 kHz at 1 kb/s, where 5000 direct iterations converge and give 2.95 kHz, as the earlier gmin-stepped runs without the nodeset did. The preamplifier's rest level is set through femtoampere pseudo-resistors, far below the solver's current tolerance, so several nearby solutions pass its test. Every bench now allows 5000 direct iterations and sets the comparators' DATA-low state, and the operating point is then reached directly in every op, .ac and .noise bench at tt, ss and ff and in the four hysteresis samples that had failed. Every post fails when the run log shows the fallback.
