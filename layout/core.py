@@ -394,8 +394,11 @@ def draw_block(cell, block):
 
 
 # Channels and spine
-def wire(cell, rows, order, spine_order):
-    """Place the rows bottom up, with a channel of tracks above each, and the spine at the left."""
+def wire(cell, rows, order, spine_order, short=False):
+    """Place the rows bottom up, with a channel of tracks above each, and the spine at the left.
+
+    With short, a spine line that is not a port spans only its own channels rather than running to the top.
+    """
     art, y, channels = Art(), 0, []
     for row in rows:
         # blocks in line at their tops, where their stubs leave
@@ -446,7 +449,8 @@ def wire(cell, rows, order, spine_order):
     for net, xc in columns.items():
         ys = [tracks[net] for _, tracks in channels if net in tracks]
         low = min(ys) - 200 if ys else height - 2000
-        art.box("m3", xc - SPINE_W // 2, low, xc + SPINE_W // 2, height)
+        high = max(ys) + 200 if short and ys and net not in cell.ports else height
+        art.box("m3", xc - SPINE_W // 2, low, xc + SPINE_W // 2, high)
         if net in cell.ports:
             art.box("m3pin", xc - SPINE_W // 2, height - 800, xc + SPINE_W // 2, height)
             art.texts.append(("m3label", db.Text(net, xc, height - 400)))
@@ -481,14 +485,14 @@ BIAS = {
 
 COMPARATOR = {
     "rows": [
-        # loads
-        [("nmos", "VSS", "~1.75/4 xload_p:1 xcross_n:1 xload_n:1 xcross_p:1 xcross_p:1 xload_n:1 xcross_n:1 xload_p:1 ~1.75/4 xhold")],
-        # input pair
-        [("pmos", "tail", "~10/1.5 xinput_p:2 xinput_n:2 xinput_n:2 xinput_p:2 ~10/1.5")],
         # tail mirror
         [("pmos", "VDD", "~2/4 xtail_1 xtail_2 xtail_3 xtail_4 xbias_diode xtail_5 xtail_6 xtail_7 xtail_8 ~2/4")],
+        # input pair
+        [("pmos", "tail", "~10/1.5 xinput_p:2 xinput_n:2 xinput_n:2 xinput_p:2 ~10/1.5")],
+        # loads and the second stage's copies
+        [("nmos", "VSS", "xcopy_n ~0.5/2 xcopy_p ~1.75/4 xload_p:1 xcross_n:1 xload_n:1 xcross_p:1 xcross_p:1 xload_n:1 xcross_n:1 xload_p:1 ~1.75/4 xhold")],
         # second stage and the starved inverter's switches
-        [("nmos", "VSS", "xcopy_n ~0.5/2 xcopy_p ~0.5/2 xswitch_n xready_n"),
+        [("nmos", "VSS", "xswitch_n xready_n"),
          ("pmos", "VDD", "xready_p ~1/2 xmirror_diode xmirror_out ~1/2 xswitch_p")],
         # starving devices, keeper and output hold
         [("pmos", "VDD", "xhead_1 xhead_2 xhead_3 xhead_4 xkeep_source xkeep_p xsink_feed"),
@@ -497,10 +501,14 @@ COMPARATOR = {
         [("pmos", "VDD", "xdrive_p xinvert_p"),
          ("nmos", "VSS", "xinvert_n xdrive_n")],
     ],
+    # The first stage's rows are adjacent and its two outputs run on short spine lines with a quiet track
+    # between them, because their wiring sets most of the 10 kb/s delay.
     # second low in its channel and the output stage's nets high; the spine left to right, ports in their
     # order, so that INN and INP lie far from DATA and starved
-    "order": {"second": -10, "INN": -10, "INP": -9, "tail": -8, "starved": 10, "inverted": 11, "DATA": 12},
+    "order": {"second": -10, "INN": -10, "INP": -9, "first_p": -3, "tail": -2, "VSS": -2, "first_n": -1,
+              "starved": 10, "inverted": 11, "DATA": 12},
     "spine": ["VDD", "VSS", "INP", "INN", "ICMP", "SPD", "RDY", "DATA", "starved"],
+    "short": True,
 }
 
 CELLS = {"ishel_bias": BIAS, "ishel_comparator": COMPARATOR}
@@ -509,7 +517,7 @@ CELLS = {"ishel_bias": BIAS, "ishel_comparator": COMPARATOR}
 def build(name, table, folder):
     cell = Cell(name, ROOT / "ip" / f"{name}.spice")
     count_fingers(cell, table["rows"])
-    art = wire(cell, table["rows"], table["order"], table["spine"])
+    art = wire(cell, table["rows"], table["order"], table["spine"], table.get("short", False))
     box = art.bbox()
     layout = db.Layout()
     layout.dbu = 0.001
