@@ -98,8 +98,8 @@ XMO2 ICMP ng VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=8 ad=0.348 as=0.348 pd=2.98
 XMO3 ITH ng VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * output sinks, fast share
-* 17 nA
-XMF1 ipre_fast ng VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=8 ad=4.35 as=4.35 pd=30.58 ps=30.58
+* 19.3 nA, raises the 10 kb/s upper corner to shorten the delay
+XMF1 ipre_fast ng VSS VSS sky130_fd_pr__nfet_01v8 w=17 l=8 ad=4.93 as=4.93 pd=34.58 ps=34.58
 * 9.5 nA
 XMF2 icmp_fast ng VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=8 ad=2.465 as=2.465 pd=17.58 ps=17.58
 * 2.25 nA
