@@ -18,8 +18,8 @@ xtail_7 tail ICMP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.5
 xtail_8 tail ICMP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair in its own well
-* 13.4% wider, centres the trip points near +4.5 mV
-xinput_p first_p INP tail tail sky130_fd_pr__pfet_01v8 w=45.36 l=1.5 ad=13.1544 as=13.1544 pd=91.3 ps=91.3
+* 13% wider, centres the trip points near +4.5 mV
+xinput_p first_p INP tail tail sky130_fd_pr__pfet_01v8 w=45.2 l=1.5 ad=13.108 as=13.108 pd=90.98 ps=90.98
 * W/L 27 keeps the tail saturated at ss
 xinput_n first_n INN tail tail sky130_fd_pr__pfet_01v8 w=40 l=1.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
@@ -27,10 +27,9 @@ xinput_n first_n INN tail tail sky130_fd_pr__pfet_01v8 w=40 l=1.5 ad=11.6 as=11.
 * 14 um2, kept small for speed
 xload_p first_p first_p VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=4 ad=1.015 as=1.015 pd=7.58 ps=7.58
 xload_n first_n first_n VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=4 ad=1.015 as=1.015 pd=7.58 ps=7.58
-* 1.16 times the load sets the hysteresis
-* The band is narrowed from its upper trip point with the input skew, which shortens the 10 kb/s rising edge.
-xcross_p first_p first_n VSS VSS sky130_fd_pr__nfet_01v8 w=4.05 l=4 ad=1.1745 as=1.1745 pd=8.68 ps=8.68
-xcross_n first_n first_p VSS VSS sky130_fd_pr__nfet_01v8 w=4.05 l=4 ad=1.1745 as=1.1745 pd=8.68 ps=8.68
+* 1.17 times the load sets the hysteresis
+xcross_p first_p first_n VSS VSS sky130_fd_pr__nfet_01v8 w=4.1 l=4 ad=1.189 as=1.189 pd=8.78 ps=8.78
+xcross_n first_n first_p VSS VSS sky130_fd_pr__nfet_01v8 w=4.1 l=4 ad=1.189 as=1.189 pd=8.78 ps=8.78
 
 * hold DATA low while RDY is low
 * The band of trip points contains zero, so the state at the release is kept until a call.
