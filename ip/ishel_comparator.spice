@@ -19,9 +19,10 @@ xtail_8 tail ICMP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.5
 
 * input pair in its own well
 * 13% wider, centres the trip points near +4.5 mV
-xinput_p first_p INP tail tail sky130_fd_pr__pfet_01v8 w=45.2 l=1.5 ad=13.108 as=13.108 pd=90.98 ps=90.98
+* About 30 um2 a side, because the pair's gates load VOUT and VTH and that load sets much of the 10 kb/s delay.
+xinput_p first_p INP tail tail sky130_fd_pr__pfet_01v8 w=30.28 l=1 ad=8.7812 as=8.7812 pd=61.14 ps=61.14
 * W/L 27 keeps the tail saturated at ss
-xinput_n first_n INN tail tail sky130_fd_pr__pfet_01v8 w=40 l=1.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xinput_n first_n INN tail tail sky130_fd_pr__pfet_01v8 w=26.8 l=1 ad=7.772 as=7.772 pd=54.18 ps=54.18
 
 * diode loads and cross-coupled pair
 * 14 um2, kept small for speed

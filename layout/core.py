@@ -488,7 +488,7 @@ COMPARATOR = {
         # tail mirror
         [("pmos", "VDD", "~2/4 xtail_1 xtail_2 xtail_3 xtail_4 xbias_diode xtail_5 xtail_6 xtail_7 xtail_8 ~2/4")],
         # input pair
-        [("pmos", "tail", "~10/1.5 xinput_p:2 xinput_n:2 xinput_n:2 xinput_p:2 ~10/1.5")],
+        [("pmos", "tail", "~6.7/1 xinput_p:2 xinput_n:2 xinput_n:2 xinput_p:2 ~6.7/1")],
         # loads and the second stage's copies
         [("nmos", "VSS", "xcopy_n ~0.5/2 xcopy_p ~1.75/4 xload_p:1 xcross_n:1 xload_n:1 xcross_p:1 xcross_p:1 xload_n:1 xcross_n:1 xload_p:1 ~1.75/4 xhold")],
         # second stage and the starved inverter's switches
