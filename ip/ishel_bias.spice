@@ -100,8 +100,8 @@ XMO3 ITH ng VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58
 * output sinks, fast share
 * 19.3 nA, raises the 10 kb/s upper corner to shorten the delay
 XMF1 ipre_fast ng VSS VSS sky130_fd_pr__nfet_01v8 w=17 l=8 ad=4.93 as=4.93 pd=34.58 ps=34.58
-* 9.5 nA
-XMF2 icmp_fast ng VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=8 ad=2.465 as=2.465 pd=17.58 ps=17.58
+* 10.4 nA
+XMF2 icmp_fast ng VSS VSS sky130_fd_pr__nfet_01v8 w=9.3 l=8 ad=2.697 as=2.697 pd=19.18 ps=19.18
 * 2.25 nA
 XMF3 ith_fast ng VSS VSS sky130_fd_pr__nfet_01v8 w=2.45 l=8 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
 * 1/1 switch, low off leakage

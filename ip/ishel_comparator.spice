@@ -18,9 +18,9 @@ xtail_7 tail ICMP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.5
 xtail_8 tail ICMP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair in its own well
-* 13% wider, centres the trip points near +4.5 mV
+* 15.5% wider, centres the trip points near +4.5 mV
 * About 30 um2 a side, because the pair's gates load VOUT and VTH and that load sets much of the 10 kb/s delay.
-xinput_p first_p INP tail tail sky130_fd_pr__pfet_01v8 w=30.28 l=1 ad=8.7812 as=8.7812 pd=61.14 ps=61.14
+xinput_p first_p INP tail tail sky130_fd_pr__pfet_01v8 w=30.96 l=1 ad=8.9784 as=8.9784 pd=62.5 ps=62.5
 * W/L 27 keeps the tail saturated at ss
 xinput_n first_n INN tail tail sky130_fd_pr__pfet_01v8 w=26.8 l=1 ad=7.772 as=7.772 pd=54.18 ps=54.18
 
