@@ -18,10 +18,11 @@ xtail_7 tail ICMP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.5
 xtail_8 tail ICMP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair in its own well
-* 15% wider, centres the trip points near +5 mV
-xinput_p first_p INP tail tail sky130_fd_pr__pfet_01v8 w=46 l=1.5 ad=13.34 as=13.34 pd=92.58 ps=92.58
+* 15.5% wider, centres the trip points near +4.5 mV
+* About 30 um2 a side, because the pair's gates load VOUT and VTH and that load sets much of the 10 kb/s delay.
+xinput_p first_p INP tail tail sky130_fd_pr__pfet_01v8 w=30.96 l=1 ad=8.9784 as=8.9784 pd=62.5 ps=62.5
 * W/L 27 keeps the tail saturated at ss
-xinput_n first_n INN tail tail sky130_fd_pr__pfet_01v8 w=40 l=1.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xinput_n first_n INN tail tail sky130_fd_pr__pfet_01v8 w=26.8 l=1 ad=7.772 as=7.772 pd=54.18 ps=54.18
 
 * diode loads and cross-coupled pair
 * 14 um2, kept small for speed
