@@ -202,7 +202,11 @@ cases that this revision has closed so far are below.
      - In 30 fixed-seed mismatch samples of the whole chain at ss, the 10 kb/s delay spread from
        20.9 to 27.1 us, and 5 samples missed the specification's 25 us.
      - a binding row fails for about one part in six
-     - @M1_FIX@
+     - The first stage is drawn on short spine lines in two neighbouring channels, which cuts its
+       extracted wiring from about 45 to 32 fF a node. The input pair is about 30 um2 a side
+       (30.96/1 and 26.8/1 with a 15.5% skew), ICMP's fast share is 10.4 nA and IPRE's 19.3 nA,
+       which raises the preamplifier's 10 kb/s corner by about a fifth. The supply at 10 kb/s
+       stays under 385 nA at tt.
      - ``mismatch_10k`` (the one-bit step after its call, delay in every one of 30 samples at tt
        and ss, row mismatch_delay_10k)
    * - M3
@@ -232,5 +236,7 @@ cases that this revision has closed so far are below.
        sigma low near three times the comparator-input noise, and the model's silent records there
        would fail.
      - blocks a met row
-     - @E4_FIX@
+     - The band narrows only from its upper trip point, by 1.1 to 1.6 mV (the input skew), and the
+       cross-coupled pair is unchanged. The model's silent records at 3 sigma low stay clean, and the
+       1 kb/s ratio at ff stays above 6.
      - ``model_3sigma_1k``, ``model_3sigma_10k``, ``hysteresis`` and ``mismatch_10k``

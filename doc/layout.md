@@ -38,14 +38,14 @@ Matching: every finger of XMP3 and XMP4A to XMP4D is 16 by 4 um. The two halves 
 
 | row, bottom up | contents |
 |---|---|
-| 1 | loads, interdigitated with dummies at both ends: xload_p xcross_n xload_n xcross_p, xcross_p xload_n xcross_n xload_p (each device in two fingers), then xhold |
-| 2 | input pair in its own n-well on tail, common centroid with dummies at both ends: xinput_p, xinput_n, xinput_n, xinput_p (two fingers each, 11.5 and 10 um) |
-| 3 | tail mirror in one row with dummies at both ends: xtail_1 to xtail_4, xbias_diode, xtail_5 to xtail_8 |
-| 4 | second stage: NMOS xcopy_n xcopy_p xswitch_n xready_n, PMOS xready_p xmirror_diode xmirror_out xswitch_p, dummies between the copies |
+| 1 | tail mirror in one row with dummies at both ends: xtail_1 to xtail_4, xbias_diode, xtail_5 to xtail_8 |
+| 2 | input pair in its own n-well on tail, common centroid with dummies at both ends: xinput_p, xinput_n, xinput_n, xinput_p (two fingers each, 15.48 and 13.4 um by 1 um) |
+| 3 | the second stage's copies xcopy_n and xcopy_p, then the loads, interdigitated with dummies at both ends: xload_p xcross_n xload_n xcross_p, xcross_p xload_n xcross_n xload_p (each device in two fingers), then xhold |
+| 4 | second stage: NMOS xswitch_n xready_n, PMOS xready_p xmirror_diode xmirror_out xswitch_p, dummies beside the mirror |
 | 5 | starving devices and keeper: PMOS xhead_1 to xhead_4 xkeep_source xkeep_p xsink_feed, NMOS xfoot_1 xfoot_2 xkeep_sink xkeep_n xsink_diode xhold_out |
 | 6 | output stage: PMOS xdrive_p xinvert_p, NMOS xinvert_n xdrive_n |
 
-The node second stays inside row 4's channel, where it meets only the gates of the two switches, the copy xcopy_n and the mirror output. The starving devices, the keeper and the output stage lie in rows 5 and 6, so starved, inverted and DATA never run beside second. On the third-metal lines INP and INN stand at the left beside the supplies, and DATA and starved four lines further right, past ICMP, SPD and RDY. The tracks of INN and INP sit at the bottom of their channel, next to tail.
+The input pair and the loads stand in adjacent rows, so first_p and first_n run in two neighbouring channels with a quiet track between them, and their third-metal lines stop at the last channel that they reach. Their wiring sets most of the 10 kb/s delay. The node second stays inside row 4's channel, where it meets only the gates of the two switches, the copy xcopy_n and the mirror output. The starving devices, the keeper and the output stage lie in rows 5 and 6, so starved, inverted and DATA never run beside second. On the third-metal lines INP and INN stand at the left beside the supplies, and DATA and starved four lines further right, past ICMP, SPD and RDY. The tracks of INN and INP sit at the bottom of their channel, next to tail.
 
 ## Ports
 
