@@ -151,3 +151,13 @@ The noise bench at tt reached its operating point directly, with no nodeset, and
 ## Operating points reached by gmin stepping or a transient
 
 The nominal runs of the preamp, noise, stability, headroom and hysteresis benches reached their operating points by gmin stepping at ss and ff, and in mismatch samples of the hysteresis bench at ff the operating point failed and ngspice fell back to a transient one, whose .noise gives a hundredth of the real noise (samples 2 and 4 of a `signoff sim benches/hysteresis_samples.toml hysteresis --corner ff --samples 4` run). Gmin stepping also gave another solution than the direct iteration. With 1000 direct iterations the preamp bench at ss still used gmin stepping and gave an upper corner of 3.16 kHz at 1 kb/s, where 5000 direct iterations converge and give 2.95 kHz, as the earlier gmin-stepped runs without the nodeset did. The preamplifier's rest level is set through femtoampere pseudo-resistors, far below the solver's current tolerance, so several nearby solutions pass its test. Every bench now allows 5000 direct iterations and sets the comparators' DATA-low state, and the operating point is then reached directly in every op, .ac and .noise bench at tt, ss and ff and in the four hysteresis samples that had failed. Every post fails when the run log shows the fallback.
+
+## 10 kb/s delay over mismatch
+
+In 30 fixed-seed mismatch samples of the whole chain at ss, the delay of the one-bit step after a call spread from 21.3 to 27.5 us, and 5 samples missed 25 us (bench mismatch_10k with its new step, before the changes below). The spread follows the comparator's trip points, sigma about 1.4 us, so the mean had to fall by more than 2 us. Four levers were used. The comparator's first stage now stands in two adjacent rows with its loads above the input pair, and first_p and first_n run on short third-metal lines with a quiet track between them, which cut their extracted wiring from 44 and 45.5 fF to 31.1 and 32.1 fF and their coupling from 14 to 2.6 fF. IPRE's fast share rose from 17 to 19.3 nA, which moves the preamplifier's 10 kb/s corner from 22.7 to 27.2 kHz at ss and was the strongest lever for its current. ICMP's fast share rose from 9.5 to 10.4 nA. The input pair went from 46/1.5 and 40/1.5 to 30.96/1 and 26.8/1, about 30 um2 a side, whose smaller gates load VOUT and VTH less. The worst sample at ss is then 22.2 us and at tt 17.0 us, with the supply at 10 kb/s at 381.8 nA at tt (runs of mismatch_10k and idd_10k on the merged design, before the operating-point changes of this revision were joined to it).
+
+Three attempts missed on the way. Layout compaction alone took only about 0.9 us off the ss delay, because most of the remaining wiring is to the substrate. With IPRE at 19.3 nA and a 13% input skew the worst sample was 24.35 us, and on another draw of the samples, after the layout changed, 25.19 us. At L = 1 um the same 13% skew moved the whole band of trip points down, the upper one by 1.9 to 2.5 mV, beyond the bound of about 1.5 mV that keeps the model's silent records at 3 sigma low clean. A 15.5% skew put the upper trip point 1.1 to 1.6 mV below its old place and the lower one about 0.5 mV below, and the cross-coupled pair was left as it was. The lighter load on VOUT raised the 1 kb/s upper corner at ff from 4.74 to 5.34 kHz (limit 6) and the noise at the comparator input by about 7%, so the 1 kb/s hysteresis ratio at ff fell from 7.63 to 6.79.
+
+Note that a sample's deck rerun in plain ngspice gave a VOUT rest level 5 mV off and a delay 6 us off the sign-off figure, because signoff starts ngspice with its own .spiceinit (ngbehavior=hsa among others). A copy of that file in the test folder reproduced the sign-off figures exactly.
+
+Note also that resizing the cross-coupled pair breaks tests/faults/fault_comparator.patch, whose removed lines must match the netlist exactly.
