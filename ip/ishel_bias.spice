@@ -90,8 +90,8 @@ XMV5 VCM ng VSS VSS sky130_fd_pr__nfet_01v8 w=2.2 l=8 ad=0.638 as=0.638 pd=4.98 
 
 * output sinks, base share
 * Widths are trimmed against the reference because narrow devices carry less per um.
-* 2 nA
-XMO1 IPRE ng VSS VSS sky130_fd_pr__nfet_01v8 w=2.2 l=8 ad=0.638 as=0.638 pd=4.98 ps=4.98
+* 1.8 nA, keeps the 1 kb/s upper corner under 6 kHz at ff, 1.98 V and 0 C
+XMO1 IPRE ng VSS VSS sky130_fd_pr__nfet_01v8 w=1.9 l=8 ad=0.551 as=0.551 pd=4.38 ps=4.38
 * 1 nA
 XMO2 ICMP ng VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=8 ad=0.348 as=0.348 pd=2.98 ps=2.98
 * 0.25 nA, longer for the small ratio

@@ -12,7 +12,7 @@ from . import recovery
 from .manchester import judge, judged_span, step_delays
 from .waves import WaveError, crossings, read, read_complex
 
-REFERENCE_NOMINAL = {"1k": 2e-9, "10k": 19e-9}
+REFERENCE_NOMINAL = {"1k": 1.8e-9, "10k": 21e-9}
 
 # Midband is taken at a tenth of the bit rate, above the threshold's corner and below the upper corner.
 MIDBAND = {"1k": 100.0, "10k": 1000.0}

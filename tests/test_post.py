@@ -8,6 +8,7 @@ from ishel import post, stimulus
 from test_manchester import ideal_data
 
 VDD = 1.8
+NOMINAL = post.REFERENCE_NOMINAL["1k"]
 
 
 def run(capsys, *argv):
@@ -114,12 +115,12 @@ def silent_file(tmp_path, start_level, current):
 
 
 def test_silent_counts_nothing_on_a_quiet_line(tmp_path, capsys):
-    silent_file(tmp_path, 0.01, 2e-9)
+    silent_file(tmp_path, 0.01, NOMINAL)
     code, out = run(capsys, "--dir", str(tmp_path), "silent", "1k", "silent_1k.data_edges", "--file", "s.txt")
     assert code == 0 and figures(out.out) == {"data_edges": [0.0]}
 
 
-@pytest.mark.parametrize("level, current", [(0.9, 2e-9), (0.0, 0.5e-9), (0.0, 4e-9)])
+@pytest.mark.parametrize("level, current", [(0.9, NOMINAL), (0.0, 0.25 * NOMINAL), (0.0, 2 * NOMINAL)])
 def test_silent_refuses_a_bad_start(tmp_path, capsys, level, current):
     silent_file(tmp_path, level, current)
     code, out = run(capsys, "--dir", str(tmp_path), "silent", "1k", "silent_1k.data_edges", "--file", "s.txt")
@@ -137,7 +138,7 @@ def test_noise_divides_by_gain(tmp_path, capsys):
 
 
 def test_silent_reference_check_follows_temperature(tmp_path, capsys):
-    silent_file(tmp_path, 0.0, 2.7e-9)
+    silent_file(tmp_path, 0.0, 1.35 * NOMINAL)
     clean_log(tmp_path)
     argv = ["--dir", str(tmp_path), "silent", "1k", "silent_1k.data_edges", "--file", "s.txt"]
     assert post.main(["--vdd", "1.98", "--temp", "70", "--res", "typ", *argv]) == 0
@@ -146,7 +147,7 @@ def test_silent_reference_check_follows_temperature(tmp_path, capsys):
 
 
 def test_silent_reference_check_follows_the_resistor_corner(tmp_path, capsys):
-    silent_file(tmp_path, 0.0, 2.6e-9)
+    silent_file(tmp_path, 0.0, 1.3 * NOMINAL)
     clean_log(tmp_path)
     argv = ["--dir", str(tmp_path), "silent", "1k", "silent_1k.data_edges", "--file", "s.txt"]
     assert post.main(["--vdd", "1.98", "--temp", "0", "--res", "low", *argv]) == 0
