@@ -161,3 +161,7 @@ Three attempts missed on the way. Layout compaction alone took only about 0.9 us
 Note that a sample's deck rerun in plain ngspice gave a VOUT rest level 5 mV off and a delay 6 us off the sign-off figure, because signoff starts ngspice with its own .spiceinit (ngbehavior=hsa among others). A copy of that file in the test folder reproduced the sign-off figures exactly.
 
 Note also that resizing the cross-coupled pair breaks tests/faults/fault_comparator.patch, whose removed lines must match the netlist exactly.
+
+## 1 kb/s upper corner above its window at one crossing
+
+With the smaller comparator input pair, VOUT carries less gate capacitance, and the preamplifier's 1 kb/s upper corner rose to 6.22 kHz at ff with 1.98 V, 0 C and low resistors and capacitors (crossings run of the preamp bench, against 2 to 6 kHz). IPRE's base share, which alone sets the OTA's current at 1 kb/s, is now 1.8 nA instead of 2 nA (XMO1 of 1.9 um instead of 2.2 um). The corner is then 5.44 kHz at that crossing and 2.44 kHz at the lowest one (ss, 1.62 V, 70 C), and 2.77 to 4.61 kHz over tt, ss and ff (runs of the preamp bench on a copy of the design with that change). The 10 kb/s corner moved by under 2%, because the fast share carries most of IPRE there. The silent benches' reference check now takes 1.8 nA and 21 nA as IPRE's nominal outputs at 27 C, which the startup and silent_10k benches gave at tt (1.765 and 21.3 nA).
