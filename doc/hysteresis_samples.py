@@ -5,7 +5,7 @@ import re
 import sys
 from pathlib import Path
 
-from records import git, netlists, table
+from records import netlists, stamp, table
 
 RUNS = Path("build/hysteresis_samples")
 STAMP = RUNS / "commit"
@@ -18,6 +18,7 @@ METHOD = re.compile(r"^post: operating point reached by (.+)$", re.MULTILINE)
 TRIPS = re.compile(r"^post: 1k: trips (\S+) / (\S+) mV, width (\S+) mV", re.MULTILINE)
 ERROR = re.compile(r"^post: error: (.+)$", re.MULTILINE)
 FALLBACK = "Transient op started"
+SOURCES = ["ip", "benches", "ishel", "signoff", "layout", "Makefile"]
 
 
 def read_sample(folder):
@@ -119,9 +120,7 @@ def main(argv=None):
     parser.add_argument("--samples", type=int, default=30)
     args = parser.parse_args(argv)
     if args.stamp:
-        RUNS.mkdir(parents=True, exist_ok=True)
-        STAMP.write_text(git("rev-parse", "--short", "HEAD") + "\n")
-        return 0
+        return stamp(STAMP, SOURCES, "hysteresis samples")
     return write(args.corner, args.samples)
 
 

@@ -5,7 +5,7 @@ import re
 import sys
 from pathlib import Path
 
-from records import git, netlists, table
+from records import netlists, stamp, table
 
 RUNS = Path("build/recovery")
 STAMP = RUNS / "commit"
@@ -78,24 +78,13 @@ def result_text(figures):
 
 
 
-def stamp():
-    """Note the commit that the runs start from, before they start."""
-    commit = git("rev-parse", "--short", "HEAD")
-    if git("status", "--porcelain", "--", *SOURCES):
-        commit += " with uncommitted changes"
-    RUNS.mkdir(parents=True, exist_ok=True)
-    STAMP.write_text(commit + "\n")
-    print(f"recovery: runs start from commit {commit}")
-    return 0
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the recovery record from the runs of make recovery.")
     parser.add_argument("--stamp", action="store_true", help="note the commit before the runs start")
     parser.add_argument("--benches", nargs="+")
     args = parser.parse_args(argv)
     if args.stamp:
-        return stamp()
+        return stamp(STAMP, SOURCES, "recovery")
     if not args.benches:
         sys.exit("recovery: give --stamp or --benches")
     unknown = [bench for bench in args.benches if bench not in SPEEDS]
