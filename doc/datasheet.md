@@ -2,7 +2,7 @@
 
 ISHEL slices the envelope of an on-off-keyed, Manchester-coded wake-up call into the chip stream DATA. You drive ENV from a passive envelope detector, select the bit rate with SPD, and take DATA into the address correlator through a sky130_fd_sc_hd buffer. The chain is an AC-coupled capacitive-feedback preamplifier of 30 dB, an adaptive threshold that follows the mean of the preamplifier output, and a weak-inversion comparator with hysteresis, all biased by a beta-multiplier reference.
 
-The comparator and the bias reference are drawn (see the guide to the drawn core in doc/layout.md). Unless a table says otherwise, every figure on this page comes from the `signoff run signoff/ishel.toml` of one `.ci/run` on a clean clone of commit 492e9af. Those runs simulate the comparator and the bias block as Magic extracted them from the layout (capacitance only), and the preamplifier and the threshold as schematics with junction areas and estimated wire loads. This is called the extracted core below. The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C, resistors and capacitors high) and ff (1.98 V, 70 C, low). The model section's figures come from the behavioural model, fitted in the same run, and each says so.
+The comparator and the bias reference are drawn (see the guide to the drawn core in doc/layout.md). Unless a table says otherwise, every figure on this page comes from the `signoff run signoff/ishel.toml` of one `.ci/run` on a clean clone of commit 41d8984. Those runs simulate the comparator and the bias block as Magic extracted them from the layout (capacitance only), and the preamplifier and the threshold as schematics with junction areas and estimated wire loads. This is called the extracted core below. The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C, resistors and capacitors high) and ff (1.98 V, 70 C, low). The model section's figures come from the behavioural model, fitted in the same run, and each says so.
 
 ## Ports
 
@@ -16,13 +16,13 @@ The comparator and the bias reference are drawn (see the guide to the drawn core
 
 ## Operation
 
-The preamplifier inverts, so VOUT falls by 63 mV during an on chip of a 2 mV envelope and rests at VCM in silence. The threshold VTH is the running mean of VOUT, with a time constant of about eight bit times at tt. The comparator takes VTH on INP and VOUT on INN, so DATA is high during an on chip. Its trip points lie near +10 mV and 0 mV of INP minus INN at 1 kb/s, so silence holds DATA low. A call must begin with a preamble of 24 alternating bits, which lets VTH settle on the call's mean.
+The preamplifier inverts, so VOUT falls by 63 mV during an on chip of a 2 mV envelope and rests at VCM in silence. The threshold VTH is the running mean of VOUT, with a time constant of about eight bit times at tt. The comparator takes VTH on INP and VOUT on INN, so DATA is high during an on chip. Its trip points lie near +9 mV and -0.3 mV of INP minus INN at 1 kb/s and +12 mV and -0.5 mV at 10 kb/s at tt, so silence holds DATA low. A call must begin with a preamble of 24 alternating bits, which lets VTH settle on the call's mean.
 
 At power-up the bias block holds RDY low until about 1.6 ms after a 100 us supply ramp at tt (1.1 ms at ff, 2.3 ms at ss). While RDY is low, the preamplifier shorts its feedback capacitor and the VCM filter, the threshold ties VTH and its copy node to VOUT and precharges its followers, and the comparator is held in its DATA-low state. DATA therefore stays low through power-up in silence, and a call that begins 1.9 ms after the ramp is received without error (bench powerup_1k).
 
 Each edge of SPD re-arms the same sequence, so RDY falls again for 1.6 ms at tt (1.1 ms at ff, 2.2 ms at ss). DATA stays low while the blocks take up their new currents, and you can send a call at the new speed once RDY has risen again. The re-arm detects the edge of SPD through two 72 fF capacitors against 0.1 nA pull-ups, so SPD must change fast. The benches drive it with a 100 ns edge. An estimate from those currents puts the slowest edge that still re-arms near 0.5 ms, which no bench has run, so drive SPD from a logic gate.
 
-![A 2 mV call at 1 kb/s, tt, extracted core (bench threshold of the CI run of commit 492e9af)](detection_1k.png)
+![A 2 mV call at 1 kb/s, tt, extracted core (bench threshold of the CI run of commit 41d8984)](detection_1k.png)
 
 ## Whole chain
 
@@ -40,25 +40,26 @@ Each edge of SPD re-arms the same sequence, so RDY falls again for 1.6 ms at tt 
 | DATA edges in silence after an SPD change, each direction | 0 | 0 | 0 | 0 | spd_up, spd_down |
 | bit errors, 16-bit call at the new speed after an SPD change | 0 | 0 | 0 | 0 | spd_up, spd_down |
 | RDY low after an SPD change, 1 kb/s to 10 kb/s (ms) | | 1.57 | 2.20 | 1.10 | spd_up |
-| RDY low after an SPD change, 10 kb/s to 1 kb/s (ms) | | 1.59 | 2.23 | 1.12 | spd_down |
+| RDY low after an SPD change, 10 kb/s to 1 kb/s (ms) | | 1.60 | 2.23 | 1.12 | spd_down |
 | bit errors, call 1.9 ms after power-up, 1 kb/s | 0 | 0 | 0 | 0 | powerup_1k |
 | bit errors and DATA edges in the silence after, 2 mV call at 10 kb/s, 30 mismatch samples | 0 | 0 | 0 | | mismatch_10k |
-| delay of a 2 mV step, worse edge, 1 kb/s (us) | 250 | 126 | 170 | 92 | delay_1k |
-| delay of a 2 mV step, worse edge, 10 kb/s (us) | 25 | 18.5 | 23.1 | 14.4 | delay_10k |
-| supply current, 1 kb/s (nA) | 60 | 49.8 | | | idd_1k |
-| supply current, 10 kb/s (nA) | 400 | 347 | | | idd_10k |
-| smallest VDS of a tail or sink, both modes (mV) | at least 100 | 164 | 123 | 106 | headroom |
+| delay of the one-bit 2 mV step after that call, worst of 30 mismatch samples, 10 kb/s (us) | 25 | 17.2 | 22.3 | | mismatch_10k |
+| delay of a 2 mV step, worse edge, 1 kb/s (us) | 250 | 129 | 175 | 91 | delay_1k |
+| delay of a 2 mV step, worse edge, 10 kb/s (us) | 25 | 14.7 | 18.4 | 11.6 | delay_10k |
+| supply current, 1 kb/s (nA) | 60 | 46.5 | | | idd_1k |
+| supply current, 10 kb/s (nA) | 400 | 378 | | | idd_10k |
+| smallest VDS of a tail or sink, both modes (mV) | at least 100 | 161 | 121 | 103 | headroom |
 
-The delay is measured on a one-bit step after the 24-bit preamble, from 50% of the envelope to 50% of DATA, so both edges see the overdrive of a chip within a call. On the schematic with estimated wire loads, before the core was drawn, the 10 kb/s delay was 18.7 us at ss (a `signoff sim` run of the comparator's design work), so the extracted wiring adds about 3.4 us there. The two-branch threshold element added about 1 us more at ss (22.1 us in the CI run of commit 7f2bb63, before it).
+The delay is measured on a one-bit step after the 24-bit preamble, from 50% of the envelope to 50% of DATA, so both edges see the overdrive of a chip within a call. The mismatch bench applies the same step after its 16-bit call in each of 30 fixed-seed samples of the whole chain. Before the comparator's first stage was redrawn and its input pair, ICMP and IPRE were resized, those samples spread from 21.3 to 27.5 us at ss and 5 of them missed 25 us (doc/design_notes.md). In the CI run they spread from 16.9 to 22.3 us at ss and from 13.4 to 17.2 us at tt.
 
 The narrowest DATA pulse over the judged bits of each call, as a fraction of a chip, tells you how much sampling margin the correlator has. It comes from the same runs.
 
 | call | tt | ss | ff |
 |---|---|---|---|
-| 32 bits at 2 mV, 1 kb/s | 0.97 | 0.98 | 0.96 |
-| 32 bits at 2 mV, 10 kb/s | 0.90 | 0.89 | 0.91 |
-| 32 bits at 20 mV, 1 kb/s | 0.95 | 0.93 | 0.96 |
-| 32 bits at 20 mV, 10 kb/s | 0.94 | 0.93 | 0.94 |
+| 32 bits at 2 mV, 1 kb/s | 0.99 | 0.98 | 0.97 |
+| 32 bits at 2 mV, 10 kb/s | 0.95 | 0.95 | 0.95 |
+| 32 bits at 20 mV, 1 kb/s | 0.94 | 0.93 | 0.96 |
+| 32 bits at 20 mV, 10 kb/s | 0.94 | 0.94 | 0.94 |
 
 ## Supply current by block
 
@@ -78,18 +79,18 @@ The preamplifier is a telescopic OTA with a PMOS input pair, Cin of 33 MIM units
 
 | figure | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| midband gain, 1 kb/s (dB) | 29.5 to 30.5 | 29.98 | 29.99 | 29.94 | preamp |
-| midband gain, 10 kb/s (dB) | 29.5 to 30.5 | 29.89 | 29.91 | 29.86 | preamp |
-| lower corner, 1 kb/s (Hz) | at most 5 | 0.034 | 0.008 | 2.78 | preamp |
-| upper corner, 1 kb/s (kHz) | 2 to 6 | 3.76 | 2.95 | 4.74 | preamp |
-| upper corner, 10 kb/s (kHz) | 20 to 60 | 27.8 | 22.7 | 33.8 | preamp |
-| loop phase margin, 1 kb/s (deg) | at least 60 | 79.9 | 79.3 | 81.1 | stability |
-| loop phase margin, 10 kb/s (deg) | at least 60 | 84.1 | 83.2 | 85.7 | stability |
-| input-referred noise, 1 Hz to 1 MHz, 1 kb/s (uVrms) | 60 (stretch 40) | 39.1 | | | noise |
+| midband gain, 1 kb/s (dB) | 29.5 to 30.5 | 29.93 | 29.95 | 29.89 | preamp |
+| midband gain, 10 kb/s (dB) | 29.5 to 30.5 | 29.91 | 29.92 | 29.88 | preamp |
+| lower corner, 1 kb/s (Hz) | at most 5 | 0.034 | 0.008 | 2.75 | preamp |
+| upper corner, 1 kb/s (kHz) | 2 to 6 | 3.59 | 2.77 | 4.61 | preamp |
+| upper corner, 10 kb/s (kHz) | 20 to 60 | 33.3 | 27.0 | 40.7 | preamp |
+| loop phase margin, 1 kb/s (deg) | at least 60 | 79.3 | 78.8 | 80.5 | stability |
+| loop phase margin, 10 kb/s (deg) | at least 60 | 83.8 | 82.9 | 85.5 | stability |
+| input-referred noise, 1 Hz to 1 MHz, 1 kb/s (uVrms) | 60 (stretch 40) | 40.1 | | | noise |
 
-The loop is opened at the OTA's inverting gate and measured by series voltage and shunt current injection. The noise is the output noise of a .noise run over 1 Hz to 1 MHz, divided by the midband gain at 100 Hz.
+The loop is opened at the OTA's inverting gate and measured by series voltage and shunt current injection. The noise is the output noise of a .noise run over 1 Hz to 1 MHz, divided by the midband gain at 100 Hz, with the comparator in its silent DATA-low state. It meets the specification's 60 uVrms and misses the stretch figure of 40 uVrms by 0.06 uVrms, because the smaller comparator input pair that holds the 10 kb/s delay over mismatch loads VOUT less than before (38.1 uVrms before that change).
 
-![Preamplifier response with its loads, tt, extracted core (bench preamp of the CI run of commit 492e9af)](preamp_response.png)
+![Preamplifier response with its loads, tt, extracted core (bench preamp of the CI run of commit 41d8984)](preamp_response.png)
 
 ## Threshold
 
@@ -97,11 +98,11 @@ The element is two branches in parallel between VOUT and VTH, each made of two n
 
 | figure | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| VTH minus mean of VOUT, 2 mV call (mV) | -2 to 2 | 0.43 | 0.87 | -0.57 | threshold |
-| VTH minus mean of VOUT, 8 mV call (mV) | -2 to 2 | -0.23 | 0.01 | -0.17 | threshold |
+| VTH minus mean of VOUT, 2 mV call (mV) | -2 to 2 | 0.45 | 0.88 | -0.54 | threshold |
+| VTH minus mean of VOUT, 8 mV call (mV) | -2 to 2 | -0.10 | 0.18 | -0.09 | threshold |
 | VTH ripple, 2 mV call (mV) | | 7.75 | 6.96 | 16.2 | threshold |
 
-The threshold bench raises ngspice's limit of direct operating-point iterations to 1000, because the default of 100 ran out at every corner and the run then depended on gmin or source stepping.
+Every bench raises ngspice's limit of direct operating-point iterations to 5000 and sets the comparator's silent DATA-low state by a nodeset, because the default of 100 ran out at every corner and the run then depended on gmin or source stepping, or fell back to a transient operating point. Each bench's post fails when its run log shows that fallback.
 
 ## Comparator
 
@@ -109,22 +110,22 @@ The comparator's first stage is a PMOS pair on NMOS diode and cross-coupled load
 
 | figure | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| offset, mean plus 3 sigma of 30 samples (mV) | -12 to 12 | 9.2 | | | offset |
-| hysteresis over input noise, 1 kb/s | at least 6 | 8.5 | 9.8 | 7.6 | hysteresis |
-| hysteresis over input noise, 10 kb/s | at least 6 | 12.0 | 14.0 | 10.7 | hysteresis |
+| offset, mean plus 3 sigma of 30 samples (mV) | -12 to 12 | 9.3 | | | offset |
+| hysteresis over input noise, 1 kb/s | at least 6 | 7.6 | 8.8 | 6.8 | hysteresis |
+| hysteresis over input noise, 10 kb/s | at least 6 | 10.3 | 11.8 | 9.0 | hysteresis |
 
-The offset is the centre of the trip points, which includes a designed skew of about +5 mV. The trip points and the rms noise at the comparator input are given below.
+The offset is the centre of the trip points, which includes a designed skew of about +4.5 mV. The trip points and the rms noise at the comparator input are given below.
 
 | speed | corner | upper trip (mV) | lower trip (mV) | noise (mVrms) |
 |---|---|---|---|---|
-| 1 kb/s | tt | 10.25 | 0.52 | 1.14 |
-| 1 kb/s | ss | 10.32 | 0.13 | 1.04 |
-| 1 kb/s | ff | 10.50 | 0.84 | 1.27 |
-| 10 kb/s | tt | 13.42 | -0.11 | 1.12 |
-| 10 kb/s | ss | 14.23 | -0.25 | 1.03 |
-| 10 kb/s | ff | 13.17 | -0.17 | 1.24 |
+| 1 kb/s | tt | 9.01 | -0.28 | 1.22 |
+| 1 kb/s | ss | 8.91 | -0.76 | 1.10 |
+| 1 kb/s | ff | 9.42 | 0.15 | 1.36 |
+| 10 kb/s | tt | 11.94 | -0.53 | 1.21 |
+| 10 kb/s | ss | 12.08 | -0.92 | 1.10 |
+| 10 kb/s | ff | 11.85 | -0.27 | 1.35 |
 
-![Comparator trip points, tt, extracted comparator (bench hysteresis of the CI run of commit 492e9af)](comparator_hysteresis.png)
+![Comparator trip points, tt, extracted comparator (bench hysteresis of the CI run of commit 41d8984)](comparator_hysteresis.png)
 
 ## Bias
 
@@ -133,7 +134,7 @@ The offset is the centre of the trip points, which includes a designed skew of a
 | start-up, end of ramp to within 10% of final IPRE current (ms) | 1 | 0.15 | 0.20 | 0.11 | startup |
 | RDY, end of ramp to its rise (ms) | | 1.64 | 2.33 | 1.11 | startup |
 
-The start-up figure takes the median of the IPRE current over 20 us, so that the displacement current of a switching edge on the IPRE line is not counted. The reference is PTAT and follows the resistor corner. Its IPRE output at 1 kb/s is 2.07 nA at tt, 1.66 nA at ss and 2.72 nA at ff (bench startup).
+The start-up figure takes the median of the IPRE current over 20 us, so that the displacement current of a switching edge on the IPRE line is not counted. The reference is PTAT and follows the resistor corner. Its IPRE output at 1 kb/s is 1.77 nA at tt, 1.40 nA at ss and 2.34 nA at ff (bench startup).
 
 ## Behavioural model
 
@@ -174,23 +175,26 @@ Every model bench fits its own parameters at its corner from block simulations t
 
 The input noise is an ngspice trrandom source in series with the envelope, Gaussian with a fixed seed and held for 12.5 us at 1 kb/s and 1.25 us at 10 kb/s. Its sigma is set so that its one-sided density, 2 sigma^2 step sinc^2(f step), through the model's band-pass gives the transistors' output noise from 1 Hz to 1 MHz. Each silent record compares the model's VOUT noise with that figure and stops the bench if the two differ by more than 25%.
 
-The parameters of the CI run of commit 492e9af, as benches model_1k and model_10k fitted them at each corner, are these. Benches model_delay and model_3sigma_SPEED fit the same figures again in their own runs.
+The parameters of the CI run of commit 41d8984, as benches model_1k and model_10k fitted them at each corner, are these. Benches model_delay and model_3sigma_SPEED fit the same figures again in their own runs.
 
 | parameter | 1 kb/s tt | 1 kb/s ss | 1 kb/s ff | 10 kb/s tt | 10 kb/s ss | 10 kb/s ff |
 |---|---|---|---|---|---|---|
-| gain (dB, inverting) | 30.01 | 29.99 | 29.94 | 29.89 | 29.91 | 29.86 |
-| f_low (Hz) | 0.034 | 0.0077 | 2.78 | 0.033 | 0.0076 | 2.74 |
-| f_high (kHz) | 4.05 | 2.95 | 4.74 | 27.8 | 22.7 | 33.8 |
-| swing_high (mV) | 496 | 495 | 395 | 569 | 563 | 475 |
+| gain (dB, inverting) | 29.93 | 29.95 | 29.89 | 29.91 | 29.92 | 29.88 |
+| f_low (Hz) | 0.033 | 0.0076 | 2.75 | 0.033 | 0.0076 | 2.75 |
+| f_high (kHz) | 3.59 | 2.77 | 4.61 | 33.3 | 26.9 | 40.7 |
+| swing_high (mV) | 491 | 490 | 389 | 571 | 565 | 478 |
 | swing_low (mV) | 497 | 532 | 452 | 497 | 532 | 452 |
 | tau_th (ms) | 8.38 | 13.0 | 5.15 | 0.76 | 1.12 | 0.51 |
-| trip_rise (mV) | 11.36 | 11.69 | 11.39 | 13.43 | 14.29 | 12.87 |
-| trip_fall (mV) | -0.49 | -0.98 | 0.05 | -0.10 | -1.00 | 0.15 |
-| tau_cmp (us) | 112 | 149 | 83 | 16.5 | 20.1 | 13.1 |
-| transistor output noise, 1 Hz to 1 MHz (uVrms) | 1239 | 1090 | 1339 | 1204 | 1105 | 1336 |
-| model output noise, silent record (uVrms) | 1193 | 1047 | 1294 | 1155 | 1058 | 1284 |
+| trip_rise, fitted on the edges (mV) | 9.80 | 9.78 | 10.06 | 12.05 | 12.26 | 12.04 |
+| trip_fall (mV) | -1.29 | -1.95 | -0.66 | -0.53 | -0.68 | -0.03 |
+| tau_rise (us) | 2.67 | 3.52 | 1.84 | 0.62 | 0.83 | 0.45 |
+| tau_fall (us) | 5.89 | 8.34 | 3.61 | 0.93 | 1.34 | 0.64 |
+| v_pair (mV) | 72.4 | 65.9 | 82.8 | 72.4 | 65.9 | 82.8 |
+| tau_cmp (us) | 53.9 | 73.0 | 38.7 | 5.41 | 6.46 | 4.27 |
+| transistor output noise, 1 Hz to 1 MHz (uVrms) | 1257 | 1135 | 1409 | 1265 | 1156 | 1409 |
+| model output noise, silent record (uVrms) | 1208 | 1089 | 1362 | 1216 | 1109 | 1358 |
 
-The model bench's own AC run gives gains within 0.03 dB of the preamp bench's. The trip points come from a triangle of 4 mV/ms, as in the offset bench, which puts the upper trip point about 1.1 mV further out at 1 kb/s than the hysteresis bench's 0.4 mV/ms sweep, and at the same place at 10 kb/s. A noise excursion is fast too, so the faster sweep is the closer one for the silent records, but read the upper trip point as that much optimistic for slow drifts.
+The model bench's own AC run gives gains within 0.03 dB of the preamp bench's. The swept trip points come from a triangle of 4 mV/ms, as in the offset bench. The fit then moves the upper trip point to where the edges at small overdrive place it, which at 1 kb/s lies about 0.8 mV above the hysteresis bench's 0.4 mV/ms sweep and at 10 kb/s about 0.1 mV above it. A noise excursion is fast too, so the edges are the closer measure for the silent records, but read the upper trip point as that much optimistic for slow drifts.
 
 ### Records
 
@@ -202,11 +206,14 @@ Every record runs with the noise on. The call is the 24-bit preamble followed by
 | DATA edges over 1000 silent bit times, 1 kb/s | 0 | 0 | 0 | 0 | model_1k |
 | bit errors over 1000 bits at 2 mV, 10 kb/s | 0 | 0 | 0 | 0 | model_10k |
 | DATA edges over 1000 silent bit times, 10 kb/s | 0 | 0 | 0 | 0 | model_10k |
-| delay of a 2 mV step at 10 kb/s, transistors with the extracted core (us) | | 18.54 | 23.09 | 14.44 | model_delay |
-| the same delay, model (us) | | 17.49 | 21.19 | 13.93 | model_delay |
-| model against transistors (%) | 20 | 5.6 | 8.2 | 3.6 | model_delay |
+| delay of a 2 mV step at 10 kb/s, transistors with the extracted core (us) | | 14.75 | 18.42 | 11.59 | model_delay |
+| the same delay, model (us) | | 13.40 | 16.89 | 10.81 | model_delay |
+| model against transistors, 2 mV (%) | 20 | 9.1 | 8.3 | 6.8 | model_delay |
+| delay of a 1 mV step at 10 kb/s, transistors with the extracted core (us) | | 26.13 | 31.43 | 20.80 | model_delay |
+| the same delay, model (us) | | 23.90 | 28.19 | 19.29 | model_delay |
+| model against transistors, 1 mV (%) | 20 | 8.5 | 10.3 | 7.3 | model_delay |
 
-model_delay simulates the transistor chain on the delay bench's call in its own run, then the model on the same call without noise, and takes the worse of the step's two edges from each. In the CI run of commit 492e9af the model's DATA still followed the pole without the output stage above. Runs of model_10k and model_delay at tt with the output stage (`signoff sim`, commit 02b84e8) gave the same errors, edges and delays.
+model_delay simulates the transistor chain on the delay bench's call and on the same call at 1 mV in its own run, then the model on both calls without noise, and takes the worse of the step's two edges from each. The 1 mV step halves the overdrive of the rising edge, so it checks the model's delay law where the comparator slows. The model's comparator was one pole fitted on edges of full overdrive before this law, and on a 64-bit call at 1 mV and 10 kb/s at tt it lost no bit, where the transistors lost 16 and the model with its present law, without noise, 15 of them (a scratch run at commit 2c06178, on the comparator before it was resized, not kept).
 
 ### Trip points at 3 sigma
 
@@ -214,18 +221,18 @@ The design review's point D6 asks what the tail of the comparator's offset does 
 
 | figure | 1 kb/s tt | 1 kb/s ss | 1 kb/s ff | 10 kb/s tt | 10 kb/s ss | 10 kb/s ff |
 |---|---|---|---|---|---|---|
-| sigma of the upper trip point (mV) | 1.55 | 1.61 | 1.49 | 1.75 | 1.93 | 1.65 |
-| sigma of the lower trip point (mV) | 1.17 | 1.17 | 1.17 | 1.30 | 1.38 | 1.32 |
+| sigma of the upper trip point (mV) | 1.51 | 1.54 | 1.49 | 1.58 | 1.64 | 1.56 |
+| sigma of the lower trip point (mV) | 1.87 | 1.94 | 1.84 | 1.97 | 2.00 | 1.81 |
 | bit errors and silent edges, trip points 3 sigma low | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
 | bit errors and silent edges, trip points 3 sigma high | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
 
-At 3 sigma low the upper trip point of 1 kb/s at tt lies at 6.7 mV, about 5.4 times the preamplifier's output noise of 1.24 mVrms, and no silent record gave an edge.
+At 3 sigma low the upper trip point of 10 kb/s at tt lies at 7.3 mV, about 5.8 times the preamplifier's output noise of 1.26 mVrms. At 1 kb/s it lies at 5.3 mV at tt and 5.6 mV at ff, only 4.2 and 4.0 times that noise, because the band narrowed from its upper trip point to hold the 10 kb/s delay over mismatch and the noise rose with the lighter load on VOUT. No silent record gave an edge.
 
 These records leave out the following. The sigma of 16 samples is itself uncertain by about 18%. The two trip points move together by their own sigmas, so a sample whose hysteresis narrows while its centre moves is not represented. Mismatch of the threshold, which shifts VTH from the mean of VOUT, and the preamplifier's offset, which Cf stores, are not included. The comparator's and the threshold's own noise is not in the model, only the preamplifier's.
 
 ### Model against transistors
 
-![Model against transistors on the end of the preamble and a one-bit step at 10 kb/s, tt (a `signoff sim signoff/ishel.toml model_delay --corner tt` run of commit 02b84e8, with the model's output stage of this page; the CI run of commit 492e9af gave the same delays with a model whose DATA followed the pole without the output stage)](model_call.png)
+![Model against transistors on the end of the preamble and a one-bit step at 10 kb/s, tt (bench model_delay of the CI run of commit 41d8984)](model_call.png)
 
 ## Drawn core
 
