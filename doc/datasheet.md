@@ -238,8 +238,8 @@ These records leave out the following. The sigma of 16 samples is itself uncerta
 
 | cell | size (um) | area (um2) | extracted wiring (fF) |
 |---|---|---|---|
-| ishel_bias | 319.4 by 71.7 | 22,903 | 933 |
-| ishel_comparator | 73.2 by 63.0 | 4,606 | 386 |
+| ishel_bias | 319.4 by 72.6 | 23,187 | 935 |
+| ishel_comparator | 81.2 by 59.2 | 4,806 | 346 |
 
 The areas come from the `signoff run signoff/core.toml` of the same CI run, which ended SIGNOFF PASS with no DRC error in KLayout's or Magic's rules and an LVS match for both cells. doc/layout.md describes the cells and their matching.
 

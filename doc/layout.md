@@ -60,27 +60,27 @@ SPD of the comparator is a labelled line that nothing in the cell touches, as in
 
 ## Results
 
-These figures come from the `signoff run signoff/core.toml` of one `.ci/run` on a clean clone of commit 7f2bb63, on the extracted layout (capacitance only), which ended SIGNOFF PASS. The areas are signoff's area figures.
+These figures come from the `signoff run signoff/core.toml` of one `.ci/run` on a clean clone of commit 41d8984, on the extracted layout (capacitance only), which ended SIGNOFF PASS. The areas are signoff's area figures.
 
 | figure | ishel_bias | ishel_comparator |
 |---|---|---|
-| size | 319.4 by 71.7 um | 73.2 by 63.0 um |
-| area | 22,903 um2 | 4,606 um2 |
+| size | 319.4 by 72.6 um | 81.2 by 59.2 um |
+| area | 23,187 um2 | 4,806 um2 |
 | devices matched by LVS (Magic and netgen) | 50, and 8 ports | 41, and 8 ports |
 | DRC errors, KLayout deck | 0 | 0 |
 | DRC errors, Magic full rules | 0 | 0 |
-| extracted wiring capacitance | 933 fF | 386 fF |
+| extracted wiring capacitance | 935 fF | 346 fF |
 
 The block rows run on the extracted cells, each alone with ideal bench sources. The comparator's bench feeds 1 nA into ICMP, holds INP at 0.5 V and sweeps INN over a triangle of 4 mV/ms, which widens the trip points by the comparator's delay. The bias bench ramps the supply in 100 us and averages the IPRE sink current from 2.5 ms to 3 ms. The schematic columns come from `signoff sim signoff/core.toml BENCH --schematic --corner CORNER` runs of the same netlists, without wire loads.
 
 | row | limit | tt | ss | ff | schematic tt | schematic ss | schematic ff |
 |---|---|---|---|---|---|---|---|
-| comparator hysteresis (mV) | 6 to 20 | 13.88 | 14.61 | 13.27 | 14.11 | 14.77 | 13.52 |
-| comparator upper trip point (mV) | | 11.48 | 11.75 | 11.54 | 12.16 | 12.36 | 12.26 |
-| comparator lower trip point (mV) | | -2.40 | -2.86 | -1.73 | -1.96 | -2.42 | -1.26 |
-| bias IPRE current (nA) | 1.3 to 3.5 | 2.195 | 1.775 | 2.844 | 2.195 | 1.775 | 2.847 |
+| comparator hysteresis (mV) | 6 to 20 | 13.31 | 13.88 | 12.84 | 13.78 | 14.31 | 13.31 |
+| comparator upper trip point (mV) | | 10.41 | 10.49 | 10.65 | 12.03 | 12.12 | 12.26 |
+| comparator lower trip point (mV) | | -2.89 | -3.39 | -2.19 | -1.75 | -2.19 | -1.05 |
+| bias IPRE current (nA) | 1.3 to 3.5 | 1.871 | 1.500 | 2.439 | 1.871 | 1.500 | 2.442 |
 
-The extracted wiring moves the comparator's trip points down by 0.4 to 0.7 mV and narrows its hysteresis by 2%. Its heaviest signal wiring is on tail, first_n and first_p (86, 46 and 44 fF to all other nets), which is what slows the 10 kb/s delay from 18.7 us on the schematic to 22.1 us on the extracted core at ss. The net rs has about 125 fF to VSS in the extraction, most of it its own n-well, which the schematic does not hold.
+The extracted wiring moves the comparator's trip points down by 1.2 to 1.6 mV and narrows its hysteresis by 3 to 4%. Its heaviest signal wiring is on tail, first_n and first_p (61, 32 and 31 fF to all other nets). The first stage's two outputs were 45 and 44 fF before the input pair and the loads were placed in adjacent rows with short third-metal lines, and that wiring sets most of the 10 kb/s delay (18.4 us at ss on the extracted core). The net rs has about 110 fF to VSS in the extraction, most of it its own n-well, which the schematic does not hold.
 
 ## Planted faults
 
