@@ -63,15 +63,15 @@ The narrowest DATA pulse over the judged bits of each call, as a fraction of a c
 
 ## Supply current by block
 
-The split comes from one `signoff sim signoff/ishel.toml idd_split --corner tt` run on the extracted core at commit cd87e39, which holds the circuit of the CI run, with each block on its own supply, averaged over the 32 judged bits of a 2 mV call. The bias block's output sinks are counted in the blocks that they feed.
+The split comes from one `signoff sim signoff/ishel.toml idd_split --corner tt` run on the extracted core at commit a69788d, which holds the circuit of the CI run, with each block on its own supply, averaged over the 32 judged bits of a 2 mV call. The bias block's output sinks are counted in the blocks that they feed.
 
 | block | 1 kb/s (nA) | 10 kb/s (nA) |
 |---|---|---|
 | ishel_bias (reference, start-up leg, VCM, RDY, SPD re-arm) | 11.1 | 11.1 |
-| ishel_preamp (OTA, IPRE, cascode bias) | 23.1 | 213.6 |
+| ishel_preamp (OTA, IPRE, cascode bias) | 19.7 | 235.8 |
 | ishel_threshold (ITH, replicas, follower) | 0.4 | 4.2 |
-| ishel_comparator (ICMP, both stages, output stage) | 15.3 | 117.6 |
-| total | 49.9 | 346.5 |
+| ishel_comparator (ICMP, both stages, output stage) | 15.3 | 127.1 |
+| total | 46.5 | 378.2 |
 
 ## Preamplifier
 
