@@ -238,5 +238,6 @@ cases that this revision has closed so far are below.
      - blocks a met row
      - The band narrows only from its upper trip point, by 1.1 to 1.6 mV (the input skew), and the
        cross-coupled pair is unchanged. The model's silent records at 3 sigma low stay clean, and the
-       1 kb/s ratio at ff stays above 6.
+       nominal 1 kb/s ratio at ff is 6.82. Over 30 mismatch samples at ff, 9 give a ratio below 6
+       (lowest 4.79), which is left open.
      - ``model_3sigma_1k``, ``model_3sigma_10k``, ``hysteresis`` and ``mismatch_10k``

@@ -255,4 +255,6 @@ The silent benches start from the operating point with a nodeset on the comparat
 
 The threshold draws about 4.2 nA at 10 kb/s (bench idd_split at tt), because ITH's fast share runs through its mirror diode. That is within the chain's supply row but above the 2 nA that ISHEL architecture (section Budgets) gives the threshold.
 
+In fixed-seed mismatch the hysteresis width spreads widely, and at 1 kb/s and ff, 9 of 30 samples of the hysteresis bench give a ratio of width to comparator-input noise below the specification's 6, the lowest 4.79 (`make hysteresis-samples` at commit 41d8984, recorded in doc/hysteresis_samples.md). The specification's row judges the nominal design, which gives 6.82 there. The width's sigma is about 1.4 mV on the offset bench at tt, and the former input pair gave about the same (1.56 mV, a run of 30 samples on a copy of the design with that pair, not kept), so the spread comes from the loads and the cross-coupled pair rather than from the input pair. The smaller input pair that holds the 10 kb/s delay over mismatch raised the noise at the comparator input by about 7%, which lowered every ratio.
+
 The model carries only the preamplifier's noise, so the comparator's and the threshold's own noise is not in its long records. Its records at both 3-sigma trip points leave out the threshold's mismatch, as the model section says.

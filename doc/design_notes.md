@@ -165,3 +165,7 @@ Note also that resizing the cross-coupled pair breaks tests/faults/fault_compara
 ## 1 kb/s upper corner above its window at one crossing
 
 With the smaller comparator input pair, VOUT carries less gate capacitance, and the preamplifier's 1 kb/s upper corner rose to 6.22 kHz at ff with 1.98 V, 0 C and low resistors and capacitors (crossings run of the preamp bench, against 2 to 6 kHz). IPRE's base share, which alone sets the OTA's current at 1 kb/s, is now 1.8 nA instead of 2 nA (XMO1 of 1.9 um instead of 2.2 um). The corner is then 5.44 kHz at that crossing and 2.44 kHz at the lowest one (ss, 1.62 V, 70 C), and 2.77 to 4.61 kHz over tt, ss and ff (runs of the preamp bench on a copy of the design with that change). The 10 kb/s corner moved by under 2%, because the fast share carries most of IPRE there. The silent benches' reference check now takes 1.8 nA and 21 nA as IPRE's nominal outputs at 27 C, which the startup and silent_10k benches gave at tt (1.765 and 21.3 nA).
+
+## 1 kb/s hysteresis ratio below 6 in mismatch samples
+
+Once every sample of the hysteresis bench reached its operating point, `make hysteresis-samples` at ff (commit 41d8984) gave a 1 kb/s ratio below 6 in 9 of 30 samples, the lowest 4.79, against 6.82 for the nominal design. The hysteresis width spreads from 6.4 to 13.3 mV over the samples, while the comparator-input noise stays within 1.31 to 1.37 mVrms. On the offset bench at tt the width's sigma is 1.41 mV with the present input pair and 1.56 mV with the former 46/1.5 and 40/1.5 pair (30 samples each, the second on a copy of the design that was not kept), so the spread comes from the loads and the cross-coupled pair. The lower trip point spreads more than the upper one (sigma 2.03 against 1.53 mV). The smaller input pair raised the noise at the comparator input by about 7% and the narrowing from the upper trip point took about 1.2 mV off the nominal width at 1 kb/s, which together moved more samples below 6. No fix has been made. Larger loads and cross-coupled devices would cut the spread and add capacitance to first_p and first_n, which the 10 kb/s delay over mismatch cannot spare without another lever.
