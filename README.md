@@ -79,7 +79,7 @@ make test
 make signoff
 ```
 
-CI runs `bash .ci/run`, which installs the packages, builds the stimuli and the layout, runs `make test`, runs `signoff run` on each configuration in signoff/ and prints signoff/pending. It took 22 minutes on 8 cores in the run above, which shared the machine with the crossings and hysteresis records, and about 110 minutes of processor time in all, so expect it to run much longer on a machine with fewer cores.
+CI runs `bash .ci/run`, which installs the packages, builds the stimuli and the layout, runs `make test`, runs `signoff run` on each configuration in signoff/ and prints signoff/pending. It took 22 minutes on 8 cores in the run above, which shared the machine with the crossings and hysteresis records, and 15 minutes on an otherwise idle machine in a later run on commit 78a80d4, which gave the same figures. It takes about 105 to 110 minutes of processor time in all, so expect it to run much longer on a machine with fewer cores.
 
 `make build` writes the stimuli, draws the core and compiles the behavioural model in model/ with OpenVAF into build/model. The model benches (model_1k, model_10k, model_delay, model_3sigma_1k and model_3sigma_10k) fit the model to block simulations at each corner and then run it, so they need that build.
 
