@@ -7,6 +7,10 @@ from pathlib import Path
 
 from records import netlists, stamp, table
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from ishel.post import operating_point  # noqa: E402
+from ishel.waves import WaveError  # noqa: E402
+
 RUNS = Path("build/hysteresis_samples")
 STAMP = RUNS / "commit"
 OUT = Path("doc/hysteresis_samples.md")
@@ -17,17 +21,16 @@ FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 METHOD = re.compile(r"^post: operating point reached by (.+)$", re.MULTILINE)
 TRIPS = re.compile(r"^post: 1k: trips (\S+) / (\S+) mV, width (\S+) mV", re.MULTILINE)
 ERROR = re.compile(r"^post: error: (.+)$", re.MULTILINE)
-FALLBACK = "Transient op started"
 SOURCES = ["ip", "benches", "ishel", "signoff", "layout", "Makefile"]
 
 
 def read_sample(folder):
     """One run's operating-point method, trip points and ratio, or the reason that it has none."""
     simulation, post = folder / "run.log", folder / "post.log"
-    if not simulation.is_file():
-        return {"failure": "no ngspice log"}
-    if FALLBACK in simulation.read_text(errors="replace"):
-        return {"failure": "operating point fell back to a transient one"}
+    try:
+        operating_point(simulation)
+    except WaveError as error:
+        return {"failure": str(error)}
     if not post.is_file():
         return {"failure": "no post log"}
     text = post.read_text(errors="replace")

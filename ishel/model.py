@@ -12,7 +12,7 @@ import numpy as np
 
 from . import fit, measure, stimulus
 from .manchester import call, judge, step_delays
-from .post import MIDBAND
+from .post import MIDBAND, operating_point
 from .waves import WaveError, read, read_complex
 
 OSDI = Path("build/model/ishel_model.osdi")
@@ -142,9 +142,10 @@ class Bench:
         text = log.read_text(errors="replace") if log.is_file() else ""
         if result.returncode != 0:
             raise WaveError(f"{name}: ngspice exited with {result.returncode}")
+        operating_point(log)
         for line in text.splitlines():
             lowered = line.strip().lower()
-            if lowered.startswith("error") or "transient op started" in lowered or "aborted" in lowered:
+            if lowered.startswith("error") or "aborted" in lowered:
                 raise WaveError(f"{name}: {line.strip()}")
         for output in outputs:
             if not (self.folder / output).is_file():
