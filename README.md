@@ -61,7 +61,7 @@ The comparator and the bias reference form the drawn core. Its layout is drawn b
 | model delay against the transistors', 1 mV step, 10 kb/s | 20% | 10.3% | worst at ss | model and extracted core |
 | model records at both 3-sigma trip points, both speeds | 0 errors, 0 edges | 0, 0 | tt, ss, ff | model fitted to the extracted core |
 
-The comparator's offset row includes a designed skew of about +4.5 mV of its trip points, which keeps DATA low in silence. The stretch noise figure of 40 uVrms is missed by 0.06 uVrms, and as a stretch row it gates nothing. In that run both configurations ended with SIGNOFF PASS: signoff/core.toml (DRC, LVS, extraction, its two rows and its two planted faults) and signoff/ishel.toml (all 65 row items and the planted preamplifier fault), and signoff/pending held no open item. It now lists one item of the project's own, which no sign-off check judges: the 1 kb/s hysteresis ratio falls below 6 in 9 of 30 mismatch samples at ff (doc/hysteresis_samples.md). Every bench reaches its operating point by Newton iteration with up to 5000 steps and a nodeset on the comparator's silent state, and its post fails when ngspice falls back to a transient operating point. The datasheet in doc/datasheet.md gives the block figures and the model's parameters, doc/layout.md the drawn core, doc/crossings.md the runs at the crossings of the supply and temperature ranges, doc/hysteresis_samples.md the 1 kb/s hysteresis ratio over 30 mismatch samples at ff, and doc/recovery.md the recovery after a blocker.
+The comparator's offset row includes a designed skew of about +4.5 mV of its trip points, which keeps DATA low in silence. The stretch noise figure of 40 uVrms is missed by 0.06 uVrms, and as a stretch row it gates nothing. In that run both configurations ended with SIGNOFF PASS: signoff/core.toml (DRC, LVS, extraction, its two rows and its two planted faults) and signoff/ishel.toml (all 65 row items and the planted preamplifier fault), and signoff/pending held no open item. It now lists two items of the project's own, which no sign-off check fails: the 1 kb/s hysteresis ratio falls below 6 in 9 of 30 mismatch samples at ff (doc/hysteresis_samples.md), and the stretch noise figure is missed by 0.06 uVrms. Every bench reaches its operating point by Newton iteration with up to 5000 steps and a nodeset on the comparator's silent state, and its post fails when ngspice falls back to a transient operating point. The datasheet in doc/datasheet.md gives the block figures and the model's parameters, doc/layout.md the drawn core, doc/crossings.md the runs at the crossings of the supply and temperature ranges, doc/hysteresis_samples.md the 1 kb/s hysteresis ratio over 30 mismatch samples at ff, and doc/recovery.md the recovery after a blocker.
 
 ## Use
 
