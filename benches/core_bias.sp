@@ -5,7 +5,7 @@
 vdd vdd 0 pwl(0 0 100u {vdd})
 
 * bias block, VCM loaded as by the preamplifier's filter
-xbias vdd 0 0 vcm ipre icmp ith rdy ishel_bias
+xbias vdd 0 0 0 vcm ipre icmp ith iguard arm rdy ishel_bias
 vipre vdd ipre 0
 vicmp vdd icmp 0
 vith vdd ith 0

@@ -21,7 +21,7 @@ xbuf_10k data_10k 0 0 vbuf vbuf out_10k sky130_fd_sc_hd__buf_1
 * comparators for the trip points, each with its own bias block
 * 0.4 mV/ms keeps the delay error of each trip point near 0.1 mV
 vtri tri 0 pwl(0 0.02 2m 0.02 102m -0.02 202m 0.02)
-xbias_t1 vdd 0 0 vcm_t1 ipre_t1 icmp_t1 ith_t1 rdy_t1 ishel_bias
+xbias_t1 vdd 0 0 0 vcm_t1 ipre_t1 icmp_t1 ith_t1 iguard_t1 arm_t1 rdy_t1 ishel_bias
 vipre_t1 vdd ipre_t1 0
 vith_t1 vdd ith_t1 0
 xcmp_t1 vdd 0 inp_t1 inn_t1 icmp_t1 0 rdy_t1 dt1 ishel_comparator
@@ -32,7 +32,7 @@ rinp_t1 vcm_t1 inp_t1 100meg
 rinn_t1 sum_t1 inn_t1 100meg
 cinp_t1 inp_t1 0 2p
 cinn_t1 inn_t1 0 0.5p
-xbias_t10 vdd 0 vdd vcm_t10 ipre_t10 icmp_t10 ith_t10 rdy_t10 ishel_bias
+xbias_t10 vdd 0 vdd 0 vcm_t10 ipre_t10 icmp_t10 ith_t10 iguard_t10 arm_t10 rdy_t10 ishel_bias
 vipre_t10 vdd ipre_t10 0
 vith_t10 vdd ith_t10 0
 xcmp_t10 vdd 0 inp_t10 inn_t10 icmp_t10 vdd rdy_t10 dt10 ishel_comparator

@@ -18,14 +18,14 @@ vbuf vbuf 0 {vdd}
 * chains at 1k and 10k, wired as in ishel_top
 rdet_1k detect_1k env_1k 100k
 cenv_1k env_1k 0 1p
-xbias_1k vdd_bias_1k 0 0 vcm_1k ipre_1k icmp_1k ith_1k rdy_1k ishel_bias
+xbias_1k vdd_bias_1k 0 0 0 vcm_1k ipre_1k icmp_1k ith_1k iguard_1k arm_1k rdy_1k ishel_bias
 xpre_1k vdd_pre_1k 0 env_1k vcm_1k ipre_1k 0 rdy_1k vout_1k ishel_preamp
 xth_1k vdd_th_1k 0 vout_1k ith_1k rdy_1k vth_1k ishel_threshold
 xcmp_1k vdd_cmp_1k 0 vth_1k vout_1k icmp_1k 0 rdy_1k data_1k ishel_comparator
 xbuf_1k data_1k 0 0 vbuf vbuf out_1k sky130_fd_sc_hd__buf_1
 rdet_10k detect_10k env_10k 100k
 cenv_10k env_10k 0 1p
-xbias_10k vdd_bias_10k 0 spd vcm_10k ipre_10k icmp_10k ith_10k rdy_10k ishel_bias
+xbias_10k vdd_bias_10k 0 spd 0 vcm_10k ipre_10k icmp_10k ith_10k iguard_10k arm_10k rdy_10k ishel_bias
 xpre_10k vdd_pre_10k 0 env_10k vcm_10k ipre_10k spd rdy_10k vout_10k ishel_preamp
 xth_10k vdd_th_10k 0 vout_10k ith_10k rdy_10k vth_10k ishel_threshold
 xcmp_10k vdd_cmp_10k 0 vth_10k vout_10k icmp_10k spd rdy_10k data_10k ishel_comparator

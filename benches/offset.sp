@@ -6,7 +6,7 @@ vdd vdd 0 {vdd}
 vbuf vbuf 0 {vdd}
 
 * bias and comparator at 1k
-xbias vdd 0 0 vcm ipre icmp ith rdy ishel_bias
+xbias vdd 0 0 0 vcm ipre icmp ith iguard arm rdy ishel_bias
 vipre vdd ipre 0
 vith vdd ith 0
 xcmp vdd 0 inp inn icmp 0 rdy data ishel_comparator

@@ -11,7 +11,7 @@ rdet det env 100k
 cenv env 0 1p
 
 * chain
-xbias vdd 0 0 vcm ipre_bias icmp ith rdy ishel_bias
+xbias vdd 0 0 0 vcm ipre_bias icmp ith iguard arm rdy ishel_bias
 vipre ipre ipre_bias 0
 xpre vdd 0 env vcm ipre 0 rdy vout ishel_preamp
 xth vdd 0 vout ith rdy vth ishel_threshold

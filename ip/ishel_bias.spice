@@ -1,6 +1,6 @@
 * ISHEL bias reference
 
-.subckt ishel_bias VDD VSS SPD VCM IPRE ICMP ITH RDY
+.subckt ishel_bias VDD VSS SPD HOLD VCM IPRE ICMP ITH IGUARD ARM RDY
 
 * beta multiplier
 * The K = 4 side sits in its own well at rs, so the resistor sees n UT ln K.
@@ -72,9 +72,18 @@ XMI1N settled sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.12
 * small, low leakage
 XMI2P settled_b settled VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI2N settled_b settled VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* drives the switch gates of other blocks
-XMI3P RDY settled_b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* guard hold gate
+* HOLD takes RDY low at once and lets it rise at once, without the re-arm delay.
+* series pull-up twice as wide, drives the switch gates of other blocks
+XMI3P RDY settled_b hold_mid VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMH1P hold_mid HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMI3N RDY settled_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMH1N RDY HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* guard arm
+* ARM is RDY before the hold gate, so that the guard stays off at power-up and through a re-arm.
+XMA1P ARM settled_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMA1N ARM settled_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * common-mode follower
 * 1/4 of XMP3, 1 nA into the stack
@@ -96,6 +105,8 @@ XMO1 IPRE ng VSS VSS sky130_fd_pr__nfet_01v8 w=1.9 l=8 ad=0.551 as=0.551 pd=4.38
 XMO2 ICMP ng VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=8 ad=0.348 as=0.348 pd=2.98 ps=2.98
 * 0.25 nA, longer for the small ratio
 XMO3 ITH ng VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* 0.25 nA, as ITH
+XMO4 IGUARD ng VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * output sinks, fast share
 * 19.3 nA, raises the 10 kb/s upper corner to shorten the delay
@@ -104,9 +115,12 @@ XMF1 ipre_fast ng VSS VSS sky130_fd_pr__nfet_01v8 w=17 l=8 ad=4.93 as=4.93 pd=34
 XMF2 icmp_fast ng VSS VSS sky130_fd_pr__nfet_01v8 w=9.3 l=8 ad=2.697 as=2.697 pd=19.18 ps=19.18
 * 2.25 nA
 XMF3 ith_fast ng VSS VSS sky130_fd_pr__nfet_01v8 w=2.45 l=8 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+* 2.25 nA, as ITH's
+XMF4 iguard_fast ng VSS VSS sky130_fd_pr__nfet_01v8 w=2.45 l=8 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
 * 1/1 switch, low off leakage
 XMW1 IPRE SPD ipre_fast VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMW2 ICMP SPD icmp_fast VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMW3 ITH SPD ith_fast VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMW4 IGUARD SPD iguard_fast VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends ishel_bias

@@ -1,6 +1,6 @@
 * ISHEL baseband top level
 .subckt ishel_top VDD VSS ENV SPD DATA
-xbias VDD VSS SPD VCM IPRE ICMP ITH RDY ishel_bias
+xbias VDD VSS SPD VSS VCM IPRE ICMP ITH IGUARD ARM RDY ishel_bias
 xpre VDD VSS ENV VCM IPRE SPD RDY VOUT ishel_preamp
 xth VDD VSS VOUT ITH RDY VTH ishel_threshold
 xcmp VDD VSS VTH VOUT ICMP SPD RDY DATA ishel_comparator

@@ -218,7 +218,7 @@ def threshold(bench, speed):
         f"* threshold for the model, {speed}",
         bench.transistor_header(),
         "vdd vdd 0 {vdd}",
-        f"xbias vdd 0 {spd(speed)} vcm ipre icmp ith rdy ishel_bias",
+        f"xbias vdd 0 {spd(speed)} 0 vcm ipre icmp ith iguard arm rdy ishel_bias",
         "vipre vdd ipre 0",
         "vicmp vdd icmp 0",
         f"vstep step 0 pwl(0 0 {start:g} 0 {start + bit / 100:g} 5m)",
@@ -243,7 +243,7 @@ def comparator_fixture(speed):
     return [
         "vdd vdd 0 {vdd}",
         "vbuf vbuf 0 {vdd}",
-        f"xbias vdd 0 {spd(speed)} vcm ipre icmp ith rdy ishel_bias",
+        f"xbias vdd 0 {spd(speed)} 0 vcm ipre icmp ith iguard arm rdy ishel_bias",
         "vipre vdd ipre 0",
         "vith vdd ith 0",
         f"xcmp vdd 0 inp inn icmp {spd(speed)} rdy data ishel_comparator",
