@@ -410,6 +410,69 @@ def run_recovery(args):
     figure("later_misses", sum(1 for result in found.calls[first + 1:] if result.errors))
 
 
+# Signs of the guard bench's five VOUT excursions: one-bit dip, six-bit dip, rise, falling ramp, rising ramp
+GUARD_EXCURSIONS = (-1, -1, +1, -1, +1)
+
+
+def first(instants, after, what):
+    later = instants[instants > after]
+    if not later.size:
+        raise WaveError(f"no {what} after {after * 1e3:.4g} ms")
+    return float(later[0])
+
+
+def run_guard(args):
+    """Fires, delays, hold time, window edges and quiet supply current of the guard at each speed."""
+    waves = read(args.dir / args.file)
+    time = waves.scale
+    vdd = supply(args)
+    for speed, bit in stimulus.BIT_TIME.items():
+        swing = waves[f"swing_{speed}"]
+        drive = waves[f"stim_{speed}"]
+        starts = crossings(time, np.abs(drive), 1e-3, +1)
+        ends = crossings(time, np.abs(drive), 1e-3, -1)
+        if starts.size != len(GUARD_EXCURSIONS) or ends.size != starts.size:
+            raise WaveError(f"{speed}: {starts.size} VOUT excursions, expected {len(GUARD_EXCURSIONS)}")
+        signs = tuple(int(np.sign(np.interp((a + b) / 2, time, drive))) for a, b in zip(starts, ends))
+        if signs != GUARD_EXCURSIONS:
+            raise WaveError(f"{speed}: excursion signs {signs}, expected {GUARD_EXCURSIONS}")
+        rises = crossings(time, waves[f"hold_{speed}"], vdd / 2, +1)
+        falls = crossings(time, waves[f"hold_{speed}"], vdd / 2, -1)
+        arm = waves[f"arm_{speed}"]
+        armed = first(crossings(time, arm, vdd / 2, +1), time[0], "rise of ARM")
+        change = first(crossings(time, arm, vdd / 2, -1), armed, "fall of ARM at the SPD change")
+
+        # Take the window edges from the ramps
+        low_edge = np.interp(first(crossings(time, waves[f"low_b_{speed}"], vdd / 2, -1), starts[3],
+                                   "low-side trip on the falling ramp"), time, swing)
+        high_edge = np.interp(first(rises, starts[4], "HOLD rise on the rising ramp"), time, swing)
+
+        # Time the fires of the six-bit dip and the rise
+        crossed = first(crossings(time, swing, low_edge, -1), starts[1], "low-side crossing")
+        low_delay = (first(rises, starts[1], "HOLD rise after the six-bit dip") - crossed) / bit
+        high_delay = first(rises, starts[2], "HOLD rise after the rise") - starts[2]
+        back = first(crossings(time, swing, high_edge, -1), ends[2], "return from the rise")
+        hold = (first(falls, back, "HOLD fall after the rise") - back) / bit
+
+        quiet = (time >= armed + 1e-3) & (time <= starts[0])
+        if np.count_nonzero(quiet) < 2:
+            raise WaveError(f"{speed}: less than 1 ms between ARM rising and the first excursion")
+        idd = np.trapezoid(waves[f"idd_{speed}"][quiet], time[quiet]) / (time[quiet][-1] - time[quiet][0])
+
+        note(f"{speed}: ARM rises at {armed * 1e3:.3f} ms, window {low_edge * 1e3:.1f} to {high_edge * 1e3:.1f} mV, "
+             f"HOLD rises at {', '.join(f'{value * 1e3:.3f}' for value in rises)} ms")
+        figure(f"powerup_fires_{speed}", np.count_nonzero(rises < starts[0]))
+        figure(f"false_fires_{speed}", np.count_nonzero((rises >= starts[0]) & (rises < starts[1])))
+        figure(f"extra_fires_{speed}", np.count_nonzero((rises >= starts[1]) & (rises < change)) - 4)
+        figure(f"spd_fires_{speed}", np.count_nonzero(rises >= change))
+        figure(f"low_delay_{speed}_bits", low_delay)
+        figure(f"high_delay_{speed}_us", high_delay * 1e6)
+        figure(f"hold_{speed}_bits", hold)
+        figure(f"window_low_{speed}_mv", low_edge * 1e3)
+        figure(f"window_high_{speed}_mv", high_edge * 1e3)
+        figure(f"idd_{speed}_na", idd * 1e9)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Compute a bench's figures from its waveforms.")
     parser.add_argument("--dir", type=Path, default=Path(os.environ.get("SIGNOFF_DIR", ".")))
@@ -444,6 +507,7 @@ def main(argv=None):
         ("headroom", run_headroom, [], [("--file", {"default": "run.log"}), ("--expect", {"type": int, "default": 30})]),
         ("recovery", run_recovery, ["call"],
          [("--file", {"default": "recovery.txt"}), ("--max-step", {"type": float, "required": True})]),
+        ("guard", run_guard, [], [("--file", {"default": "guard.txt"})]),
     ):
         command = commands.add_parser(name)
         for argument in positional:

@@ -1,0 +1,116 @@
+* ISHEL interferer guard
+.subckt ishel_guard VDD VSS VOUT VCM IGUARD ARM HOLD
+
+* bias diode, four units
+* Every copy below is one unit, a quarter of IGUARD, and the timers' copies flow only while they run.
+xdiode_1 IGUARD IGUARD VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdiode_2 IGUARD IGUARD VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdiode_3 IGUARD IGUARD VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdiode_4 IGUARD IGUARD VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* arm inverter
+xarm_p arm_b ARM VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xarm_n arm_b ARM VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* high side, VOUT above VCM + 100 mV
+* The pair and the mirror are each skewed 4 to 1 against VOUT, which puts the trip n UT ln 16 above VCM.
+xhigh_tail high_tail IGUARD VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* 0.5 um2, a few fF on VOUT
+xhigh_in high_mirror VOUT high_tail high_tail sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* four units in series, a quarter of the input device
+xhigh_ref_1 high_ref_1 VCM high_tail high_tail sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xhigh_ref_2 high_ref_2 VCM high_ref_1 high_tail sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xhigh_ref_3 high_ref_3 VCM high_ref_2 high_tail sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xhigh_ref_4 high VCM high_ref_3 high_tail sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xhigh_diode high_mirror high_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* four units against one
+xhigh_sink_1 high high_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhigh_sink_2 high high_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhigh_sink_3 high high_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhigh_sink_4 high high_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* low side, VOUT below VCM - 150 mV
+* The pair is skewed 8 to 1 and the mirror 4 to 1 towards VCM, which puts the trip n UT ln 32 below VCM.
+xlow_tail low_tail IGUARD VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* 0.5 um2, a few fF on VOUT
+xlow_in low VOUT low_tail low_tail sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* eight units in parallel
+xlow_ref_1 low_mirror VCM low_tail low_tail sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlow_ref_2 low_mirror VCM low_tail low_tail sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlow_ref_3 low_mirror VCM low_tail low_tail sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlow_ref_4 low_mirror VCM low_tail low_tail sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlow_ref_5 low_mirror VCM low_tail low_tail sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlow_ref_6 low_mirror VCM low_tail low_tail sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlow_ref_7 low_mirror VCM low_tail low_tail sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlow_ref_8 low_mirror VCM low_tail low_tail sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlow_diode low_mirror low_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* four units against one
+xlow_sink_1 low low_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlow_sink_2 low low_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlow_sink_3 low low_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlow_sink_4 low low_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* low side gain stage
+* The load is one unit, so the stage draws nothing while low sits at VSS.
+xlow_gain low_b low VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlow_load low_b IGUARD VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* qualification timer
+* One unit charges the capacitor while VOUT is below the window. The sense device has the unit's
+* gate and conducts only when the ramp comes within a few UT of VDD, so the qualification is
+* C VDD over the unit current, about 2.5 bit times, and follows IGUARD's ratio of ten.
+xqual_source qual_feed IGUARD VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xqual_switch qual low_b qual_feed VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 2 um long to keep leakage off the ramp at ff and 70 C
+xqual_reset qual low_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xqual_arm qual arm_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 85 fF
+xqual_cap qual VSS sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+xqual_sense qual_done IGUARD qual VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xqual_done_reset qual_done low_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xqual_done_arm qual_done arm_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* hold timer
+* Either fire empties the ramp and done. The ramp climbs again once the fire has cleared, and
+* done rises through the sense device when the ramp nears VDD, which ends the hold.
+xhold_source ramp IGUARD VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xhold_arm ramp ARM VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhold_high ramp high VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhold_low ramp qual_done VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 128 fF, about 3.5 bit times
+xhold_cap ramp VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xhold_sense done IGUARD ramp VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdone_arm done ARM VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdone_high done high VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdone_low done qual_done VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* hold latch
+* Its inputs move at a unit's current, so the latch, not a gate, makes HOLD's edges. The pull-ups
+* are 8 um long so that a slowly rising input overturns the latch before much current flows.
+xset_high idle high VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xset_low idle qual_done VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclear_done active done VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclear_arm active arm_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlatch_idle_p idle active VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlatch_idle_n idle active VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlatch_active_p active idle VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlatch_active_n active idle VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* output gate, HOLD low while ARM is low
+xout_arm_p out_mid arm_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xout_idle_p HOLD idle out_mid VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xout_idle_n HOLD idle VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xout_arm_n HOLD arm_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* wire loads
+cw_high high VSS 2f
+cw_low low VSS 2f
+cw_low_b low_b VSS 2f
+cw_qual qual VSS 2f
+cw_qual_done qual_done VSS 2f
+cw_ramp ramp VSS 2f
+cw_done done VSS 2f
+cw_idle idle VSS 2f
+cw_active active VSS 2f
+cw_arm_b arm_b VSS 2f
+.ends ishel_guard
