@@ -5,7 +5,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CROSSINGS := ss_1v62_70c ss_1v98_0c ff_1v62_70c ff_1v98_0c ss_rc_low ff_rc_high
-CROSSING_BENCHES := startup preamp stability threshold offset
+CROSSING_BENCHES := startup preamp stability threshold offset guard
 
 .PHONY: all build stimuli test signoff demo crossings clean layout model
 
@@ -54,26 +54,6 @@ crossings: build
 
 clean:
 	rm -rf build
-
-RECOVERY_BENCHES := recovery_1k recovery_10k
-
-.PHONY: recovery
-
-# Runs the blocker recovery benches at tt, one at a time, outside CI, and keeps going past a failed run
-# so that the record shows it. Each run takes about an hour.
-recovery: build
-	@rm -rf build/recovery
-	@mkdir -p build/recovery
-	$(PYTHON) doc/recovery.py --stamp
-	@for bench in $(RECOVERY_BENCHES); do \
-		echo "recovery: running $$bench at tt"; \
-		start=$$(date +%s); \
-		signoff sim benches/recovery.toml $$bench --corner tt --samples 0 -j 1 \
-			--out build/recovery/$$bench > build/recovery/$$bench.log 2>&1 || true; \
-		echo $$(( $$(date +%s) - start )) > build/recovery/$$bench.seconds; \
-		grep "^$$bench tt: " build/recovery/$$bench.log || echo "recovery: no summary line"; \
-	done
-	$(PYTHON) doc/recovery.py --benches $(RECOVERY_BENCHES)
 
 HYSTERESIS_CORNER := ff
 HYSTERESIS_SAMPLES := 30

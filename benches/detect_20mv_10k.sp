@@ -23,8 +23,8 @@ xbuf data 0 0 vbuf vbuf out sky130_fd_sc_hd__buf_1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(data) i(vdd)
+save v(data) i(vdd) v(xdut.hold)
 tran 0.2u 6m 0 0.2u
-wrdata detect.txt v(data) i(vdd)
+wrdata detect.txt v(data) i(vdd) v(xdut.hold)
 .endc
 .end

@@ -14,17 +14,19 @@ rdet_10k det_10k env_10k 100k
 cenv_10k env_10k 0 1p
 
 * chains with the preamplifier loop open
-xbias_1k vdd 0 0 0 vcm_1k ipre_1k icmp_1k ith_1k iguard_1k arm_1k rdy_1k ishel_bias
+xbias_1k vdd 0 0 hold_1k vcm_1k ipre_1k icmp_1k ith_1k iguard_1k arm_1k rdy_1k ishel_bias
 xpre_1k vdd 0 env_1k vcm_1k ipre_1k 0 rdy_1k vout_1k sum_1k gate_1k ishel_preamp_loop
 xth_1k vdd 0 vout_1k ith_1k rdy_1k vth_1k ishel_threshold
 xcmp_1k vdd 0 vth_1k vout_1k icmp_1k 0 rdy_1k data_1k ishel_comparator
+xguard_1k vdd 0 vout_1k vcm_1k iguard_1k arm_1k hold_1k ishel_guard
 xbuf_1k data_1k 0 0 vbuf vbuf out_1k sky130_fd_sc_hd__buf_1
 vbreak_1k gate_1k sum_1k dc 0 ac 1
 ibreak_1k 0 gate_1k dc 0 ac 0
-xbias_10k vdd 0 vdd 0 vcm_10k ipre_10k icmp_10k ith_10k iguard_10k arm_10k rdy_10k ishel_bias
+xbias_10k vdd 0 vdd hold_10k vcm_10k ipre_10k icmp_10k ith_10k iguard_10k arm_10k rdy_10k ishel_bias
 xpre_10k vdd 0 env_10k vcm_10k ipre_10k vdd rdy_10k vout_10k sum_10k gate_10k ishel_preamp_loop
 xth_10k vdd 0 vout_10k ith_10k rdy_10k vth_10k ishel_threshold
 xcmp_10k vdd 0 vth_10k vout_10k icmp_10k vdd rdy_10k data_10k ishel_comparator
+xguard_10k vdd 0 vout_10k vcm_10k iguard_10k arm_10k hold_10k ishel_guard
 xbuf_10k data_10k 0 0 vbuf vbuf out_10k sky130_fd_sc_hd__buf_1
 vbreak_10k gate_10k sum_10k dc 0 ac 1
 ibreak_10k 0 gate_10k dc 0 ac 0

@@ -11,11 +11,12 @@ rdet det env 100k
 cenv env 0 1p
 
 * chain
-xbias vdd 0 0 0 vcm ipre_bias icmp ith iguard arm rdy ishel_bias
+xbias vdd 0 0 hold vcm ipre_bias icmp ith iguard arm rdy ishel_bias
 vipre ipre ipre_bias 0
 xpre vdd 0 env vcm ipre 0 rdy vout ishel_preamp
 xth vdd 0 vout ith rdy vth ishel_threshold
 xcmp vdd 0 vth vout icmp 0 rdy data ishel_comparator
+xguard vdd 0 vout vcm iguard arm hold ishel_guard
 xbuf data 0 0 vbuf vbuf out sky130_fd_sc_hd__buf_1
 cw_vout vout 0 5f
 cw_vth vth 0 3f

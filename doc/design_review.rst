@@ -151,10 +151,10 @@ case has a part that comes with the behavioural model, that part is named.
    * - D4
      - A 20 mV step of the envelope holds VOUT away from VTH for more than 290 ms at 10 kb/s, tt.
      - a deaf receiver after a blocker
-     - None in the circuit. ``make recovery`` measures the time until a 2 mV call riding on the
-       interferer is received again: 18 s at 1 kb/s and 24 s at 10 kb/s at tt, stated among the
-       datasheet's limitations.
-     - ``recovery_1k``, ``recovery_10k`` in benches/recovery.toml (tt only, not run by CI)
+     - Repaired in the second revision by the guard (E1 to E3 below). Before it, a 2 mV call riding
+       on the interferer was received again only 18 s (1 kb/s) and 24 s (10 kb/s) after the step at
+       tt.
+     - ``interferer_1k``, ``interferer_10k`` (every corner)
    * - D5
      - A 20 mV call at 1 kb/s gave a DATA glitch of 1.1 us, and the call benches, which sample DATA
        at mid-chip, could not see it.
@@ -231,6 +231,45 @@ cases that this revision has closed so far are below.
        stage's pole are fitted at each corner from the comparator's edges at three overdrives.
      - ``model_delay`` (model against transistors on a 2 mV and a 1 mV step at 10 kb/s, every
        corner, rows model_delay and model_delay_1mv), and the model rows at both 3-sigma trip points
+   * - M2
+     - A 2 ms ramp of SPD from high to low in silence at tt gave a DATA pulse of 0.5 ms, because the
+       re-arm detects an edge through two 72 fF capacitors against 0.1 nA pull-ups and SPD drove the
+       fast-share switches' gates directly.
+     - a false DATA pulse after a slow mode change
+     - SPD enters the bias block through a Schmitt trigger, whose output drives the re-arm's kick
+       capacitors and every fast-share switch.
+     - ``spd_ramp_up``, ``spd_ramp_down`` (a 10 ms ramp each way in silence, then a call, every
+       corner)
+   * - E1
+     - Two pseudo-resistors in series with opposite orientation pass at most their off current
+       whichever way VOUT moves, so bringing VOUT back into range after a 20 mV step would take
+       0.2 s at ff, 20 s at tt and 100 s at ss.
+     - blocks the recovery target
+     - No feedback element across Cf is changed. The recovery comes from a reset that restores the
+       input node's charge in one step (E2).
+     - ``interferer_1k``, ``interferer_10k``
+   * - E2
+     - A feedback element that conducts logarithmically lets VTH lag the falling VOUT after an
+       interferer ends, so DATA rose 1.7 ms (1 kb/s) and 0.3 ms (10 kb/s) after the end at tt and was
+       still high 100 ms later.
+     - a false DATA edge and DATA stuck high after an interferer ends
+     - The guard block, ishel_guard, watches VOUT against a window about VCM. Its high side fires at
+       once and starts a hold pulse of a few bit times on HOLD, which takes RDY low through the bias
+       block's ready gate without the re-arm delay, so Cf is shorted, VTH is tied to VOUT and DATA is
+       held low.
+     - ``interferer_1k``, ``interferer_10k`` (no DATA edge in the 40 silent bit times after the end,
+       DATA low at their end, every corner); ``guard``
+   * - E3
+     - A window detector on VOUT's amplitude alone fires on every on chip of a 20 mV call, and a
+       pulse that shorts only Cf leaves VTH at VOUT's old excursion.
+     - blocks the 20 mV detection rows and the no-edge target
+     - The guard's low side fires only when VOUT stays below the window for more than one bit time
+       (the longest Manchester run), and its pulse acts through RDY, so every existing hold acts.
+       The guard is disarmed while the bias block's ready delay or SPD re-arm runs.
+     - ``detect_20mv_1k``, ``detect_20mv_10k`` (errors and guard pulses), ``interferer_1k``,
+       ``interferer_10k`` (errors of a 2 mV call 16 bit times after a 20 mV step, guard pulses during
+       it), the guard_pulses rows of ``silent_1k``, ``silent_10k``, ``spd_up`` and ``spd_down``,
+       and ``guard`` (qualification time of the low side)
    * - E4
      - Narrowing the hysteresis band by a third from its upper trip point would leave that trip at 3
        sigma low near three times the comparator-input noise, and the model's silent records there

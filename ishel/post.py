@@ -8,7 +8,6 @@ from pathlib import Path
 import numpy as np
 
 from . import measure, stimulus
-from . import recovery
 from .manchester import judge, judged_span, step_delays
 from .waves import WaveError, crossings, read, read_complex
 
@@ -82,9 +81,9 @@ def note(text):
     sys.stdout.flush()
 
 
-def call_figures(name, time, data, vdd, errors_name="bit_errors"):
+def call_figures(name, time, data, vdd, errors_name="bit_errors", schedule=None):
     """Bit errors of a named call, noting the bits sent and received, then its extra edges and narrowest pulse."""
-    schedule = stimulus.calls()[name]
+    schedule = stimulus.calls()[name] if schedule is None else schedule
     errors, delay, received = judge(schedule, time, data, vdd)
     sent = "".join(str(bit) for bit in (schedule.chips[2 * b] for b in schedule.judged))
     got = "".join("x" if pair[0] == pair[1] else str(pair[0]) for pair in received)
@@ -94,10 +93,20 @@ def call_figures(name, time, data, vdd, errors_name="bit_errors"):
     return schedule, errors
 
 
+def guard_pulses(args, waves):
+    """Rises of the guard's HOLD over the whole record, where the deck saved it."""
+    if args.hold is None:
+        return
+    pulses = crossings(waves.scale, waves[args.hold], supply(args) / 2, +1)
+    note(f"{pulses.size} guard pulses" + (f", the first at {pulses[0] * 1e3:.4g} ms" if pulses.size else ""))
+    figure("guard_pulses", pulses.size)
+
+
 def run_call(args):
     """Bit errors of one call, with its extra edges and narrowest pulse."""
     waves = read(args.dir / args.file)
     call_figures(args.call, waves.scale, waves[args.data], supply(args), args.figure)
+    guard_pulses(args, waves)
 
 
 def edge_figures(schedule, time, data, threshold, start, stop, expected):
@@ -165,6 +174,7 @@ def run_toggle(args):
 
     # Judge the call at the new speed
     call_figures(args.call, time, data, vdd)
+    guard_pulses(args, waves)
 
 
 def run_silent(args):
@@ -183,6 +193,7 @@ def run_silent(args):
     edges = measure.count_edges(time, data, vdd / 2, 0.0, window)
     note(f"DATA starts at {data[0]:.3f} V, reference output {current * 1e9:.3f} nA, {edges} edges in {window * 1e3:g} ms")
     figure(args.figure, edges)
+    guard_pulses(args, waves)
 
 
 def step_figure(schedule, time, data, vdd, step, name):
@@ -387,27 +398,61 @@ def run_headroom(args):
     figure("min_v", found[name])
 
 
-def run_recovery(args):
-    """Time from a 20 mV step of the envelope to the first call on top of it that is received without error."""
+def first_after(instants, instant, before=None):
+    """The first of instants after instant (and before the other, if given), or None."""
+    later = instants[instants > instant]
+    if before is not None:
+        later = later[later < before]
+    return float(later[0]) if later.size else None
+
+
+def run_interferer(args):
+    """A call riding on an interferer, the guard's pulses at its step and its end, and the silence after it."""
+    vdd = supply(args)
     schedule = stimulus.calls()[args.call]
     waves = read(args.dir / args.file)
-    found = recovery.measure(schedule, waves.scale, waves["data"], waves["vout"], supply(args), args.max_step)
-    for result in found.calls:
-        note(f"call at {result.start:.3f} s: {result.errors} bit errors, chain delay {result.delay * 1e6:.1f} us, "
-             f"VOUT {result.vout:.4f} V")
-    note(f"DATA high for {found.high:.4g} s after the step" + (", until the end of the record" if found.still_high else ""))
-    figure("data_high_s", found.high)
+    time, data, hold = waves.scale, waves["data"], waves["hold"]
+    if time[-1] < schedule.stop:
+        raise WaveError(f"record ends at {time[-1] * 1e3:g} ms, before the silence ends at {schedule.stop * 1e3:g} ms")
+    half = schedule.edge / 2
+    call_start = schedule.call.chip_start(0) - half
+    pulses = crossings(time, hold, vdd / 2, +1)
+    falls = crossings(time, data, vdd / 2, -1)
 
-    # Report a lower bound and fail when no call got through
-    first = found.first_received
-    if first is None:
-        figure("recovery_above_s", found.calls[-1].start)
-        raise WaveError(f"none of the {len(found.calls)} calls was received, so recovery takes longer than "
-                        f"{found.calls[-1].start:g} s")
-    figure("recovery_s", found.calls[first].start)
-    figure("last_missed_s", found.calls[first - 1].start if first else 0.0)
-    figure("missed_calls", first)
-    figure("later_misses", sum(1 for result in found.calls[first + 1:] if result.errors))
+    # Time the guard and DATA after the step
+    step_pulses = int(np.count_nonzero((pulses > schedule.onset - half) & (pulses < call_start)))
+    pulse = first_after(pulses, schedule.onset - half, call_start)
+    note(f"{step_pulses} guard pulses between the step and the call")
+    figure("step_pulses", step_pulses)
+    if pulse is not None:
+        figure("step_to_hold_ms", (pulse - schedule.onset) * 1e3)
+    low = first_after(falls, schedule.onset - half, call_start)
+    if np.interp(call_start, time, data) > vdd / 2:
+        note("DATA is still high when the call starts")
+    elif low is not None:
+        figure("step_to_low_ms", (low - schedule.onset) * 1e3)
+
+    # Judge the silence after the end
+    end_pulses = int(np.count_nonzero(pulses > schedule.end - half))
+    pulse = first_after(pulses, schedule.end - half)
+    note(f"{end_pulses} guard pulses after the end"
+         + ("" if pulse is None else f", the first {(pulse - schedule.end) * 1e3:.4g} ms after it"))
+    figure("end_pulses", end_pulses)
+    if pulse is not None:
+        figure("end_to_hold_ms", (pulse - schedule.end) * 1e3)
+    edges = measure.count_edges(time, data, vdd / 2, schedule.end - half, schedule.stop)
+    final = measure.near_rail(data[-1], vdd)
+    if final is None:
+        raise WaveError(f"DATA ends at {data[-1]:.3f} V, within 10% of neither rail")
+    note(f"{edges} DATA edges in the {schedule.tail * 1e3:g} ms after the end, DATA ends {'high' if final else 'low'}")
+    figure("after_edges", edges)
+    figure("data_high", final)
+
+    # Judge the call last, because a call that is lost leaves no pulse to measure
+    call_pulses = int(np.count_nonzero((pulses >= call_start) & (pulses < schedule.end - half)))
+    note(f"{call_pulses} guard pulses during the call")
+    figure("call_pulses", call_pulses)
+    call_figures(args.call, time, data, vdd, schedule=schedule.call)
 
 
 def main(argv=None):
@@ -419,13 +464,14 @@ def main(argv=None):
     parser.add_argument("--log", default="run.log", help="ngspice log of the run, checked for a failed operating point")
     commands = parser.add_subparsers(dest="command", required=True)
     data = ("--data", {"default": "v(data)"})
+    hold = ("--hold", {"help": "the guard's HOLD vector, whose pulses are counted"})
     ramp = ("--ramp-end", {"type": float, "default": 100e-6})
     for name, run, positional, options in (
-        ("call", run_call, ["call", "figure"], [("--file", {"required": True}), data]),
+        ("call", run_call, ["call", "figure"], [("--file", {"required": True}), data, hold]),
         ("powerup", run_powerup, ["call"], [("--file", {"default": "powerup.txt"}), data, ramp]),
-        ("toggle", run_toggle, ["call"], [("--file", {"default": "toggle.txt"}), ramp]),
+        ("toggle", run_toggle, ["call"], [("--file", {"default": "toggle.txt"}), ramp, hold]),
         ("silent", run_silent, ["speed", "figure"],
-         [("--file", {"required": True}), data, ("--current", {"default": "i(vipre)"})]),
+         [("--file", {"required": True}), data, ("--current", {"default": "i(vipre)"}), hold]),
         ("delay", run_delay, ["call", "figure"], [("--file", {"required": True}), data]),
         ("idd", run_idd, ["call", "figure"],
          [("--file", {"required": True}), data, ("--current", {"default": "i(vdd)"})]),
@@ -442,8 +488,7 @@ def main(argv=None):
         ("mismatch", run_mismatch, ["call"],
          [("--file", {"default": "mismatch.txt"}), ("--data", {"default": "data"})]),
         ("headroom", run_headroom, [], [("--file", {"default": "run.log"}), ("--expect", {"type": int, "default": 30})]),
-        ("recovery", run_recovery, ["call"],
-         [("--file", {"default": "recovery.txt"}), ("--max-step", {"type": float, "required": True})]),
+        ("interferer", run_interferer, ["call"], [("--file", {"default": "interferer.txt"})]),
     ):
         command = commands.add_parser(name)
         for argument in positional:

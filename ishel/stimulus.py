@@ -6,7 +6,7 @@ from dataclasses import replace
 from pathlib import Path
 
 from .manchester import Call, call, word
-from .recovery import blocker
+from .interferer import interferer
 
 BIT_TIME = {"1k": 1e-3, "10k": 1e-4}
 PAYLOAD_32 = word(0xB38F_0A6D, 32)
@@ -36,9 +36,9 @@ def mismatch_step(schedule):
     return 2 * schedule.judged.stop + 2
 
 
-def recovery_call(bit_time):
-    """A 20 mV step of the envelope, then a 2 mV call on top of it every second for 30 s."""
-    return blocker(bit_time, 20e-3, 2e-3, PAYLOAD_16, onset=20 * bit_time, interval=1.0, count=30)
+def interferer_call(bit_time):
+    """A 20 mV step of the envelope, a 32-bit 2 mV call on top of it, the end of the step, then silence."""
+    return interferer(bit_time, 20e-3, 2e-3, PAYLOAD_32)
 
 
 def calls():
@@ -60,7 +60,7 @@ def calls():
     # A long preamble lets VTH settle on the mean of a large envelope before the judged bits.
     result["threshold_8mv_1k"] = call(BIT_TIME["1k"], 8e-3, PAYLOAD_32, preamble=80)
     for speed, bit_time in BIT_TIME.items():
-        result[f"recovery_{speed}"] = recovery_call(bit_time)
+        result[f"interferer_{speed}"] = interferer_call(bit_time)
     return result
 
 

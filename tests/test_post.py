@@ -120,6 +120,26 @@ def test_silent_counts_nothing_on_a_quiet_line(tmp_path, capsys):
     assert code == 0 and figures(out.out) == {"data_edges": [0.0]}
 
 
+@pytest.mark.parametrize("pulses", [0, 1, 3])
+def test_silent_counts_the_guard_pulses(tmp_path, capsys, pulses):
+    time = np.linspace(0, 40e-3, 4001)
+    hold = np.zeros_like(time)
+    for index in range(pulses):
+        hold[(time > (5 + 10 * index) * 1e-3) & (time < (7 + 10 * index) * 1e-3)] = VDD
+    write_table(tmp_path / "s.txt", ["time", "v(data)", "i(vipre)", "v(hold)"],
+                [time, np.zeros_like(time), np.full_like(time, NOMINAL), hold])
+    code, out = run(capsys, "--dir", str(tmp_path), "silent", "1k", "silent_1k.data_edges", "--file", "s.txt",
+                    "--hold", "v(hold)")
+    assert code == 0 and figures(out.out) == {"data_edges": [0.0], "guard_pulses": [float(pulses)]}
+
+
+def test_silent_fails_without_the_named_hold_trace(tmp_path, capsys):
+    silent_file(tmp_path, 0.0, NOMINAL)
+    code, out = run(capsys, "--dir", str(tmp_path), "silent", "1k", "silent_1k.data_edges", "--file", "s.txt",
+                    "--hold", "v(hold)")
+    assert code == 1 and "guard_pulses" not in out.out and "no vector v(hold)" in out.err
+
+
 @pytest.mark.parametrize("level, current", [(0.9, NOMINAL), (0.0, 0.25 * NOMINAL), (0.0, 2 * NOMINAL)])
 def test_silent_refuses_a_bad_start(tmp_path, capsys, level, current):
     silent_file(tmp_path, level, current)

@@ -1,0 +1,36 @@
+* interferer bench at 1k
+* The envelope steps up by 20 mV, a 2 mV call rides on it from 16 bit times later, and 8 bit times after
+* the call the step ends, followed by 40 silent bit times.
+.include ../ip/ishel_top.spice
+.include ../tests/cases/interferer_1k.inc
+
+* supplies
+vdd vdd 0 {vdd}
+vbuf vbuf 0 {vdd}
+
+* detector model
+rdet interferer_1k env 100k
+cenv env 0 1p
+
+xdut vdd 0 env 0 data ishel_top
+xbuf data 0 0 vbuf vbuf out sky130_fd_sc_hd__buf_1
+
+* operating point
+* Allow 5000 direct iterations and start the comparator in its silent DATA-low state, because a failed
+* operating point turns silently into a transient one.
+.options itl1=5000
+.nodeset v(xdut.xcmp.first_p)=0.45 v(xdut.xcmp.first_n)=0.05
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(data) v(xdut.hold) v(xdut.vout) v(xdut.vth)
+tran 2u 128m 0 2u
+let data = v(data)
+let hold = v(xdut.hold)
+let vout = v(xdut.vout)
+let vth = v(xdut.vth)
+wrdata interferer.txt data hold vout vth
+.endc
+.end
