@@ -86,14 +86,22 @@ xdone_low done qual_done VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as
 
 * hold latch
 * Its inputs move at a unit's current, so the latch, not a gate, makes HOLD's edges. The pull-ups
-* are 8 um long so that a slowly rising input overturns the latch before much current flows.
+* carry about 0.3 uA, so that a slowly rising input overturns the latch before much current flows.
 xset_high idle high VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xset_low idle qual_done VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xclear_done active done VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xclear_arm active arm_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlatch_idle_p idle active VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* pull-up, four 0.42/10 in series
+xlatch_idle_p1 idle_1 active VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlatch_idle_p2 idle_2 active idle_1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlatch_idle_p3 idle_3 active idle_2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlatch_idle_p4 idle active idle_3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlatch_idle_n idle active VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlatch_active_p active idle VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* pull-up, four 0.42/10 in series
+xlatch_active_p1 active_1 idle VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlatch_active_p2 active_2 idle active_1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlatch_active_p3 active_3 idle active_2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlatch_active_p4 active idle active_3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlatch_active_n active idle VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * output gate, HOLD low while ARM is low
