@@ -1,7 +1,6 @@
 * interferer guard bench
-* Each speed has its own bias block and guard, with VOUT driven from VCM through the preamplifier's
-* output resistance and load. After ARM rises, VOUT dips for one bit, dips for six bits, rises for one
-* bit, ramps down and ramps up by 20 mV a bit, and then SPD changes in silence.
+* VOUT is driven from VCM through the preamplifier's output resistance and load, and no reset returns it,
+* so HOLD stays high while an excursion lasts and the hold time counts from its end.
 
 * supplies, 100 us ramp
 vbias vdd 0 pwl(0 0 100u {vdd})
@@ -14,7 +13,7 @@ rspd_1k spd_drive_1k spd_1k 1k
 vspd_10k spd_drive_10k 0 pwl(0 0 100u {vdd} 85m {vdd} 85.0001m 0)
 rspd_10k spd_drive_10k spd_10k 1k
 
-* VOUT excursions, bit times of 1 ms and 0.1 ms from 5 ms
+* VOUT excursions from 5 ms: one-bit dip, six-bit dip, one-bit rise, and ramps of 20 mV a bit down and up
 vstim_1k stim_1k 0 pwl(0 0 5m 0 5.001m -0.4 6m -0.4 6.001m 0 11m 0 11.001m -0.4 17m -0.4 17.001m 0
 + 25m 0 25.001m 0.4 26m 0.4 26.001m 0 35m 0 50m -0.3 50.001m 0 60m 0 75m 0.3 75.001m 0)
 vstim_10k stim_10k 0 pwl(0 0 5m 0 5.001m -0.4 5.1m -0.4 5.101m 0 5.6m 0 5.601m -0.4 6.2m -0.4 6.201m 0

@@ -13,7 +13,8 @@ xarm_p arm_b ARM VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 
 xarm_n arm_b ARM VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * high side, VOUT above VCM + 100 mV
-* The pair and the mirror are each skewed 4 to 1 against VOUT, which puts the trip n UT ln 16 above VCM.
+* The pair and the mirror are each skewed 4 to 1 against VOUT, which puts the trip n UT ln 16 above VCM,
+* 128 mV at tt.
 xhigh_tail high_tail IGUARD VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * 0.5 um2, a few fF on VOUT
 xhigh_in high_mirror VOUT high_tail high_tail sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -30,7 +31,8 @@ xhigh_sink_3 high high_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as
 xhigh_sink_4 high high_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * low side, VOUT below VCM - 150 mV
-* The pair is skewed 8 to 1 and the mirror 4 to 1 towards VCM, which puts the trip n UT ln 32 below VCM.
+* The pair is skewed 8 to 1 and the mirror 4 to 1 towards VCM, which puts the trip n UT ln 32 below VCM,
+* 137 mV at tt.
 xlow_tail low_tail IGUARD VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * 0.5 um2, a few fF on VOUT
 xlow_in low VOUT low_tail low_tail sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -58,7 +60,8 @@ xlow_load low_b IGUARD VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.1
 * qualification timer
 * One unit charges the capacitor while VOUT is below the window. The sense device has the unit's
 * gate and conducts only when the ramp comes within a few UT of VDD, so the qualification is
-* C VDD over the unit current, about 2.5 bit times, and follows IGUARD's ratio of ten.
+* C VDD over the unit current and follows IGUARD's ratio of ten: 2.9 bit times at tt, 1.8 to 4.3 over
+* corners and supply.
 xqual_source qual_feed IGUARD VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xqual_switch qual low_b qual_feed VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 2 um long to keep leakage off the ramp at ff and 70 C
@@ -77,7 +80,7 @@ xhold_source ramp IGUARD VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0
 xhold_arm ramp ARM VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhold_high ramp high VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhold_low ramp qual_done VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 128 fF, about 3.5 bit times
+* 128 fF, 3.9 bit times at tt
 xhold_cap ramp VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xhold_sense done IGUARD ramp VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xdone_arm done ARM VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -85,23 +88,24 @@ xdone_high done high VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1
 xdone_low done qual_done VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * hold latch
-* Its inputs move at a unit's current, so the latch, not a gate, makes HOLD's edges. The pull-ups
-* carry about 0.3 uA, so that a slowly rising input overturns the latch before much current flows.
+* Its inputs move at a unit's current, so the latch, not a gate, makes HOLD's edges. Each pull-up
+* is limited to about 0.35 uA, so that a slowly rising input overturns the latch before much current
+* flows. The limiters' gates are at VSS rather than on the latch, so that no node floats at the
+* operating point.
 xset_high idle high VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xset_low idle qual_done VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xclear_done active done VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xclear_arm active arm_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* pull-up, four 0.42/10 in series
-xlatch_idle_p1 idle_1 active VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlatch_idle_p2 idle_2 active idle_1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlatch_idle_p3 idle_3 active idle_2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlatch_idle_p4 idle active idle_3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* three 0.42/10 in series, as one 0.42/30
+xlimit_idle_1 idle_limit_1 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlimit_idle_2 idle_limit_2 VSS idle_limit_1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlimit_idle_3 idle_limit_3 VSS idle_limit_2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlatch_idle_p idle active idle_limit_3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlatch_idle_n idle active VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* pull-up, four 0.42/10 in series
-xlatch_active_p1 active_1 idle VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlatch_active_p2 active_2 idle active_1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlatch_active_p3 active_3 idle active_2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlatch_active_p4 active idle active_3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlimit_active_1 active_limit_1 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlimit_active_2 active_limit_2 VSS active_limit_1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlimit_active_3 active_limit_3 VSS active_limit_2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlatch_active_p active idle active_limit_3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlatch_active_n active idle VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * output gate, HOLD low while ARM is low
