@@ -49,8 +49,8 @@ cw_rdy_10k rdy_10k 0 20f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vout_1k) v(vcm_1k) v(stim_1k) v(hold_1k) v(arm_1k) v(rdy_1k) v(xguard_1k.low_b) i(vguard_1k)
-+ v(vout_10k) v(vcm_10k) v(stim_10k) v(hold_10k) v(arm_10k) v(rdy_10k) v(xguard_10k.low_b) i(vguard_10k)
+save v(vout_1k) v(vcm_1k) v(stim_1k) v(hold_1k) v(arm_1k) v(xguard_1k.low_b) i(vguard_1k)
++ v(vout_10k) v(vcm_10k) v(stim_10k) v(hold_10k) v(arm_10k) v(xguard_10k.low_b) i(vguard_10k)
 tran 1u 88m 0 5u
 let swing_1k = v(vout_1k) - v(vcm_1k)
 let stim_1k = v(stim_1k)

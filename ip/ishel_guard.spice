@@ -12,7 +12,7 @@ xdiode_4 IGUARD IGUARD VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.1
 xarm_p arm_b ARM VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xarm_n arm_b ARM VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* high side, VOUT above VCM + 100 mV
+* high side comparator
 * The pair and the mirror are each skewed 4 to 1 against VOUT, which puts the trip n UT ln 16 above VCM,
 * 128 mV at tt.
 xhigh_tail high_tail IGUARD VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -30,7 +30,7 @@ xhigh_sink_2 high high_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as
 xhigh_sink_3 high high_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhigh_sink_4 high high_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* low side, VOUT below VCM - 150 mV
+* low side comparator
 * The pair is skewed 8 to 1 and the mirror 4 to 1 towards VCM, which puts the trip n UT ln 32 below VCM,
 * 137 mV at tt.
 xlow_tail low_tail IGUARD VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
