@@ -31,12 +31,14 @@ xhigh_sink_3 high high_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as
 xhigh_sink_4 high high_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * low side comparator
-* The pair is skewed 8 to 1 and the mirror 4 to 1 towards VCM, which puts the trip n UT ln 32 below VCM,
-* 137 mV at tt.
+* The pair is skewed 16 to 1 and the mirror 8 to 1 towards VCM, which puts the trip n UT ln 128 below
+* VCM, 185 mV at tt. At ss and 1 kb/s VOUT takes about 0.3 ms to climb back from its lower limit
+* after an on chip of a 20 mV call, so a trip nearer VCM stays crossed through the half-bit off chips
+* and lets the qualification run on over several chips.
 xlow_tail low_tail IGUARD VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * 0.5 um2, a few fF on VOUT
 xlow_in low VOUT low_tail low_tail sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* eight units in parallel
+* sixteen units in parallel
 xlow_ref_1 low_mirror VCM low_tail low_tail sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xlow_ref_2 low_mirror VCM low_tail low_tail sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xlow_ref_3 low_mirror VCM low_tail low_tail sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -45,8 +47,18 @@ xlow_ref_5 low_mirror VCM low_tail low_tail sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad
 xlow_ref_6 low_mirror VCM low_tail low_tail sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xlow_ref_7 low_mirror VCM low_tail low_tail sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xlow_ref_8 low_mirror VCM low_tail low_tail sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xlow_diode low_mirror low_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* four units against one
+xlow_ref_9 low_mirror VCM low_tail low_tail sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlow_ref_10 low_mirror VCM low_tail low_tail sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlow_ref_11 low_mirror VCM low_tail low_tail sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlow_ref_12 low_mirror VCM low_tail low_tail sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlow_ref_13 low_mirror VCM low_tail low_tail sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlow_ref_14 low_mirror VCM low_tail low_tail sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlow_ref_15 low_mirror VCM low_tail low_tail sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlow_ref_16 low_mirror VCM low_tail low_tail sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* two units in series, half a unit
+xlow_diode_1 low_mirror low_mirror low_diode VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlow_diode_2 low_diode low_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* four units against half of one
 xlow_sink_1 low low_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlow_sink_2 low low_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlow_sink_3 low low_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
