@@ -7,17 +7,18 @@ vbias vdd 0 pwl(0 0 100u {vdd})
 vguard_1k vdd_guard_1k 0 pwl(0 0 100u {vdd})
 vguard_10k vdd_guard_10k 0 pwl(0 0 100u {vdd})
 
-* speed select, changed at 85 ms
-vspd_1k spd_drive_1k 0 pwl(0 0 85m 0 85.0001m {vdd})
+* speed select, changed at 88 ms
+vspd_1k spd_drive_1k 0 pwl(0 0 88m 0 88.0001m {vdd})
 rspd_1k spd_drive_1k spd_1k 1k
-vspd_10k spd_drive_10k 0 pwl(0 0 100u {vdd} 85m {vdd} 85.0001m 0)
+vspd_10k spd_drive_10k 0 pwl(0 0 100u {vdd} 88m {vdd} 88.0001m 0)
 rspd_10k spd_drive_10k spd_10k 1k
 
 * VOUT excursions from 5 ms: one-bit dip, six-bit dip, one-bit rise, and ramps of 20 mV a bit down and up
+* The falling ramp rests at its foot for five bits, so that the slowest qualification ends before it does.
 vstim_1k stim_1k 0 pwl(0 0 5m 0 5.001m -0.4 6m -0.4 6.001m 0 11m 0 11.001m -0.4 17m -0.4 17.001m 0
-+ 25m 0 25.001m 0.4 26m 0.4 26.001m 0 35m 0 50m -0.3 50.001m 0 60m 0 75m 0.3 75.001m 0)
++ 25m 0 25.001m 0.4 26m 0.4 26.001m 0 35m 0 50m -0.3 55m -0.3 55.001m 0 63m 0 78m 0.3 78.001m 0)
 vstim_10k stim_10k 0 pwl(0 0 5m 0 5.001m -0.4 5.1m -0.4 5.101m 0 5.6m 0 5.601m -0.4 6.2m -0.4 6.201m 0
-+ 7m 0 7.001m 0.4 7.1m 0.4 7.101m 0 8m 0 9.5m -0.3 9.501m 0 10.5m 0 12m 0.3 12.001m 0)
++ 7m 0 7.001m 0.4 7.1m 0.4 7.101m 0 8m 0 9.5m -0.3 10m -0.3 10.001m 0 10.8m 0 12.3m 0.3 12.301m 0)
 
 * preamplifier output models
 bdrive_1k drive_1k 0 v = v(vcm_1k) + v(stim_1k)
@@ -51,7 +52,7 @@ set wr_singlescale
 set wr_vecnames
 save v(vout_1k) v(vcm_1k) v(stim_1k) v(hold_1k) v(arm_1k) v(xguard_1k.low_b) i(vguard_1k)
 + v(vout_10k) v(vcm_10k) v(stim_10k) v(hold_10k) v(arm_10k) v(xguard_10k.low_b) i(vguard_10k)
-tran 1u 88m 0 5u
+tran 1u 91m 0 5u
 let swing_1k = v(vout_1k) - v(vcm_1k)
 let stim_1k = v(stim_1k)
 let hold_1k = v(hold_1k)

@@ -72,7 +72,7 @@ xlow_load low_b IGUARD VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.1
 * qualification timer
 * One unit charges the capacitor while VOUT is below the window. The sense device has the unit's
 * gate and conducts only when the ramp comes within a few UT of VDD, so the qualification is
-* C VDD over the unit current and follows IGUARD's ratio of ten: 2.9 bit times at tt, 1.8 to 4.3 over
+* C VDD over the unit current and follows IGUARD's ratio of ten: 2.9 bit times at tt, 1.9 to 4.4 over
 * corners and supply.
 xqual_source qual_feed IGUARD VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xqual_switch qual low_b qual_feed VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -92,7 +92,7 @@ xhold_source ramp IGUARD VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0
 xhold_arm ramp ARM VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhold_high ramp high VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhold_low ramp qual_done VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 128 fF, 3.9 bit times at tt
+* 128 fF, 3.9 bit times at tt, 2.5 to 5.9 over corners and supply
 xhold_cap ramp VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xhold_sense done IGUARD ramp VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xdone_arm done ARM VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
