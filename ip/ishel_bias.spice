@@ -50,14 +50,36 @@ XCD sense VDD sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5
 * weak latch, loses to XMD1 during the ramp
 XMD3 sense settled VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* SPD Schmitt trigger
+* A slow ramp of the pin would neither kick the re-arm nor switch the fast shares at one instant, so SPD
+* is squared first. The trip points sit near 0.58 and 0.31 of VDD. Crowbar current flows only while SPD
+* ramps, and the long legs hold it to about 0.3 nC for a 10 ms rising ramp at tt.
+* input leg, two 0.5/20 in series
+XMT1A trig_low SPD trig_low_mid VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMT1B trig_low_mid SPD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMT2 spd_trig_b SPD trig_low VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* feedback leg, matched to the input leg for the upper trip point
+XMT3A VDD spd_trig_b trig_fb_low VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMT3B trig_fb_low spd_trig_b trig_low VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* two 0.42/10 in series, 0.42/20 fails at ss
+XMT4A trig_high SPD trig_high_mid VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMT4B trig_high_mid SPD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMT5 spd_trig_b SPD trig_high VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* feedback leg for the lower trip point
+XMT6A VSS spd_trig_b trig_fb_high VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMT6B trig_fb_high spd_trig_b trig_high VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* buffer, drives the kick capacitor and the four switch gates
+XMT7P spd_trig spd_trig_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMT7N spd_trig spd_trig_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * re-arm on each SPD edge
-* Either edge of SPD dips one of the two kick nodes, whose switch then pulls sense back to VDD, so the
-* resets are closed again for about 0.7 ms while the blocks take up their new currents.
-XMK1P spd_b SPD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMK1N spd_b SPD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Either edge of the trigger dips one of the two kick nodes, whose switch then pulls sense back to VDD, so
+* the resets are closed again for about 0.7 ms while the blocks take up their new currents.
+XMK1P spd_b spd_trig VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK1N spd_b spd_trig VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 72 fF against about 20 fF on each kick node, drawn
 XCK1 kick_rise spd_b sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-XCK2 kick_fall SPD sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+XCK2 kick_fall spd_trig sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 * 0.1 nA pull-ups hold a dip for about 0.3 ms and draw nothing at rest
 XMK2 kick_rise pg VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMK3 kick_fall pg VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -118,9 +140,9 @@ XMF3 ith_fast ng VSS VSS sky130_fd_pr__nfet_01v8 w=2.45 l=8 ad=0.7105 as=0.7105 
 * 2.25 nA, as ITH's
 XMF4 iguard_fast ng VSS VSS sky130_fd_pr__nfet_01v8 w=2.45 l=8 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
 * 1/1 switch, low off leakage
-XMW1 IPRE SPD ipre_fast VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMW2 ICMP SPD icmp_fast VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMW3 ITH SPD ith_fast VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMW4 IGUARD SPD iguard_fast VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMW1 IPRE spd_trig ipre_fast VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMW2 ICMP spd_trig icmp_fast VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMW3 ITH spd_trig ith_fast VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMW4 IGUARD spd_trig iguard_fast VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends ishel_bias

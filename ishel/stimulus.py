@@ -54,6 +54,9 @@ def calls():
     # The toggle benches change SPD in silence and then send a call at the new speed.
     result["spd_up"] = call(BIT_TIME["10k"], 2e-3, PAYLOAD_16, lead_bits=140)
     result["spd_down"] = call(BIT_TIME["1k"], 2e-3, PAYLOAD_16, lead_bits=8)
+    # The ramp benches sweep SPD from 4 ms to 14 ms and send the call well after the re-arm.
+    result["spd_ramp_up"] = call(BIT_TIME["10k"], 2e-3, PAYLOAD_16, lead_bits=180)
+    result["spd_ramp_down"] = call(BIT_TIME["1k"], 2e-3, PAYLOAD_16, lead_bits=17)
     result["detect_1mv_1k"] = call(BIT_TIME["1k"], 1e-3, PAYLOAD_32)
     for speed, bit_time in BIT_TIME.items():
         result[f"detect_20mv_{speed}"] = call(bit_time, 20e-3, PAYLOAD_32)

@@ -467,20 +467,25 @@ BIAS = {
         # reference resistor
         [("res", "XR7 XR6 XR5 XR4 XR3 XR2 XR1")],
         # mirror and sinks, reference copies
-        [("nmos", "VSS", "~2.2/8 XMF1 XMO1 XMF2 XMO2 XMV5 XMN1 XMN2 XMF3 XMO3 ~2.2/8 XMW1 XMW2 XMW3"),
+        [("nmos", "VSS", "~2.2/8 XMO4 XMF4 XMF1 XMO1 XMF2 XMO2 XMV5 XMN1 XMN2 XMF3 XMO3 ~2.2/8 XMW1 XMW2 XMW3 XMW4"),
          ("pmos", "VDD", "~8/4 XMS2 XMP3:1"),
          ("pmos", "rs", "~16/4 XMP4A:2 XMP4B:2 XMP4C:2 XMP4D:2 ~16/4"),
          ("pmos", "VDD", "XMP3:1 XMV1 ~8/4")],
         # start-up leg, edge detector, ready logic, VCM follower
         [("cap", "XCS"), ("cap", "XCD"), ("cap", "XCK2"), ("cap", "XCK1"),
-         ("pmos", "VDD", "~1/4 XMK3 XMK5 XMK4 XMK2 XMK1P XMD1 XMS1 XMS1B XMI1P XMI2P XMI3P ~0.6/16"),
-         ("nmos", "VSS", "~1/1 XMK1N XMD2 XMD3 XMI1N XMI2N XMI3N XMV4 XMV2 XMV3 ~1/1")],
+         ("pmos", "VDD", "~1/4 XMK3 XMK5 XMK4 XMK2 XMK1P XMD1 XMS1 XMS1B XMI1P XMI2P XMA1P XMI3P XMH1P ~0.6/16"),
+         ("nmos", "VSS", "~1/1 XMK1N XMD2 XMD3 XMI1N XMI2N XMA1N XMI3N XMH1N XMV4 XMV2 XMV3 ~1/1")],
+        # SPD trigger
+        [("pmos", "VDD", "XMT4B XMT4A XMT5 XMT6B XMT6A XMT7P"),
+         ("nmos", "VSS", "XMT1B XMT1A XMT2 XMT3B XMT3A XMT7N")],
     ],
     # The mirror gates lie between the supplies in every channel and on the spine, and the ready and SPD
     # nets far from them, because 4 fF from RDY to ng kicked the reference by 70% when RDY rose.
-    "order": {"VSS": -6, "ng": -5, "rs": -4, "pg": -3, "VDD": -2, "SPD": 3, "spd_b": 4, "kick_rise": 5,
-              "kick_fall": 5, "sense": 6, "settled": 7, "settled_b": 8, "RDY": 9},
-    "spine": ["RDY", "SPD", "VCM", "ITH", "ICMP", "IPRE", "vcm_gate", "start", "VDD", "pg", "rs", "ng", "VSS"],
+    "order": {"VSS": -6, "ng": -5, "rs": -4, "pg": -3, "VDD": -2, "SPD": 3, "spd_trig": 3, "spd_b": 4,
+              "kick_rise": 5, "kick_fall": 5, "sense": 6, "settled": 7, "settled_b": 8, "hold_mid": 8,
+              "HOLD": 9, "ARM": 9, "RDY": 9},
+    "spine": ["ARM", "RDY", "HOLD", "SPD", "spd_trig", "VCM", "IGUARD", "ITH", "ICMP", "IPRE", "vcm_gate", "start",
+              "VDD", "pg", "rs", "ng", "VSS"],
 }
 
 COMPARATOR = {

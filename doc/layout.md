@@ -26,13 +26,14 @@ Every ring is a tap ring: p-taps on VSS around NMOS devices and around the resis
 | row, bottom up | contents |
 |---|---|
 | 1 | XR7 to XR1, seven res_xhigh_po_0p35 segments of 0.35 by 300 um side by side, with a dummy segment at each end (both ends on VSS); rs leaves at the left, VDD at the right |
-| 2 | NMOS mirror and sinks in one ring, dummies at both ends: XMF1 XMO1 XMF2 XMO2 XMV5 XMN1 XMN2 XMF3 XMO3, then the switches XMW1 to XMW3 |
+| 2 | NMOS mirror and sinks in one ring, dummies at both ends: XMO4 XMF4 XMF1 XMO1 XMF2 XMO2 XMV5 XMN1 XMN2 XMF3 XMO3, then the switches XMW1 to XMW4 |
 | 2 | reference PMOS: a VDD well with XMS2 and one half of XMP3, a well on rs with XMP4A to XMP4D and a dummy at each end, and a VDD well with the other half of XMP3 and XMV1 |
 | 3 | MIM plates XCS (16 by 16 um), XCD (16.5 by 16.5 um), XCK2 and XCK1 (6 by 6 um) |
-| 3 | PMOS start-up leg, edge detector and ready buffer: XMK3 XMK5 XMK4 XMK2 XMK1P XMD1 XMS1 XMS1B XMI1P XMI2P XMI3P, dummies at both ends |
-| 3 | NMOS ready logic and VCM follower: XMK1N XMD2 XMD3 XMI1N XMI2N XMI3N XMV4 XMV2 XMV3, dummies at both ends |
+| 3 | PMOS start-up leg, edge detector, ready buffer and hold gate: XMK3 XMK5 XMK4 XMK2 XMK1P XMD1 XMS1 XMS1B XMI1P XMI2P XMA1P XMI3P XMH1P, dummies at both ends |
+| 3 | NMOS ready logic, hold gate and VCM follower: XMK1N XMD2 XMD3 XMI1N XMI2N XMA1N XMI3N XMH1N XMV4 XMV2 XMV3, dummies at both ends |
+| 4 | SPD Schmitt trigger and its buffer: PMOS XMT4B XMT4A XMT5 XMT6B XMT6A XMT7P, NMOS XMT1B XMT1A XMT2 XMT3B XMT3A XMT7N |
 
-Matching: every finger of XMP3 and XMP4A to XMP4D is 16 by 4 um. The two halves of XMP3 stand on both sides of the rs well, so the K = 1 and K = 4 sides share one centroid. XMN1 and XMN2 sit in the middle of the sink row. The edge detector's kick nodes stay beside their capacitors, which keeps their wiring near 10 fF. In every channel and on the third-metal lines, the mirror gates ng and pg lie between the supply tracks, and RDY, settled, sense, SPD and the kick nodes lie at the far side, because a few fF from RDY to ng kicked the reference when RDY rose.
+Matching: every finger of XMP3 and XMP4A to XMP4D is 16 by 4 um. The two halves of XMP3 stand on both sides of the rs well, so the K = 1 and K = 4 sides share one centroid. XMN1 and XMN2 sit in the middle of the sink row. The edge detector's kick nodes stay beside their capacitors, which keeps their wiring near 10 fF. In every channel and on the third-metal lines, the mirror gates ng and pg lie between the supply tracks, and RDY, HOLD, ARM, settled, sense, SPD, the trigger's output and the kick nodes lie at the far side, because a few fF from RDY to ng kicked the reference when RDY rose. The trigger has a row of its own at the top, so its channel carries no mirror gate.
 
 ## ishel_comparator
 
@@ -53,7 +54,7 @@ Both cells keep the ports of their subcircuits, labelled on third metal at the t
 
 | cell | ports, left to right in the subcircuit line |
 |---|---|
-| ishel_bias | VDD VSS SPD VCM IPRE ICMP ITH RDY |
+| ishel_bias | VDD VSS SPD HOLD VCM IPRE ICMP ITH IGUARD ARM RDY |
 | ishel_comparator | VDD VSS INP INN ICMP SPD RDY DATA |
 
 SPD of the comparator is a labelled line that nothing in the cell touches, as in its netlist.
