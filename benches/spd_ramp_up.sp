@@ -22,11 +22,12 @@ xbuf data 0 0 vbuf vbuf out sky130_fd_sc_hd__buf_1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(data) v(spd) v(xdut.rdy)
+save v(data) v(spd) v(xdut.rdy) v(xdut.hold)
 tran 0.5u 23m 0 0.5u
 let data = v(data)
 let spd = v(spd)
 let rdy = v(xdut.rdy)
-wrdata toggle.txt data spd rdy
+let hold = v(xdut.hold)
+wrdata toggle.txt data spd rdy hold
 .endc
 .end
