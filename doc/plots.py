@@ -103,8 +103,35 @@ def model_call():
     print(f"plots: wrote {OUT / 'model_call.png'}")
 
 
+def interferer():
+    waves = read(run_file("interferer_10k", "interferer.txt"))
+    schedule = stimulus.calls()["interferer_10k"]
+    time = waves.scale * 1e3
+    windows = ((schedule.onset, "arrival"), (schedule.end, "end"))
+    figure, axes = plt.subplots(3, 2, sharex="col", sharey="row", figsize=(7, 4.6))
+    for column, (instant, label) in enumerate(windows):
+        start = instant * 1e3 - 0.2
+        keep = (time >= start) & (time <= start + 1.6)
+        top, middle, bottom = axes[:, column]
+        top.plot(time[keep], waves["vout"][keep], label="VOUT")
+        top.plot(time[keep], waves["vth"][keep], label="VTH")
+        middle.plot(time[keep], waves["hold"][keep], color="tab:red")
+        bottom.plot(time[keep], waves["data"][keep], color="black")
+        top.set_title(f"{label} of the 20 mV step", fontsize=9)
+        bottom.set_xlabel("time (ms)")
+    axes[0, 0].set_ylabel("V")
+    axes[0, 0].legend(loc="upper right", fontsize=7)
+    axes[1, 0].set_ylabel("HOLD (V)")
+    axes[2, 0].set_ylabel("DATA (V)")
+    figure.suptitle("interferer at 10 kb/s, tt", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(OUT / "interferer_10k.png", dpi=90)
+    print(f"plots: wrote {OUT / 'interferer_10k.png'}")
+
+
 if __name__ == "__main__":
     detection()
     response()
     hysteresis()
     model_call()
+    interferer()

@@ -20,7 +20,7 @@ The preamplifier inverts, so VOUT falls by 63 mV during an on chip of a 2 mV env
 
 At power-up the bias block holds RDY low until about 1.6 ms after a 100 us supply ramp at tt (1.1 ms at ff, 2.3 ms at ss). While RDY is low, the preamplifier shorts its feedback capacitor and the VCM filter, the threshold ties VTH and its copy node to VOUT and precharges its followers, and the comparator is held in its DATA-low state. DATA therefore stays low through power-up in silence, and a call that begins 1.9 ms after the ramp is received without error (bench powerup_1k).
 
-Each edge of SPD re-arms the same sequence, so RDY falls again for 1.6 ms at tt (1.1 ms at ff, 2.2 ms at ss). DATA stays low while the blocks take up their new currents, and you can send a call at the new speed once RDY has risen again. The re-arm detects the edge of SPD through two 72 fF capacitors against 0.1 nA pull-ups, so SPD must change fast. The benches drive it with a 100 ns edge. An estimate from those currents puts the slowest edge that still re-arms near 0.5 ms, which no bench has run, so drive SPD from a logic gate.
+Each edge of SPD re-arms the same sequence, so RDY falls again for 1.6 ms at tt (1.1 ms at ff, 2.2 ms at ss). DATA stays low while the blocks take up their new currents, and you can send a call at the new speed once RDY has risen again. SPD enters the bias block through a Schmitt trigger, whose trip points lie near 0.58 and 0.31 of VDD, and whose output drives the re-arm and every fast-share switch. You can therefore drive SPD from a logic gate or ramp it slowly. The benches spd_up and spd_down change it in 100 ns, and spd_ramp_up and spd_ramp_down ramp it linearly over 10 ms in silence. The trigger draws crowbar current only while SPD is between its trip points, about 0.3 nC over a 10 ms rising ramp at tt.
 
 ![A 2 mV call at 1 kb/s, tt, extracted core (bench threshold of the CI run of commit 41d8984)](detection_1k.png)
 
