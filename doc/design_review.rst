@@ -209,6 +209,15 @@ cases that this revision has closed so far are below.
        stays under 385 nA at tt.
      - ``mismatch_10k`` (the one-bit step after its call, delay in every one of 30 samples at tt
        and ss, row mismatch_delay_10k)
+   * - M2
+     - A 2 ms ramp of SPD from high to low in silence at tt gave a DATA pulse of 0.5 ms, because the
+       re-arm detects an edge through two 72 fF capacitors against 0.1 nA pull-ups and SPD drove the
+       fast-share switches' gates directly.
+     - a false DATA pulse after a slow mode change
+     - SPD enters the bias block through a Schmitt trigger, whose output drives the re-arm's kick
+       capacitors and every fast-share switch.
+     - ``spd_ramp_up``, ``spd_ramp_down`` (a 10 ms ramp each way in silence, then a call, every
+       corner)
    * - M3
      - In 7 of 30 mismatch samples of the hysteresis bench at ff the operating point failed, and the
        .noise run from the transient operating point gave about a hundredth of the real noise, so
@@ -231,15 +240,6 @@ cases that this revision has closed so far are below.
        stage's pole are fitted at each corner from the comparator's edges at three overdrives.
      - ``model_delay`` (model against transistors on a 2 mV and a 1 mV step at 10 kb/s, every
        corner, rows model_delay and model_delay_1mv), and the model rows at both 3-sigma trip points
-   * - M2
-     - A 2 ms ramp of SPD from high to low in silence at tt gave a DATA pulse of 0.5 ms, because the
-       re-arm detects an edge through two 72 fF capacitors against 0.1 nA pull-ups and SPD drove the
-       fast-share switches' gates directly.
-     - a false DATA pulse after a slow mode change
-     - SPD enters the bias block through a Schmitt trigger, whose output drives the re-arm's kick
-       capacitors and every fast-share switch.
-     - ``spd_ramp_up``, ``spd_ramp_down`` (a 10 ms ramp each way in silence, then a call, every
-       corner)
    * - E1
      - Two pseudo-resistors in series with opposite orientation pass at most their off current
        whichever way VOUT moves, so bringing VOUT back into range after a 20 mV step would take

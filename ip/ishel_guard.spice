@@ -121,9 +121,14 @@ xlatch_active_p active idle active_limit_3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=
 xlatch_active_n active idle VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * output gate, HOLD low while ARM is low
+* A slow set leaves idle partway down until the latch regenerates, so the gate is skewed to switch
+* only below that point: a wide pull-down against a long pull-up. With a balanced gate HOLD dipped
+* back through half the supply for 0.4 us after rising, at ss.
 xout_arm_p out_mid arm_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xout_idle_p HOLD idle out_mid VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xout_idle_n HOLD idle VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* two 0.42/10 in series as one 0.42/20
+xout_idle_p1 out_idle idle out_mid VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xout_idle_p2 HOLD idle out_idle VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xout_idle_n HOLD idle VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xout_arm_n HOLD arm_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * wire loads
@@ -137,4 +142,6 @@ cw_done done VSS 2f
 cw_idle idle VSS 2f
 cw_active active VSS 2f
 cw_arm_b arm_b VSS 2f
+cw_out_mid out_mid VSS 1f
+cw_out_idle out_idle VSS 1f
 .ends ishel_guard
