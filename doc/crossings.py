@@ -17,7 +17,7 @@ OUT = Path("doc/crossings.md")
 COMMAND = "signoff sim benches/crossings.toml {bench} --corner {corner} --samples 0 -j 1"
 
 BLOCKS = {"startup": "bias", "preamp": "preamplifier", "stability": "preamplifier",
-          "threshold": "threshold", "offset": "comparator"}
+          "threshold": "threshold", "offset": "comparator", "guard": "guard"}
 
 # The offset bench's trip points are only in its post note, so they are read from there.
 TRIPS = re.compile(r"^post: trip points (\S+) and (\S+) mV, hysteresis (\S+) mV$", re.MULTILINE)
@@ -246,7 +246,7 @@ ISHEL is signed off at tt, at ss with 1.62 V, 0 C and high resistors and capacit
 
 """ + table(["block", "bench"], [[BLOCKS.get(bench, bench), bench] for bench in args.benches]) + f"""
 
-The comparator is judged by its offset bench without mismatch rather than by the hysteresis bench, because the offset bench simulates the comparator and its bias alone in about 6 s against about 140 s, and gives both trip points. Its figure is the nominal centre of the trip points, and it is held to the bound of the offset row ({limit_text(offset)}), which the specification judges as mean plus and minus 3 sigma of 30 samples at tt only. The whole-chain benches and the hysteresis bench are not run at the crossings.
+The comparator is judged by its offset bench without mismatch rather than by the hysteresis bench, because the offset bench simulates the comparator and its bias alone in about 6 s against about 140 s, and gives both trip points. Its figure is the nominal centre of the trip points, and it is held to the bound of the offset row ({limit_text(offset)}), which the specification judges as mean plus and minus 3 sigma of 30 samples at tt only. The guard is judged by its block bench on the bias block, which times its window, qualification and hold pulse at both speeds. The whole-chain benches and the hysteresis bench are not run at the crossings.
 
 ## Results
 
