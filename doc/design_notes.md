@@ -169,3 +169,23 @@ With the smaller comparator input pair, VOUT carries less gate capacitance, and 
 ## 1 kb/s hysteresis ratio below 6 in mismatch samples
 
 Once every sample of the hysteresis bench reached its operating point, `make hysteresis-samples` at ff (commit 41d8984) gave a 1 kb/s ratio below 6 in 9 of 30 samples, the lowest 4.79, against 6.82 for the nominal design. The hysteresis width spreads from 6.4 to 13.3 mV over the samples, while the comparator-input noise stays within 1.31 to 1.37 mVrms. On the offset bench at tt the width's sigma is 1.41 mV with the present input pair and 1.56 mV with the former 46/1.5 and 40/1.5 pair (30 samples each, the second on a copy of the design that was not kept), so the spread comes from the loads and the cross-coupled pair. The lower trip point spreads more than the upper one (sigma 2.03 against 1.53 mV). The smaller input pair raised the noise at the comparator input by about 7% and the narrowing from the upper trip point took about 1.2 mV off the nominal width at 1 kb/s, which together moved more samples below 6. No fix has been made. Larger loads and cross-coupled devices would cut the spread and add capacitance to first_p and first_n, which the 10 kb/s delay over mismatch cannot spare without another lever.
+
+## A 20 mV interferer lost every bit of a call that rode on it
+
+With the landed chain, a 20 mV step of the envelope drove VOUT to its lower limit (45 to 53 mV) and held it there, and a 2 mV call that started 16 bit times later lost all 32 bits at both speeds (benches interferer_1k and interferer_10k at tt, commit c7ae71d with the interferer benches added). VTH crept down after VOUT and brought DATA low again about 35 bit times after the step, but the OTA stayed clipped, so the call never reached the comparator. When the step ended 8.8 ms later, VOUT came straight back to rest, because the input node's charge had not moved in that time, and DATA gave no edge. The end of an interferer becomes the hazard only once the preamplifier has taken up the interferer's level, which the repair does. The repair is the guard block: its low side resets the chain once VOUT has stayed below its window for about three bit times, and its high side resets it at once when VOUT jumps above rest at the interferer's end. Both benches then give no bit error and no DATA edge at tt, ss and ff.
+
+## Guard fired on a 20 mV call at ss
+
+With the guard's low side near VCM - 137 mV at tt, a 20 mV call at 1 kb/s and ss lost 12 bits to two hold pulses (bench detect_20mv_1k, schematic). At ss and 1 kb/s VOUT needs about 0.3 ms to climb back from its lower limit after an on chip of a 20 mV call, and the off chips of that call sit 40 to 60 mV below VCM, so a trip near -137 mV stayed crossed through the half-bit off chips and the qualification timer ran on over several chips. The low side is now skewed 16 to 1 in its pair and 8 to 1 in its mirror, which puts it 182 to 224 mV below VCM over corners. VOUT then clears it within every off chip, and the 20 mV rows and their guard-pulse rows are met at tt, ss and ff.
+
+## Guard latch drew charge on a slow set, then floated
+
+The guard's hold latch is set and cleared by nodes that move at a current unit of 62 pA at 1 kb/s, so each of its inputs passes slowly through the region where the latch fights it. With plain 0.42/8 pull-ups, about 60 pC flowed in each event at 1 kb/s. A series stack of four long pull-ups gated by the latch cut the charge, but left their inner nodes floating at the operating point, and interferer_1k at tt fell back to a transient operating point. The pull-ups are now 0.42/1 devices behind always-on stacks of three 0.42/10 with their gates on VSS, which limit each to about 0.35 uA and keep every node defined. An event then costs about 13 pC at 1 kb/s and tt (up to 60 pC at ff on a slow ramp) and 1 to 8 pC at 10 kb/s.
+
+## HOLD dipped after its rise at ss
+
+At ss the guard bench counted one extra HOLD pulse at 1 kb/s. The latch's idle node, pulled down by a slowly rising set input against its limited pull-up, hovered near 0.6 V for about 1 us before the latch regenerated, and the balanced output gate followed it, so HOLD rose, dipped to 0.80 V for 0.4 us and rose again. RDY stayed low throughout. The output gate is now skewed, with a 2/0.5 pull-down on idle against two 0.42/10 pull-ups in series, so it switches only once idle has fallen below the point where the latch regenerates. The guard bench then gives one clean pulse for each excursion at tt, ss and ff, and HOLD stays above 1 V after each rise.
+
+## A slow SPD ramp missed the re-arm
+
+On the bias block before the Schmitt trigger, a 10 ms linear ramp of SPD in silence never fired the re-arm, because the edge detector's 72 fF capacitors against 0.1 nA pull-ups pass only edges faster than about 0.5 ms, so RDY rose only once and benches spd_ramp_up and spd_ramp_down could not be judged (schematic, tt). SPD now enters through a Schmitt trigger with long legs (trip points near 0.58 and 0.31 of VDD), whose output drives the re-arm's kick capacitor, its inverter and every fast-share switch. Both ramp benches then give no DATA edge and no bit error at tt, ss and ff on the extracted core. The trigger draws 0.06 to 0.5 nC over a 10 ms ramp, depending on the corner and direction, and leakage only at rest.
