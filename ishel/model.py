@@ -176,24 +176,31 @@ def preamplifier(bench, speed):
         f"{3 * bit:g} 0.2)",
         "rdet det env 100k",
         "cenv env 0 1p",
-        f"xdut vdd 0 env {spd(speed)} data ishel_top",
+        # The model leaves the guard out, and the swing steps would fire it, so the chain is wired here
+        # as in ishel_top without the guard and with HOLD low.
+        f"xbias vdd 0 {spd(speed)} 0 vcm ipre icmp ith iguard arm rdy ishel_bias",
+        f"xpre vdd 0 env vcm ipre {spd(speed)} rdy vout ishel_preamp",
+        "xth vdd 0 vout ith rdy vth ishel_threshold",
+        f"xcmp vdd 0 vth vout icmp {spd(speed)} rdy data ishel_comparator",
+        "cw_vout vout 0 5f",
+        "cw_vth vth 0 3f",
         f"xbuf data 0 0 vbuf vbuf out {BUFFER}",
         control(
             "op",
             "ac dec 40 1e-5 1e7",
-            "wrdata gain.txt v(xdut.vout)",
-            "noise v(xdut.vout) vdet dec 20 1 1e6",
+            "wrdata gain.txt v(vout)",
+            "noise v(vout) vdet dec 20 1 1e6",
             "setplot noise1",
             "wrdata noise.txt onoise_spectrum",
-            "save v(xdut.vout)",
+            "save v(vout)",
             f"tran {bit / 500:g} {3 * bit:g} 0 {bit / 500:g}",
-            "wrdata swing.txt v(xdut.vout)",
+            "wrdata swing.txt v(vout)",
         ),
     ])
     bench.run(f"preamp_{speed}", deck, ["gain.txt", "noise.txt", "swing.txt"])
 
     response = read_complex(bench.folder / "gain.txt")
-    gain_response = response["v(xdut.vout)"]
+    gain_response = response["v(vout)"]
     midband = measure.gain_at(response.scale, gain_response, MIDBAND[speed])
     index = int(np.searchsorted(response.scale, MIDBAND[speed]))
     sign = -1.0 if gain_response[index].real < 0 else 1.0
@@ -201,7 +208,7 @@ def preamplifier(bench, speed):
     spectrum = read_complex(bench.folder / "noise.txt")
     noise = measure.integrate_noise(spectrum.scale, spectrum["onoise_spectrum"])
     waves = read(bench.folder / "swing.txt")
-    vout = waves["v(xdut.vout)"]
+    vout = waves["v(vout)"]
     rest = float(vout[0])
     swing_high, swing_low = fit.swing(vout, rest)
     note(f"{speed}: gain {sign * midband:.2f}, corners {f_low:.3g} Hz and {f_high:.4g} Hz, rest {rest:.4f} V, "

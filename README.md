@@ -13,10 +13,12 @@ ISHEL is a nanowatt wake-up receiver baseband on SKY130. It takes the envelope o
                                                        |                        |
                   ishel_comparator              INN <--+           INP <--------+
                   (PMOS pair, cross-coupled NMOS loads, skewed hysteresis) --> starved output --> DATA
- ishel_bias: beta multiplier, start-up leg, VCM, RDY (re-armed on each SPD edge), IPRE ICMP ITH sinks with SPD-switched fast shares
+                  ishel_guard: window on VOUT about VCM, qualified low side, hold pulse --> HOLD
+ ishel_bias: beta multiplier, start-up leg, VCM, SPD through a Schmitt trigger, RDY (re-armed on each SPD edge,
+             held low by HOLD), ARM, IPRE ICMP ITH IGUARD sinks with SPD-switched fast shares
 ```
 
-The preamplifier inverts with a gain of 30 dB, so VOUT falls during an on chip. VTH is the running mean of VOUT, and DATA is high during an on chip.
+The preamplifier inverts with a gain of 30 dB, so VOUT falls during an on chip. VTH is the running mean of VOUT, and DATA is high during an on chip. The guard watches VOUT for an interferer, a large step of the envelope that appears or ends. It then holds RDY low for a few bit times, which restores the preamplifier's charge, ties VTH to VOUT and holds DATA low, so that a call riding on the interferer is received and its end gives no DATA edge.
 
 ## Ports
 
