@@ -49,6 +49,9 @@ cinn_t10 inn_t10 0 0.5p
 * operating point turns silently into a transient one, whose .noise gives a hundredth of the real noise.
 .options itl1=5000
 .nodeset v(xdut_1k.xcmp.first_p)=0.45 v(xdut_1k.xcmp.first_n)=0.05 v(xdut_10k.xcmp.first_p)=0.45 v(xdut_10k.xcmp.first_n)=0.05
+* guard latch and timers idle
+.nodeset v(xdut_1k.xguard.idle)=1.8 v(xdut_1k.xguard.active)=0 v(xdut_1k.xguard.out_idle)=1.8 v(xdut_1k.xguard.ramp)=1.8 v(xdut_1k.xguard.done)=1.8 v(xdut_1k.xguard.qual)=0 v(xdut_1k.xguard.qual_done)=0 v(xdut_1k.hold)=0
+.nodeset v(xdut_10k.xguard.idle)=1.8 v(xdut_10k.xguard.active)=0 v(xdut_10k.xguard.out_idle)=1.8 v(xdut_10k.xguard.ramp)=1.8 v(xdut_10k.xguard.done)=1.8 v(xdut_10k.xguard.qual)=0 v(xdut_10k.xguard.qual_done)=0 v(xdut_10k.hold)=0
 + v(xcmp_t1.first_p)=0.45 v(xcmp_t1.first_n)=0.05 v(xcmp_t10.first_p)=0.45 v(xcmp_t10.first_n)=0.05
 
 .control

@@ -20,6 +20,8 @@ xbuf data 0 0 vbuf vbuf out sky130_fd_sc_hd__buf_1
 * operating point turns silently into a transient one.
 .options itl1=5000
 .nodeset v(xdut.xcmp.first_p)=0.45 v(xdut.xcmp.first_n)=0.05
+* guard latch and timers idle
+.nodeset v(xdut.xguard.idle)=1.8 v(xdut.xguard.active)=0 v(xdut.xguard.out_idle)=1.8 v(xdut.xguard.ramp)=1.8 v(xdut.xguard.done)=1.8 v(xdut.xguard.qual)=0 v(xdut.xguard.qual_done)=0 v(xdut.hold)=0
 
 .control
 set num_threads=1

@@ -23,6 +23,9 @@ xbuf_10k data_10k 0 0 vbuf vbuf out_10k sky130_fd_sc_hd__buf_1
 * operating point turns silently into a transient one.
 .options itl1=5000
 .nodeset v(xdut_1k.xcmp.first_p)=0.45 v(xdut_1k.xcmp.first_n)=0.05 v(xdut_10k.xcmp.first_p)=0.45 v(xdut_10k.xcmp.first_n)=0.05
+* guard latch and timers idle
+.nodeset v(xdut_1k.xguard.idle)=1.8 v(xdut_1k.xguard.active)=0 v(xdut_1k.xguard.out_idle)=1.8 v(xdut_1k.xguard.ramp)=1.8 v(xdut_1k.xguard.done)=1.8 v(xdut_1k.xguard.qual)=0 v(xdut_1k.xguard.qual_done)=0 v(xdut_1k.hold)=0
+.nodeset v(xdut_10k.xguard.idle)=1.8 v(xdut_10k.xguard.active)=0 v(xdut_10k.xguard.out_idle)=1.8 v(xdut_10k.xguard.ramp)=1.8 v(xdut_10k.xguard.done)=1.8 v(xdut_10k.xguard.qual)=0 v(xdut_10k.xguard.qual_done)=0 v(xdut_10k.hold)=0
 
 .control
 set num_threads=1

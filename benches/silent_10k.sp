@@ -25,6 +25,8 @@ cw_vth vth 0 3f
 * Allow 5000 direct iterations, because a failed operating point turns silently into a transient one.
 .options itl1=5000
 .nodeset v(xcmp.first_p)=0.45 v(xcmp.first_n)=0.05
+* guard latch and timers idle
+.nodeset v(xguard.idle)=1.8 v(xguard.active)=0 v(xguard.out_idle)=1.8 v(xguard.ramp)=1.8 v(xguard.done)=1.8 v(xguard.qual)=0 v(xguard.qual_done)=0 v(hold)=0
 
 .control
 set num_threads=1

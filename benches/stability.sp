@@ -40,6 +40,9 @@ cw_vth_10k vth_10k 0 3f
 * operating point turns silently into a transient one.
 .options itl1=5000
 .nodeset v(xcmp_1k.first_p)=0.45 v(xcmp_1k.first_n)=0.05 v(xcmp_10k.first_p)=0.45 v(xcmp_10k.first_n)=0.05
+* guard latch and timers idle
+.nodeset v(xguard_1k.idle)=1.8 v(xguard_1k.active)=0 v(xguard_1k.out_idle)=1.8 v(xguard_1k.ramp)=1.8 v(xguard_1k.done)=1.8 v(xguard_1k.qual)=0 v(xguard_1k.qual_done)=0 v(hold_1k)=0
+.nodeset v(xguard_10k.idle)=1.8 v(xguard_10k.active)=0 v(xguard_10k.out_idle)=1.8 v(xguard_10k.ramp)=1.8 v(xguard_10k.done)=1.8 v(xguard_10k.qual)=0 v(xguard_10k.qual_done)=0 v(hold_10k)=0
 
 .control
 set num_threads=1

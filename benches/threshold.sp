@@ -25,6 +25,9 @@ xbuf_8 data_8 0 0 vbuf vbuf out_8 sky130_fd_sc_hd__buf_1
 * operating point that leaves VTH on VOUT.
 .options itl1=5000
 .nodeset v(xdut_2.xcmp.first_p)=0.45 v(xdut_2.xcmp.first_n)=0.05 v(xdut_8.xcmp.first_p)=0.45 v(xdut_8.xcmp.first_n)=0.05
+* guard latch and timers idle
+.nodeset v(xdut_2.xguard.idle)=1.8 v(xdut_2.xguard.active)=0 v(xdut_2.xguard.out_idle)=1.8 v(xdut_2.xguard.ramp)=1.8 v(xdut_2.xguard.done)=1.8 v(xdut_2.xguard.qual)=0 v(xdut_2.xguard.qual_done)=0 v(xdut_2.hold)=0
+.nodeset v(xdut_8.xguard.idle)=1.8 v(xdut_8.xguard.active)=0 v(xdut_8.xguard.out_idle)=1.8 v(xdut_8.xguard.ramp)=1.8 v(xdut_8.xguard.done)=1.8 v(xdut_8.xguard.qual)=0 v(xdut_8.xguard.qual_done)=0 v(xdut_8.hold)=0
 
 .control
 set num_threads=1
