@@ -22,12 +22,13 @@ ISHEL is signed off at tt, at ss with 1.62 V, 0 C and high resistors and capacit
 | preamplifier | stability |
 | threshold | threshold |
 | comparator | offset |
+| guard | guard |
 
-The comparator is judged by its offset bench without mismatch rather than by the hysteresis bench, because the offset bench simulates the comparator and its bias alone in about 6 s against about 140 s, and gives both trip points. Its figure is the nominal centre of the trip points, and it is held to the bound of the offset row (-12 to 12 mV), which the specification judges as mean plus and minus 3 sigma of 30 samples at tt only. The whole-chain benches and the hysteresis bench are not run at the crossings.
+The comparator is judged by its offset bench without mismatch rather than by the hysteresis bench, because the offset bench simulates the comparator and its bias alone in about 6 s against about 140 s, and gives both trip points. Its figure is the nominal centre of the trip points, and it is held to the bound of the offset row (-12 to 12 mV), which the specification judges as mean plus and minus 3 sigma of 30 samples at tt only. The guard is judged by its block bench on the bias block, which times its window, qualification and hold pulse at both speeds. The whole-chain benches and the hysteresis bench are not run at the crossings.
 
 ## Results
 
-Every figure comes from simulation of the circuits and benches at commit 41d8984. The drawn blocks are simulated from their layouts: ishel_bias (extracted by Magic, capacitance only), ishel_comparator (extracted by Magic, capacitance only). The schematics of ishel_preamp, ishel_preamp_loop, ishel_threshold are simulated with their transistors' junction areas and estimated wire loads. The table was made by `make crossings`, which runs the command below for each bench and crossing, one at a time, and then writes this file.
+Every figure comes from simulation of the circuits and benches at commit 58594f4. The drawn blocks are simulated from their layouts: ishel_bias (extracted by Magic, capacitance only), ishel_comparator (extracted by Magic, capacitance only). The schematics of ishel_guard, ishel_preamp, ishel_preamp_loop, ishel_threshold are simulated with their transistors' junction areas and estimated wire loads. The table was made by `make crossings`, which runs the command below for each bench and crossing, one at a time, and then writes this file.
 
 ```
 signoff sim benches/crossings.toml BENCH --corner CORNER --samples 0 -j 1
@@ -37,19 +38,37 @@ A missed figure is marked, and a row that the project's open items already list 
 
 | bench | row (unit) | limit | ss_1v62_70c | ss_1v98_0c | ff_1v62_70c | ff_1v98_0c | ss_rc_low | ff_rc_high | result |
 |---|---|---|---|---|---|---|---|---|---|
-| startup | startup (ms) | at most 1 ms | 0.1956 | 0.1719 | 0.1273 | 0.1097 | 0.1383 | 0.1651 | met |
+| startup | startup (ms) | at most 1 ms | 0.2009 | 0.1769 | 0.1315 | 0.1137 | 0.1422 | 0.17 | met |
 | preamp | preamp_gain_1k (dB) | 29.5 to 30.5 dB | 30 | 29.96 | 29.88 | 29.84 | 29.95 | 29.87 | met |
 | preamp | preamp_gain_10k (dB) | 29.5 to 30.5 dB | 29.98 | 29.92 | 29.87 | 29.81 | 29.91 | 29.88 | met |
-| preamp | preamp_highpass (Hz) | at most 5 Hz | 2.155 | 0.007821 | 2.741 | 0.00916 | 0.01027 | 2.1 | met |
-| preamp | preamp_upper_1k (kHz) | 2 to 6 kHz | 2.438 | 3.014 | 4.318 | 5.437 | 4.586 | 2.818 | met |
-| preamp | preamp_upper_10k (kHz) | 20 to 60 kHz | 25.18 | 28.94 | 38.5 | 43.91 | 42.02 | 25.98 | met |
-| stability | stability_1k (deg) | at least 60 deg | 79.23 | 78.73 | 80.57 | 80.12 | 78.76 | 80.56 | met |
-| stability | stability_10k (deg) | at least 60 deg | 82.97 | 83.37 | 85.08 | 85.88 | 84.38 | 84.26 | met |
-| threshold | threshold_tracking_2mv (mV) | -2 to 2 mV | -0.6711 | 0.7753 | -0.5828 | 0.335 | 0.502 | -0.7764 | met |
-| threshold | threshold_tracking_8mv (mV) | -2 to 2 mV | 0.4196 | 0.1112 | -0.05681 | -0.6379 | -0.2785 | 0.2654 | met |
-| offset | offset (mV) | -12 to 12 mV | 4.5 | 3.975 | 4.806 | 4.414 | 4.268 | 4.597 | met |
-| offset | upper trip point (mV) | no row | 11.28 | 9.944 | 10.29 | 9.177 | 10.01 | 10.19 | recorded |
-| offset | lower trip point (mV) | no row | -2.28 | -1.994 | -0.677 | -0.348 | -1.479 | -1 | recorded |
-| offset | hysteresis width (mV) | no row | 13.56 | 11.94 | 10.96 | 9.525 | 11.49 | 11.19 | recorded |
+| preamp | preamp_highpass (Hz) | at most 5 Hz | 2.155 | 0.007713 | 2.741 | 0.00922 | 0.0102 | 2.1 | met |
+| preamp | preamp_upper_1k (kHz) | 2 to 6 kHz | 2.43 | 3.004 | 4.301 | 5.416 | 4.569 | 2.809 | met |
+| preamp | preamp_upper_10k (kHz) | 20 to 60 kHz | 25.11 | 28.86 | 38.36 | 43.75 | 41.88 | 25.9 | met |
+| stability | stability_1k (deg) | at least 60 deg | 78.9 | 78.76 | 80.6 | 80.16 | 78.79 | 80.59 | met |
+| stability | stability_10k (deg) | at least 60 deg | 82.98 | 83.38 | 85.1 | 85.89 | 84.39 | 84.28 | met |
+| threshold | threshold_tracking_2mv (mV) | -2 to 2 mV | -0.6717 | 0.7733 | -0.5832 | 0.3343 | 0.502 | -0.7768 | met |
+| threshold | threshold_tracking_8mv (mV) | -2 to 2 mV | 0.4133 | 0.1128 | -0.05167 | -0.6352 | -0.2742 | 0.2587 | met |
+| offset | offset (mV) | -12 to 12 mV | 4.51 | 3.97 | 4.803 | 4.413 | 4.264 | 4.591 | met |
+| offset | upper trip point (mV) | no row | 11.27 | 9.939 | 10.28 | 9.175 | 10.01 | 10.19 | recorded |
+| offset | lower trip point (mV) | no row | -2.255 | -1.998 | -0.676 | -0.349 | -1.48 | -1.007 | recorded |
+| offset | hysteresis width (mV) | no row | 13.53 | 11.94 | 10.96 | 9.525 | 11.49 | 11.2 | recorded |
+| guard | guard_false_fires_1k (pulses) | at most 0 pulses | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| guard | guard_quiet_fires_1k (pulses) | at most 0 pulses | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| guard | guard_spd_fires_1k (pulses) | at most 0 pulses | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| guard | guard_extra_fires_1k (pulses) | at most 0 pulses | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| guard | guard_qualification_1k (bits) | 1.3 to 6 bits | 4.19 | 4.441 | 1.858 | 1.884 | 2.235 | 3.742 | met |
+| guard | guard_high_delay_1k (us) | at most 500 us | 372.9 | 333 | 203.4 | 179.5 | 248.4 | 278.5 | met |
+| guard | guard_hold_1k (bits) | 2 to 8 bits | 5.56 | 5.896 | 2.458 | 2.523 | 2.98 | 5.028 | met |
+| guard | guard_window_low_1k (mV) | -300 to -120 mV | -212 | -182.6 | -202.1 | -176.1 | -183.8 | -203.9 | met |
+| guard | guard_window_high_1k (mV) | 80 to 250 mV | 140.5 | 131.5 | 133 | 123.5 | 129.6 | 135.9 | met |
+| guard | guard_false_fires_10k (pulses) | at most 0 pulses | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| guard | guard_quiet_fires_10k (pulses) | at most 0 pulses | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| guard | guard_spd_fires_10k (pulses) | at most 0 pulses | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| guard | guard_extra_fires_10k (pulses) | at most 0 pulses | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| guard | guard_qualification_10k (bits) | 1.3 to 6 bits | 3.64 | 4.283 | 1.977 | 2.26 | 2.241 | 3.831 | met |
+| guard | guard_high_delay_10k (us) | at most 100 us | 57.8 | 57.64 | 46.02 | 45.44 | 49.36 | 53.66 | met |
+| guard | guard_hold_10k (bits) | 2 to 8 bits | 4.959 | 5.917 | 2.7 | 3.134 | 3.06 | 5.308 | met |
+| guard | guard_window_low_10k (mV) | -300 to -120 mV | -229.1 | -223.9 | -221.2 | -213.3 | -226.9 | -219.9 | met |
+| guard | guard_window_high_10k (mV) | 80 to 250 mV | 159.2 | 156.1 | 151.6 | 147.1 | 154.3 | 153.1 | met |
 
 Every row is met at every crossing.

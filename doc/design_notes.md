@@ -189,3 +189,7 @@ At ss the guard bench counted one extra HOLD pulse at 1 kb/s. The latch's idle n
 ## A slow SPD ramp missed the re-arm
 
 On the bias block before the Schmitt trigger, a 10 ms linear ramp of SPD in silence never fired the re-arm, because the edge detector's 72 fF capacitors against 0.1 nA pull-ups pass only edges faster than about 0.5 ms, so RDY rose only once and benches spd_ramp_up and spd_ramp_down could not be judged (schematic, tt). SPD now enters through a Schmitt trigger with long legs (trip points near 0.58 and 0.31 of VDD), whose output drives the re-arm's kick capacitor, its inverter and every fast-share switch. Both ramp benches then give no DATA edge and no bit error at tt, ss and ff on the extracted core. The trigger draws 0.06 to 0.5 nC over a 10 ms ramp, depending on the corner and direction, and leakage only at rest.
+
+## Operating points fell back to gmin stepping with the guard
+
+With the guard in the chain, the direct iteration failed in most whole-chain benches, and 129 of 171 runs of a CI run reached their operating points by gmin stepping (commit dd5e62c). The guard's latch is bistable and its timers rest on nodes that only picoampere currents define, so the solver could not settle them from its zero start. Every chain bench now sets the latch and the timers in their idle state by a nodeset, as it sets the comparator's DATA-low state. The noise, preamp, stability and headroom benches then reach their operating points directly at tt, ss and ff, except the preamp bench at ss, which still needs true gmin stepping and gives the same corners as before to four digits (2.7605 against 2.7604 kHz at 1 kb/s). Nodesets on the inner nodes of the SPD trigger's series legs did not change that. In mismatch samples of the offset bench, which holds the bias block and the comparator alone, about a third of the samples need dynamic gmin stepping since the trigger was added, where every sample converged directly before, and nodesets on those legs moved that only to 10 of 30. No fix has been made, and the posts still fail on a fallback to a transient operating point.

@@ -61,16 +61,16 @@ SPD of the comparator is a labelled line that nothing in the cell touches, as in
 
 ## Results
 
-These figures come from the `signoff run signoff/core.toml` of one `.ci/run` on a clean clone of commit 41d8984, on the extracted layout (capacitance only), which ended SIGNOFF PASS. The areas are signoff's area figures.
+These figures come from the `signoff run signoff/core.toml` of one `.ci/run` on a clean clone of commit 58594f4, on the extracted layout (capacitance only), which ended SIGNOFF PASS. The areas are signoff's area figures.
 
 | figure | ishel_bias | ishel_comparator |
 |---|---|---|
-| size | 319.4 by 72.6 um | 81.2 by 59.2 um |
-| area | 23,187 um2 | 4,806 um2 |
-| devices matched by LVS (Magic and netgen) | 50, and 8 ports | 41, and 8 ports |
+| size | 322.6 by 86.5 um | 81.2 by 59.2 um |
+| area | 27,911 um2 | 4,806 um2 |
+| devices matched by LVS (Magic and netgen) | 69, and 11 ports | 41, and 8 ports |
 | DRC errors, KLayout deck | 0 | 0 |
 | DRC errors, Magic full rules | 0 | 0 |
-| extracted wiring capacitance | 935 fF | 346 fF |
+| extracted wiring capacitance | 1215 fF | 346 fF |
 
 The block rows run on the extracted cells, each alone with ideal bench sources. The comparator's bench feeds 1 nA into ICMP, holds INP at 0.5 V and sweeps INN over a triangle of 4 mV/ms, which widens the trip points by the comparator's delay. The bias bench ramps the supply in 100 us and averages the IPRE sink current from 2.5 ms to 3 ms. The schematic columns come from `signoff sim signoff/core.toml BENCH --schematic --corner CORNER` runs of the same netlists, without wire loads.
 
