@@ -74,7 +74,7 @@ XMT7N spd_trig spd_trig_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218
 
 * re-arm on each SPD edge
 * Either edge of the trigger dips one of the two kick nodes, whose switch then pulls sense back to VDD, so
-* the resets are closed again for about 0.7 ms while the blocks take up their new currents.
+* the resets are closed again for about 1.5 ms at tt while the blocks take up their new currents.
 XMK1P spd_b spd_trig VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMK1N spd_b spd_trig VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 72 fF against about 20 fF on each kick node, drawn
