@@ -28,7 +28,7 @@ The comparator is judged by its offset bench without mismatch rather than by the
 
 ## Results
 
-Every figure comes from simulation of the circuits and benches at commit 58594f4. The drawn blocks are simulated from their layouts: ishel_bias (extracted by Magic, capacitance only), ishel_comparator (extracted by Magic, capacitance only). The schematics of ishel_guard, ishel_preamp, ishel_preamp_loop, ishel_threshold are simulated with their transistors' junction areas and estimated wire loads. The table was made by `make crossings`, which runs the command below for each bench and crossing, one at a time, and then writes this file.
+Every figure comes from simulation of the circuits and benches at commit 78ae7a8. The drawn blocks are simulated from their layouts: ishel_bias (extracted by Magic, capacitance only), ishel_comparator (extracted by Magic, capacitance only). The schematics of ishel_guard, ishel_preamp, ishel_preamp_loop, ishel_threshold are simulated with their transistors' junction areas and estimated wire loads. The table was made by `make crossings`, which runs the command below for each bench and crossing, one at a time, and then writes this file.
 
 ```
 signoff sim benches/crossings.toml BENCH --corner CORNER --samples 0 -j 1
@@ -41,13 +41,13 @@ A missed figure is marked, and a row that the project's open items already list 
 | startup | startup (ms) | at most 1 ms | 0.2009 | 0.1769 | 0.1315 | 0.1137 | 0.1422 | 0.17 | met |
 | preamp | preamp_gain_1k (dB) | 29.5 to 30.5 dB | 30 | 29.96 | 29.88 | 29.84 | 29.95 | 29.87 | met |
 | preamp | preamp_gain_10k (dB) | 29.5 to 30.5 dB | 29.98 | 29.92 | 29.87 | 29.81 | 29.91 | 29.88 | met |
-| preamp | preamp_highpass (Hz) | at most 5 Hz | 2.155 | 0.007713 | 2.741 | 0.00922 | 0.0102 | 2.1 | met |
+| preamp | preamp_highpass (Hz) | at most 5 Hz | 2.155 | 0.007832 | 2.741 | 0.009147 | 0.0102 | 2.1 | met |
 | preamp | preamp_upper_1k (kHz) | 2 to 6 kHz | 2.43 | 3.004 | 4.301 | 5.416 | 4.569 | 2.809 | met |
 | preamp | preamp_upper_10k (kHz) | 20 to 60 kHz | 25.11 | 28.86 | 38.36 | 43.75 | 41.88 | 25.9 | met |
-| stability | stability_1k (deg) | at least 60 deg | 78.9 | 78.76 | 80.6 | 80.16 | 78.79 | 80.59 | met |
-| stability | stability_10k (deg) | at least 60 deg | 82.98 | 83.38 | 85.1 | 85.89 | 84.39 | 84.28 | met |
-| threshold | threshold_tracking_2mv (mV) | -2 to 2 mV | -0.6717 | 0.7733 | -0.5832 | 0.3343 | 0.502 | -0.7768 | met |
-| threshold | threshold_tracking_8mv (mV) | -2 to 2 mV | 0.4133 | 0.1128 | -0.05167 | -0.6352 | -0.2742 | 0.2587 | met |
+| stability | stability_1k (deg) | at least 60 deg | 79.26 | 78.76 | 80.6 | 80.16 | 78.79 | 80.59 | met |
+| stability | stability_10k (deg) | at least 60 deg | 82.98 | 83.38 | 85.1 | 85.89 | 84.4 | 84.28 | met |
+| threshold | threshold_tracking_2mv (mV) | -2 to 2 mV | -0.6718 | 0.7719 | -0.584 | 0.3353 | 0.5023 | -0.7768 | met |
+| threshold | threshold_tracking_8mv (mV) | -2 to 2 mV | 0.4143 | 0.1063 | -0.05161 | -0.6434 | -0.267 | 0.2587 | met |
 | offset | offset (mV) | -12 to 12 mV | 4.51 | 3.97 | 4.803 | 4.413 | 4.264 | 4.591 | met |
 | offset | upper trip point (mV) | no row | 11.27 | 9.939 | 10.28 | 9.175 | 10.01 | 10.19 | recorded |
 | offset | lower trip point (mV) | no row | -2.255 | -1.998 | -0.676 | -0.349 | -1.48 | -1.007 | recorded |
