@@ -54,7 +54,7 @@ The comparator and the bias reference form the drawn core. Its layout is drawn b
 | propagation delay, 10 kb/s, every one of 30 mismatch samples | 25 us | 21.6 us | worst at ss | extracted core |
 | propagation delay, 1 kb/s | 250 us | 175 us | worst at ss | extracted core |
 | propagation delay, 10 kb/s | 25 us | 18.4 us | worst at ss | extracted core |
-| supply current, 1 kb/s | 60 nA | 46.9 nA | tt | extracted core |
+| supply current, 1 kb/s | 60 nA | 46.8 nA | tt | extracted core |
 | supply current, 10 kb/s | 400 nA | 382 nA | tt | extracted core |
 | input-referred noise, 1 kb/s | 60 uVrms (stretch 40) | 39.97 uVrms | tt | schematic preamplifier, extracted core |
 | comparator offset, mean plus 3 sigma, 30 samples | 12 mV | 9.3 mV | tt | extracted comparator |
@@ -69,7 +69,7 @@ The comparator and the bias reference form the drawn core. Its layout is drawn b
 | model delay against the transistors', 1 mV step, 10 kb/s | 20% | 10.5% | worst at ss | model and extracted core |
 | model records at both 3-sigma trip points, both speeds | 0 errors, 0 edges | 0, 0 | tt, ss, ff | model fitted to the extracted core |
 
-The comparator's offset row includes a designed skew of about +4.5 mV of its trip points, which keeps DATA low in silence. The guard and its rows are the project's own, beyond the specification, and so are the interferer, SPD ramp and guard-pulse rows. The guard is a schematic, as are the preamplifier and the threshold. In that run both configurations ended with SIGNOFF PASS: signoff/core.toml (DRC, LVS, extraction, its two rows and its two planted faults) and signoff/ishel.toml (all 111 row items, and the planted preamplifier and guard faults). signoff/pending lists one item of the project's own, which no sign-off check fails: the 1 kb/s hysteresis ratio falls below 6 in 9 of 30 mismatch samples at ff (doc/hysteresis_samples.md, recorded on the bias block before the SPD trigger was added). Every bench reaches its operating point by Newton iteration with up to 5000 steps and nodesets on the comparator's silent state and the guard's idle latch, and its post fails when ngspice falls back to a transient operating point. The datasheet in doc/datasheet.md gives the block figures, the guard's operation and the model's parameters, doc/layout.md the drawn core, doc/crossings.md the runs at the crossings of the supply and temperature ranges, and doc/hysteresis_samples.md the 1 kb/s hysteresis ratio over 30 mismatch samples at ff.
+The comparator's offset row includes a designed skew of about +4.5 mV of its trip points, which keeps DATA low in silence. The guard and its rows are the project's own, beyond the specification, and so are the interferer, SPD ramp and guard-pulse rows. The guard is a schematic, as are the preamplifier and the threshold. In that run both configurations ended with SIGNOFF PASS: signoff/core.toml (DRC, LVS, extraction, its two rows and its two planted faults) and signoff/ishel.toml (all 111 row items, and the planted preamplifier and guard faults). signoff/pending lists one item of the project's own, which no sign-off check fails: the 1 kb/s hysteresis ratio falls below 6 in 9 of 30 mismatch samples at ff (doc/hysteresis_samples.md, recorded on the bias block before the SPD trigger was added). Every bench seeks its operating point by Newton iteration with up to 5000 steps and nodesets on the comparator's silent state and the guard's idle latch and timers. In that run 145 of 171 runs reached it directly and the rest by gmin stepping (doc/design_notes.md), and every post fails when ngspice falls back to a transient operating point. The datasheet in doc/datasheet.md gives the block figures, the guard's operation and the model's parameters, doc/layout.md the drawn core, doc/crossings.md the runs at the crossings of the supply and temperature ranges, and doc/hysteresis_samples.md the 1 kb/s hysteresis ratio over 30 mismatch samples at ff.
 
 ## Use
 
