@@ -16,11 +16,11 @@ The comparator and the bias reference are drawn (see the guide to the drawn core
 
 ## Operation
 
-The preamplifier inverts, so VOUT falls by 63 mV during an on chip of a 2 mV envelope and rests at VCM in silence. The threshold VTH is the running mean of VOUT, with a time constant of about eight bit times at tt. The comparator takes VTH on INP and VOUT on INN, so DATA is high during an on chip. Its trip points lie near +9 mV and -0.3 mV of INP minus INN at 1 kb/s and +12 mV and -0.5 mV at 10 kb/s at tt, so silence holds DATA low. A call must begin with a preamble of 24 alternating bits, which lets VTH settle on the call's mean.
+The preamplifier inverts, so VOUT falls by 63 mV during an on chip of a 2 mV envelope and rests at VCM in silence. The threshold VTH is the running mean of VOUT, with a time constant of about eight bit times at tt. The comparator takes VTH on INP and VOUT on INN, so DATA is high during an on chip. Its trip points lie near +9 mV and -0.3 mV of INP minus INN at 1 kb/s and +12 mV and -0.9 mV at 10 kb/s at tt, so silence holds DATA low. A call must begin with a preamble of 24 alternating bits, which lets VTH settle on the call's mean.
 
 At power-up the bias block holds RDY low until about 1.6 ms after a 100 us supply ramp at tt (1.1 ms at ff, 2.3 ms at ss). While RDY is low, the preamplifier shorts its feedback capacitor and the VCM filter, the threshold ties VTH and its copy node to VOUT and precharges its followers, and the comparator is held in its DATA-low state. DATA therefore stays low through power-up in silence, and a call that begins 1.9 ms after the ramp is received without error (bench powerup_1k).
 
-Each edge of SPD re-arms the same sequence, so RDY falls again for 1.6 ms at tt (1.1 ms at ff, 2.2 ms at ss). DATA stays low while the blocks take up their new currents, and you can send a call at the new speed once RDY has risen again. SPD enters the bias block through a Schmitt trigger, whose trip points lie near 0.58 and 0.31 of VDD, and whose output drives the re-arm and every fast-share switch. You can therefore drive SPD from a logic gate or ramp it slowly. The benches spd_up and spd_down change it in 100 ns, and spd_ramp_up and spd_ramp_down ramp it linearly over 10 ms in silence. The trigger draws crowbar current only while SPD is between its trip points, about 0.3 nC over a 10 ms rising ramp at tt.
+Each edge of SPD re-arms the same sequence, so RDY falls again for 1.6 ms at tt (1.1 ms at ff, 2.2 ms at ss). DATA stays low while the blocks take up their new currents, and you can send a call at the new speed once RDY has risen again. SPD enters the bias block through a Schmitt trigger, whose trip points lie near 0.58 and 0.31 of VDD, and whose output drives the re-arm and every fast-share switch. You can therefore drive SPD from a logic gate or ramp it slowly. The benches spd_up and spd_down change it in 100 ns, and spd_ramp_up and spd_ramp_down ramp it linearly over 10 ms in silence. The trigger draws crowbar current only while SPD ramps, about 0.3 nC over a 10 ms rising ramp at tt.
 
 An interferer, such as a nearby transmitter that switches on, steps the envelope by much more than a call. A 20 mV step drives VOUT to its lower limit, where the preamplifier stays until its input node's charge leaks away, which takes seconds at tt. When the step ends after the preamplifier has taken up its level, VOUT jumps about 0.45 V above rest, and VTH would then lag the falling VOUT and take DATA high. The guard (its own section below) resets the chain in both cases. It holds RDY low for a few bit times, through the same path as the ready delay but without it, so that the preamplifier's charge is restored for the present envelope, VTH is tied to VOUT and DATA is held low. After a step up, DATA is high for about three bit times, until the guard has qualified the step, and then low. A call that starts 16 bit times after the step is received without error (benches interferer_1k and interferer_10k). After a step down, DATA gives no edge.
 
