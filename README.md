@@ -87,7 +87,7 @@ make test
 make signoff
 ```
 
-CI runs `bash .ci/run`, which installs the packages, builds the stimuli and the layout, runs `make test`, runs `signoff run` on each configuration in signoff/ and prints signoff/pending. It took 36 minutes on 8 cores in the run above, which shared the machine with a `make crossings` run, against 15 minutes before the guard and the SPD trigger were added, and so misses the 25 minutes that the project aims at. Each whole-chain run costs more, because the guard and the trigger add about 100 devices to the chain: bench detect_10k at tt took 47.7 s on the chain before them, 55.5 s with the new bias block alone and 73.3 s with the guard too (single runs side by side on this machine). Expect CI to run much longer on a machine with fewer cores.
+CI runs `bash .ci/run`, which installs the packages, builds the stimuli and the layout, runs `make test`, runs `signoff run` on each configuration in signoff/ and prints signoff/pending. It took 36 minutes on 8 cores in the run above, which shared the machine with a `make crossings` run, and 35 minutes on an otherwise idle machine in a later run on commit 2c3dcbf, which gave the same figures. That is against 15 minutes before the guard and the SPD trigger were added, and misses the 25 minutes that the project aims at. Each whole-chain run costs more, because the guard and the trigger add about 100 devices to the chain: bench detect_10k at tt took 47.7 s on the chain before them, 55.5 s with the new bias block alone and 73.3 s with the guard too (single runs side by side on this machine). Expect CI to run much longer on a machine with fewer cores.
 
 `make build` writes the stimuli, draws the core and compiles the behavioural model in model/ with OpenVAF into build/model. The model benches (model_1k, model_10k, model_delay, model_3sigma_1k and model_3sigma_10k) fit the model to block simulations at each corner and then run it, so they need that build.
 
