@@ -193,3 +193,7 @@ On the bias block before the Schmitt trigger, a 10 ms linear ramp of SPD in sile
 ## Operating points fell back to gmin stepping with the guard
 
 With the guard in the chain, the direct iteration failed in most whole-chain benches, and 129 of 171 runs of a CI run reached their operating points by gmin stepping (commit dd5e62c). The guard's latch is bistable and its timers rest on nodes that only picoampere currents define, so the solver could not settle them from its zero start. Every chain bench now sets the latch and the timers in their idle state by a nodeset, as it sets the comparator's DATA-low state. The gmin-stepped solutions had moved figures of the op-based benches: the 10 kb/s hysteresis ratio at ff read 8.76 against 9.25 from the direct solution, and the 1 kb/s phase margin at ss 78.1 against 78.8 degrees (CI runs of commits dd5e62c and 58594f4). The noise, preamp, stability and headroom benches then reach their operating points directly at tt, ss and ff, except the preamp bench at ss, which still needs true gmin stepping and gives the same corners as before to four digits (2.7605 against 2.7604 kHz at 1 kb/s). Nodesets on the inner nodes of the SPD trigger's series legs did not change that. In mismatch samples of the offset bench, which holds the bias block and the comparator alone, about a third of the samples need dynamic gmin stepping since the trigger was added, where every sample converged directly before, and nodesets on those legs moved that only to 10 of 30. No fix has been made, and the posts still fail on a fallback to a transient operating point.
+
+## Model fit cut short by the guard
+
+With the guard in ishel_top, model_3sigma_1k at ss gave 1000 bit errors of 1000 with both trip points 3 sigma high, and 8 with both 3 sigma low (`signoff sim signoff/ishel.toml model_3sigma_1k --corner ss`, commit bd1c326). The model's preamplifier fit drives the envelope up and down by 100 mV to find VOUT's swing. The first step fired the guard's high side, and the hold pulse reset the preamplifier through the next step, so the fitted swing below rest was 26 mV instead of about 530 mV, and the model's 2 mV call could no longer reach a raised upper trip point. The fit deck now wires the chain as ishel_top does but without the guard, with HOLD low. The model leaves the guard out, so its parameters should not carry the guard's resets. Every model row is then met at ss, and in the CI runs at tt, ss and ff.
