@@ -1,5 +1,6 @@
 * supply current split bench
 * Each block has its own supply, so the bias sinks count in the blocks that they feed.
+.include ../ip/ishel_top.spice
 .include ../tests/cases/detect_1k.inc
 .include ../tests/cases/detect_10k.inc
 

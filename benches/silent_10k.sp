@@ -1,5 +1,6 @@
 * silent input bench at 10k
 * The blocks are wired as in ishel_top, with an ammeter on IPRE for the start-state check.
+.include ../ip/ishel_top.spice
 
 * supplies
 vdd vdd 0 {vdd}

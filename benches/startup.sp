@@ -1,5 +1,6 @@
 * bias start-up bench
 * The blocks are wired as in ishel_top, with an ammeter on IPRE.
+.include ../ip/ishel_top.spice
 
 * supplies, 100 us ramp
 vdd vdd 0 pwl(0 0 100u {vdd})

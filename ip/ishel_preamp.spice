@@ -1,10 +1,7 @@
 * ISHEL preamplifier
 
-* The amplifier is written with its loop open at the inverting gate, so that a bench can inject there.
-.subckt ishel_preamp VDD VSS ENV VCM IPRE SPD RDY VOUT
-xloop VDD VSS ENV VCM IPRE SPD RDY VOUT summing summing ishel_preamp_loop
-.ends ishel_preamp
-
+* The amplifier is drawn with its loop open at the inverting gate, so that a bench can inject there.
+* ishel_top joins summing and gate.
 .subckt ishel_preamp_loop VDD VSS ENV VCM IPRE SPD RDY VOUT summing gate
 * SPD unused: the fast-mode share already arrives through IPRE
 

@@ -1,4 +1,10 @@
 * ISHEL baseband top level
+
+* preamplifier with its loop closed
+.subckt ishel_preamp VDD VSS ENV VCM IPRE SPD RDY VOUT
+xloop VDD VSS ENV VCM IPRE SPD RDY VOUT summing summing ishel_preamp_loop
+.ends ishel_preamp
+
 .subckt ishel_top VDD VSS ENV SPD DATA
 xbias VDD VSS SPD HOLD VCM IPRE ICMP ITH IGUARD ARM RDY ishel_bias
 xpre VDD VSS ENV VCM IPRE SPD RDY VOUT ishel_preamp
