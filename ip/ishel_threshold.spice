@@ -80,13 +80,4 @@ XMSB16 shift_boost ITH VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.1
 * long for low leakage into shift once open
 XMSBSW shift RDY shift_boost VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* wire loads
-cw_middle middle VSS 2f
-cw_gate_vth gate_vth VSS 2f
-cw_gate_vout gate_vout VSS 2f
-cw_shift shift VSS 2f
-cw_copy copy VSS 2f
-cw_nbias nbias VSS 1f
-cw_reset reset VSS 1f
-cw_shift_boost shift_boost VSS 1f
 .ends ishel_threshold

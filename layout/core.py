@@ -383,6 +383,51 @@ def capacitor(cell, name):
     return art
 
 
+# Deep n-well with isolated p-wells
+LAYER["dnwell"] = (64, 18)
+POCKET_EDGE = 300     # ring implant to the p-well edge
+POCKET_WALL = 1000    # n-well between two p-wells (nwell.1 is 0.84 um)
+POCKET_TAP = 500      # p-well edge to the n-tap ring
+DEEP_EDGE = 1500      # p-wells to the deep n-well edge (nwell.6 asks 1.03 um)
+DEEP_NWELL = 400      # n-well beyond the deep n-well edge (nwell.5a)
+
+
+def isolated(cell, well, pockets):
+    """NMOS rings side by side, each in its own p-well on its ring net, inside one deep n-well on net well.
+
+    The n-well fills the deep n-well around the rings, so each p-well is a hole in it and is parted from
+    its neighbours by a wall that reaches down to the deep n-well.
+    """
+    # fingers here, which count_fingers leaves out of the table
+    count_fingers(cell, [[("nmos", net, tokens) for net, tokens in pockets]])
+
+    # rings in line at their tops, each in its p-well
+    drawn = [transistors(cell, "nmos", net, tokens) for net, tokens in pockets]
+    art, x, holes = Art(), 0, []
+    head = max(one.bbox().height() for one in drawn)
+    for one in drawn:
+        box = one.bbox()
+        art.add(one, x - box.left, head - box.top)
+        holes.append(db.Box(x, head - box.height(), x + box.width(), head).enlarged(POCKET_EDGE, POCKET_EDGE))
+        x += box.width() + 2 * POCKET_EDGE + POCKET_WALL
+    inner = db.Box()
+    for hole in holes:
+        inner += hole
+
+    # n-tap ring and its wells
+    taps = Art()
+    ring(taps, inner.left - POCKET_TAP, inner.bottom - POCKET_TAP, inner.right + POCKET_TAP, inner.top + POCKET_TAP, well, "pmos", inner=False)
+    art.boxes += [(layer, box) for layer, box in taps.boxes if layer != "nwell"]
+    art.stubs += taps.stubs
+    deep = inner.enlarged(DEEP_EDGE, DEEP_EDGE)
+    art.box("dnwell", deep.left, deep.bottom, deep.right, deep.top)
+    nwell = db.Region(deep.enlarged(DEEP_NWELL, DEEP_NWELL)) - db.Region(holes)
+    for piece in nwell.decompose_trapezoids_to_region().each():
+        box = piece.bbox()
+        art.box("nwell", box.left, box.bottom, box.right, box.top)
+    return art
+
+
 def draw_block(cell, block):
     if block[0] in ("nmos", "pmos"):
         return transistors(cell, block[0], block[1], block[2])
@@ -390,6 +435,8 @@ def draw_block(cell, block):
         return resistors(cell, block[1])
     if block[0] == "cap":
         return capacitor(cell, block[1])
+    if block[0] == "dnwell":
+        return isolated(cell, block[1], block[2])
     raise SystemExit(f"unknown block {block[0]}")
 
 
@@ -461,6 +508,7 @@ def wire(cell, rows, order, spine_order, short=False):
 #   ("nmos" | "pmos", ring net, "units")  one tap ring (and n-well) of diffusion islands
 #   ("res", "names")                       a bank of resistor segments, bottom to top
 #   ("cap", "name")                        a MIM capacitor
+#   ("dnwell", net, [(p-well net, "units")]) NMOS rings in isolated p-wells of one deep n-well on net
 # A unit is a device, a device and its fingers there ("XMP4A:2"), or a dummy ("~16/4", W/L in um).
 BIAS = {
     "rows": [
@@ -516,7 +564,28 @@ COMPARATOR = {
     "short": True,
 }
 
-CELLS = {"ishel_bias": BIAS, "ishel_comparator": COMPARATOR}
+THRESHOLD = {
+    "rows": [
+        # unit mirror from ITH
+        [("pmos", "VDD", "~0.5/4 XMSB1 XMSB2 XMSB3 XMSB4 XMSB5 XMSB6 XMSB7 XMSB8 XMD1 XMD2 XMD3 XMD4 XMS1 XMR1 XMN1 XMR2 XMS2 "
+                         "XMD5 XMD6 XMD7 XMD8 XMSB9 XMSB10 XMSB11 XMSB12 XMSB13 XMSB14 XMSB15 XMSB16 ~0.5/4")],
+        # C_TH, element and replicas, copy sink and ties, followers, start-up switches
+        [("cap", "XCTH"),
+         ("dnwell", "VDD", [("copy", "XMRA"), ("VTH", "~1/2 XMA2 XMA1 ~3.2/2"), ("VOUT", "~1/2 XMB1 XMB2 XMRB")]),
+         ("nmos", "VSS", "XMTIE XMTIEC XMIN ~1/8 XMK1 XMND XMK2 ~1/8"),
+         ("pmos", "shift", "~5/4 XMFA:1 XMFB:2 XMFA:1 ~5/4"),
+         ("pmos", "VDD", "XMSBSW XMIP")],
+    ],
+    # Each replica gate runs beside the end that it follows, with a supply between the two, because VOUT's
+    # swing on gate_vout would otherwise reach gate_vth. Where no supply runs, ITH parts gate_vout from nbias,
+    # since a kick on ITH moves both branches alike. RDY and reset lie at the far side from VTH.
+    "order": {"copy": -11, "gate_vth": -10, "VTH": -9, "middle": -8, "VDD": -7, "VOUT": -6, "gate_vout": -5,
+              "ITH": -4, "VSS": -3, "nbias": -2, "shift": 1, "shift_boost": 2, "reset": 8, "RDY": 9},
+    "spine": ["RDY", "reset", "shift_boost", "shift", "nbias", "ITH", "VSS", "gate_vout", "VOUT", "VDD", "VTH", "gate_vth"],
+    "short": True,
+}
+
+CELLS = {"ishel_bias": BIAS, "ishel_comparator": COMPARATOR, "ishel_threshold": THRESHOLD}
 
 
 def build(name, table, folder):
