@@ -95,3 +95,56 @@ signoff/core.toml carries two planted faults, each a patch in tests/faults/ that
 ![ishel_bias as drawn by `$PYTHON_EXE layout/core.py build/layout --plots doc` (drawn layout, not a simulation)](layout_bias.png)
 
 ![ishel_comparator as drawn by `$PYTHON_EXE layout/core.py build/layout --plots doc` (drawn layout, not a simulation)](layout_comparator.png)
+
+## ishel_threshold
+
+The threshold cell has two rows. The unit mirror fills the bottom row alone, and the top row holds C_TH, the element with its replicas, the copy sink with the start-up ties, the follower pair and the precharge switches.
+
+| row, bottom up | contents |
+|---|---|
+| 1 | PMOS unit mirror in one VDD ring, 29 units of 0.5 by 4 um with a dummy at each end: XMSB1 to XMSB8, XMD1 to XMD4, XMS1 XMR1 XMN1 XMR2 XMS2, XMD5 to XMD8, XMSB9 to XMSB16 |
+| 2 | XCTH, 32 by 32 um, bottom plate (third metal) on VSS and top plate on VTH |
+| 2 | one deep n-well on VDD with three isolated p-wells: copy (XMRA), VTH (XMA2 XMA1 between dummies of 1/2 and 3.2/2) and VOUT (a 1/2 dummy, XMB1 XMB2, then XMRB) |
+| 2 | NMOS ring on VSS: the ties XMTIE and XMTIEC, XMIN, then XMK1 XMND XMK2 between dummies of 1/8 |
+| 2 | the followers in their own n-well on shift: XMFA XMFB XMFB XMFA in 5 um fingers, with a 5/4 dummy at each end |
+| 2 | PMOS ring on VDD: XMSBSW and XMIP |
+
+Each isolated p-well has its own p-tap ring on its body net. The n-well fills the deep n-well around the three rings, so each p-well is a hole in the n-well, parted from its neighbours by a 1 um n-well wall that reaches down to the deep n-well. The n-well reaches 0.4 um beyond the deep n-well edge and at least 1.5 um inside it, and carries an n-tap ring on VDD. Magic extracts every element and replica body on its own ring's net, as LVS confirms. All three p-wells share one deep n-well because three would need the 6.3 um deep n-well spacing and two more n-tap rings, and would move the replicas away from the element. Other n-wells must stay 4.5 um from the deep n-well (nwell.7), so the NMOS ring stands between it and the PMOS rings.
+
+Matching: every finger has the width of its schematic device, because narrow devices carry less current per um and split fingers would simulate differently. The two branches are alike, with each 1 by 2 um half in its own finger and every finger in the same orientation. XMA2 and XMB1 have a 1/2 dummy on their left, and XMA1 and XMB2 have a device about 3.3 um wide on their right (the 3.2/2 dummy or XMRB). The replicas XMRA and XMRB have the halves' 2 um length and stand at the two outer ends of the element, and XMRB keeps the 6% of extra width that the netlist gives it. In the mirror row, XMR1 and XMR2 sit at the centre beside XMN1, with XMS1 and XMS2 and then the diodes on both sides, so the units that set the branch currents share the diodes' centroid. The precharge units XMSB take the ends, since they carry current only while RDY is low. The followers are interdigitated on one centroid, and the copy sink stands as XMK1 XMND XMK2.
+
+In every channel and on the third-metal lines, gate_vth runs beside VTH and copy, and gate_vout beside VOUT, with VDD between the two groups. Without that supply the two replica gates had 11 fF between them, which let VOUT's swing reach gate_vth. Where no supply runs, ITH lies between gate_vout and nbias, because a kick on ITH moves both branches alike. RDY and reset run at the far side of the channel from VTH.
+
+| port | use |
+|---|---|
+| VDD | supply, the deep n-well and the PMOS wells |
+| VSS | ground, the bottom plate of C_TH |
+| VOUT | the preamplifier output, one end of the element and the VOUT p-well |
+| ITH | bias sink from ishel_bias (0.25 nA at 1 kb/s), the mirror's diode |
+| RDY | start-up tie of VTH and copy to VOUT while low |
+| VTH | the threshold, the top plate of C_TH |
+
+### Results
+
+The row measures the threshold's time constant on the cell alone. An ideal sink draws 0.25 nA from ITH (the bias block's 1 kb/s share, 0.266 nA at tt), RDY rises at 0.5 ms, and VOUT steps from 0.5 V by 5 mV at 60 ms. The figure is the time VTH takes to cover 63% of the step. The limits are half and twice the design's 8 bit times. Above 4 ms, VTH covers less than a quarter of the half swing over one bit time of equal chips. Below 16 ms, the 24-bit preamble spans at least 1.5 time constants. The bench withholds its figure if the nodes drift before RDY rises, which happens when ngspice falls back to a transient operating point. All six runs below reached the operating point directly.
+
+| row | limit | tt | ss | ff | schematic tt | schematic ss | schematic ff |
+|---|---|---|---|---|---|---|---|
+| threshold time constant (ms) | 4 to 16 | 9.16 | 10.55 | 7.90 | 8.64 | 10.02 | 7.34 |
+
+The extracted columns come from `signoff sim signoff/core.toml core_threshold --corner CORNER`, and the schematic columns from the same runs with `--schematic`, both on commit c16e84b. The extracted cell is 5 to 8% slower. Because the sink is ideal, the spread over corners is only the threshold's own. The chain's time constant with the bias block's current is wider (8.38, 13 and 5.15 ms in the datasheet). At ss, lowering gmin from 1e-15 to 1e-18 moves the figure from 10.545 to 10.544 ms, so gmin does not set it.
+
+The size and wiring come from the `signoff run -j 2 signoff/core.toml` of commit c16e84b after `make layout` in an empty build folder, which ended SIGNOFF PASS with zero errors in the KLayout deck and in Magic's full rules, and an LVS match of 46 devices and 6 ports.
+
+| figure | ishel_threshold |
+|---|---|
+| size | 186.2 by 51.4 um |
+| area | 9,576 um2 |
+| extracted wiring capacitance | 652 fF |
+| VTH | 140 fF |
+| gate_vth, gate_vout | 32 fF, 46 fF |
+| copy, middle | 27 fF, 8 fF |
+
+Note that 87 fF of VTH's wiring is the fourth-metal strap of C_TH over its own bottom plate, which Magic counts as overlap beside the MIM device (a lone XCTH extracts the same 87 fF between its plates). The MIM's top plate lies between those two metals, so this share is pessimistic, and it makes C_TH about 4% larger in the extracted runs. The rest of VTH's wiring is about 53 fF, of which 21 fF is to VDD through its p-well and its third-metal line. Magic extracts no junction diode for the isolated p-wells, so their leakage into VTH (about 0.08 pA at 70 C, accepted in the design review) is not in the figures.
+
+![ishel_threshold as drawn by `$PYTHON_EXE layout/core.py build/layout --plots doc` (drawn layout, not a simulation)](layout_threshold.png)
