@@ -11,40 +11,41 @@ xloop VDD VSS ENV VCM IPRE SPD RDY VOUT summing summing ishel_preamp_loop
 * input and feedback capacitors
 * 10/10 units, 33 to 1, 6.8 pF in
 * The 33rd unit makes up the 0.4 dB that the threshold element costs across the OTA's output resistance.
-XCIN1 ENV summing sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCIN2 ENV summing sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCIN3 ENV summing sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCIN4 ENV summing sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCIN5 ENV summing sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCIN6 ENV summing sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCIN7 ENV summing sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCIN8 ENV summing sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCIN9 ENV summing sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCIN10 ENV summing sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCIN11 ENV summing sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCIN12 ENV summing sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCIN13 ENV summing sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCIN14 ENV summing sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCIN15 ENV summing sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCIN16 ENV summing sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCIN17 ENV summing sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCIN18 ENV summing sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCIN19 ENV summing sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCIN20 ENV summing sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCIN21 ENV summing sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCIN22 ENV summing sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCIN23 ENV summing sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCIN24 ENV summing sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCIN25 ENV summing sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCIN26 ENV summing sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCIN27 ENV summing sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCIN28 ENV summing sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCIN29 ENV summing sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCIN30 ENV summing sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCIN31 ENV summing sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCIN32 ENV summing sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCIN33 ENV summing sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCF VOUT summing sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* Top plates on summing, so that the bottom plates' substrate capacitance falls on ENV and VOUT.
+XCIN1 summing ENV sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCIN2 summing ENV sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCIN3 summing ENV sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCIN4 summing ENV sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCIN5 summing ENV sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCIN6 summing ENV sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCIN7 summing ENV sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCIN8 summing ENV sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCIN9 summing ENV sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCIN10 summing ENV sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCIN11 summing ENV sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCIN12 summing ENV sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCIN13 summing ENV sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCIN14 summing ENV sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCIN15 summing ENV sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCIN16 summing ENV sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCIN17 summing ENV sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCIN18 summing ENV sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCIN19 summing ENV sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCIN20 summing ENV sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCIN21 summing ENV sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCIN22 summing ENV sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCIN23 summing ENV sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCIN24 summing ENV sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCIN25 summing ENV sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCIN26 summing ENV sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCIN27 summing ENV sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCIN28 summing ENV sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCIN29 summing ENV sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCIN30 summing ENV sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCIN31 summing ENV sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCIN32 summing ENV sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCIN33 summing ENV sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCF summing VOUT sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * feedback pseudo-resistor and reset
 * 0.42/10 keeps the high-pass corner under 5 Hz at ff and 70 C
@@ -107,20 +108,4 @@ XMNU1 mirror mirror mid_ref VSS sky130_fd_pr__nfet_01v8 w=30 l=1 ad=8.7 as=8.7 p
 XMNL1 mid_ref mirror VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMNU2 VOUT mirror mid_out VSS sky130_fd_pr__nfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XMNL2 mid_out mirror VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-
-* wire loads
-cw_summing summing VSS 10f
-cw_reference reference VSS 4f
-cw_reset reset VSS 2f
-cw_reset_foot reset_foot VSS 1f
-cw_tail tail VSS 4f
-cw_nbias nbias VSS 2f
-cw_cascode cascode VSS 2f
-cw_cascode_mid cascode_mid VSS 1f
-cw_drain_out drain_out VSS 3f
-cw_drain_ref drain_ref VSS 3f
-cw_mirror mirror VSS 3f
-cw_mid_ref mid_ref VSS 2f
-cw_mid_out mid_out VSS 2f
-cw_vout VOUT VSS 4f
 .ends ishel_preamp_loop

@@ -383,6 +383,176 @@ def capacitor(cell, name):
     return art
 
 
+# MIM capacitor with clear contacts
+def clear_capacitor(cell, name):
+    """capacitor(), with the via3 array of the plate kept 0.1 um inside its met4 at every size.
+
+    capacitor() leaves no met4 around the outer cuts when the side less 0.6 um is a multiple of the
+    0.4 um cut pitch, as at 25 and 27 um.
+    """
+    art = capacitor(cell, name)
+    device = cell.devices[name]
+    w, l = nm(device.params["w"]), nm(device.params["l"])
+    art.boxes = [(layer, box) for layer, box in art.boxes if layer != "via3" or box.top > l]
+    for x in contact_row(300, w - 300, 200, 200):
+        for y in contact_row(300, l - 300, 200, 200):
+            art.centred("via3", x, y, 200, 200)
+    return art
+
+
+# MIM unit
+def mim_unit(art, x, y, w, l, margin, inset, contacts=True):
+    """A MIM plate with its lower left corner at x, y: met3 margin around it, via3 up to met4 inset inside."""
+    art.box("capm", x, y, x + w, y + l)
+    art.box("m3", x - margin, y - margin, x + w + margin, y + l + margin)
+    if not contacts:
+        return
+    for cx in contact_row(x + inset + 100, x + w - inset - 100, 200, 200):
+        for cy in contact_row(y + inset + 100, y + l - inset - 100, 200, 200):
+            art.centred("via3", cx, cy, 200, 200)
+    art.box("m4", x + inset, y + inset, x + w - inset, y + l - inset)
+
+
+# Capacitor array
+UNIT_GAP = 2000       # between unit plates: 1.34 um from a plate to other met3 beyond the margins
+UNIT_MARGIN = 600     # met3 beyond each plate, wide enough for a via2 beside it
+UNIT_INSET = 1000     # met4 inside each plate, small because Magic counts it as wiring to the bottom plate
+STRAP = 1000          # met4 strap between top plates
+
+
+def capacitor_array(cell, grid):
+    """Unit MIM capacitors on a grid, top row first, '~' for a dummy with both plates on VSS.
+
+    Neighbours that share a net are joined, bottom plates by met3 across the gap and top plates by met4.
+    All live units must share their top-plate net, which leaves on met4 up the gap to the left of its
+    first unit. Each bottom-plate net leaves on a via2 in the margin at the left of its first unit and
+    on met2 up that gap.
+    """
+    rows = [line.split() for line in grid]
+    if len({len(row) for row in rows}) != 1:
+        raise SystemExit(f"{cell.name}: the rows of a capacitor array must have one length")
+    units = {}
+    for r, row in enumerate(rows):
+        for c, token in enumerate(row):
+            if token != "~":
+                device = cell.device(token)
+                units[r, c] = (device.nets[0], device.nets[1], nm(device.params["w"]), nm(device.params["l"]))
+    sizes = {(w, l) for _, _, w, l in units.values()}
+    if len(sizes) != 1:
+        raise SystemExit(f"{cell.name}: the units of a capacitor array must have one size")
+    w, l = sizes.pop()
+    tops = {top for top, *_ in units.values()}
+    if len(tops) != 1:
+        raise SystemExit(f"{cell.name}: the live units of a capacitor array must share their top plate")
+    top_net = tops.pop()
+    for r, row in enumerate(rows):
+        for c, token in enumerate(row):
+            units.setdefault((r, c), ("VSS", "VSS", w, l))
+    count_r = len(rows)
+    pitch_x, pitch_y = w + UNIT_GAP, l + UNIT_GAP
+    art = Art()
+
+    def corner(r, c):
+        return c * pitch_x, (count_r - 1 - r) * pitch_y
+
+    def first(net, side):
+        return min(place for place, one in units.items() if one[side] == net)
+
+    # first units of the top-plate net and of each bottom-plate net, where they leave
+    exit_r, exit_c = first(top_net, 0)
+    bottom_exits = {net: first(net, 1) for net in sorted({one[1] for one in units.values()})}
+
+    # units, dummies without contacts
+    for (r, c), (_, bottom, *_) in units.items():
+        x, y = corner(r, c)
+        mim_unit(art, x, y, w, l, UNIT_MARGIN, UNIT_INSET, bottom != "VSS")
+
+    # bottom plates joined across the gaps, except where the top-plate exit rises
+    bridges = set()
+    for (r, c), (_, bottom, *_) in units.items():
+        for dr, dc in ((0, 1), (1, 0)):
+            other = units.get((r + dr, c + dc))
+            if not other or other[1] != bottom:
+                continue
+            if dc and c + 1 == exit_c and r < exit_r:
+                continue
+            x, y = corner(r, c)
+            if dc:
+                art.box("m3", x + w, y - UNIT_MARGIN, x + pitch_x, y + l + UNIT_MARGIN)
+            else:
+                art.box("m3", x - UNIT_MARGIN, y - UNIT_GAP, x + w + UNIT_MARGIN, y)
+            bridges.add(((r, c), (r + dr, c + dc)))
+
+    # top plates of live units strapped on met4
+    for (r, c), (top, bottom, *_) in units.items():
+        if top != top_net or bottom == "VSS":
+            continue
+        x, y = corner(r, c)
+        right, below = units.get((r, c + 1)), units.get((r + 1, c))
+        if right and right[0] == top_net and right[1] != "VSS" and bottom_exits.get(right[1]) != (r, c + 1):
+            art.box("m4", x + w - UNIT_INSET, y + l // 2 - STRAP // 2,
+                    x + pitch_x + UNIT_INSET, y + l // 2 + STRAP // 2)
+        if below and below[0] == top_net and below[1] != "VSS":
+            art.box("m4", x + w // 2 - STRAP // 2, y - UNIT_GAP - UNIT_INSET, x + w // 2 + STRAP // 2, y + UNIT_INSET)
+
+    # dummy top plates tied to their bottom plates on a bridge, with met4 only at the tie
+    # A full met4 plate on a dummy would face the live plates beside it and load the top-plate net.
+    for (r, c), (top, bottom, *_) in units.items():
+        if bottom != "VSS":
+            continue
+        x, y = corner(r, c)
+        for (dr, dc) in ((1, 0), (-1, 0), (0, 1), (0, -1)):
+            pair = tuple(sorted([(r, c), (r + dr, c + dc)]))
+            if pair not in bridges:
+                continue
+            if dc:
+                edge = x + w if dc > 0 else x
+                inward = -1 if dc > 0 else 1
+                xv = edge - inward * UNIT_GAP // 2
+                for step in (400, 800):
+                    for dy in (-200, 200):
+                        art.centred("via3", edge + inward * step, y + l // 2 + dy, 200, 200)
+                art.centred("via3", xv, y + l // 2, 200, 200)
+                art.box("m4", edge + inward * 1000, y + l // 2 - 400, xv - inward * 300, y + l // 2 + 400)
+            else:
+                edge = y if dr > 0 else y + l
+                inward = 1 if dr > 0 else -1
+                yv = edge - inward * UNIT_GAP // 2
+                for step in (400, 800):
+                    for dx in (-200, 200):
+                        art.centred("via3", x + w // 2 + dx, edge + inward * step, 200, 200)
+                art.centred("via3", x + w // 2, yv, 200, 200)
+                art.box("m4", x + w // 2 - 400, edge + inward * 1000, x + w // 2 + 400, yv - inward * 300)
+            break
+        else:
+            raise SystemExit(f"{cell.name}: the dummy in row {r + 1}, column {c + 1} of the array has no dummy beside it")
+
+    # top-plate net: met4 up the gap, then via3, met3, via2, met2 and via1 to its stub
+    top = (count_r - 1) * pitch_y + l
+    x, y = corner(exit_r, exit_c)
+    xs = x - UNIT_GAP // 2
+    art.box("m4", xs - 300, y + l // 2 - STRAP // 2, x + UNIT_INSET, y + l // 2 + STRAP // 2)
+    art.box("m4", xs - 300, y + l // 2 - STRAP // 2, xs + 300, top + 2100)
+    art.box("m3", xs - 300, top + 1400, xs + 300, top + 2100)
+    art.centred("via3", xs, top + 1900, 200, 200)
+    art.centred("via2", xs, top + 1600, 200, 200)
+    art.box("m2", xs - 185, top + 1415, xs + 185, top + 2460)
+    art.centred("via", xs, top + 2300, 150, 150)
+    art.centred("m1", xs, top + 2300, PAD, PAD)
+    art.stub(xs, top_net, top + 2140)
+
+    # bottom-plate nets: via2 in the margin at the left of the first unit, met2 up the gap
+    for net, (r, c) in bottom_exits.items():
+        x, y = corner(r, c)
+        xv = x - 250
+        art.centred("via2", xv, y + l - 300, 200, 200)
+        art.box("m2", xv - 185, y + l - 485, xv + 185, top + 2460)
+        art.centred("via", xv, top + 2300, 150, 150)
+        art.centred("m1", xv, top + 2300, PAD, PAD)
+        art.stub(xv, net, top + 2140)
+    return art
+
+
 def draw_block(cell, block):
     if block[0] in ("nmos", "pmos"):
         return transistors(cell, block[0], block[1], block[2])
@@ -390,6 +560,10 @@ def draw_block(cell, block):
         return resistors(cell, block[1])
     if block[0] == "cap":
         return capacitor(cell, block[1])
+    if block[0] == "clearcap":
+        return clear_capacitor(cell, block[1])
+    if block[0] == "array":
+        return capacitor_array(cell, block[1])
     raise SystemExit(f"unknown block {block[0]}")
 
 
@@ -516,11 +690,52 @@ COMPARATOR = {
     "short": True,
 }
 
-CELLS = {"ishel_bias": BIAS, "ishel_comparator": COMPARATOR}
+# Two more blocks here:
+#   ("clearcap", "name")                   a MIM capacitor as above, for sizes where capacitor() crowds its cuts
+#   ("array", ["rows"])                    unit MIM capacitors on a grid, top row first, "~" a dummy on VSS
+PREAMP = {
+    "netlist": "ishel_preamp.spice",
+    "rows": [
+        # output load, second pole, reset delay and common-mode filter
+        [("clearcap", "XCL"), ("clearcap", "XCP"), ("clearcap", "XCR"), ("clearcap", "XCCM1"),
+         ("clearcap", "XCCM2"), ("clearcap", "XCCM3"), ("clearcap", "XCCM4"), ("clearcap", "XCCM5")],
+        # cascodes and the common-mode pseudo-resistor, mirror, bias and switches, tail source, cascode bias
+        [("pmos", "drain_out", "XMPC1:4"),
+         ("pmos", "drain_ref", "XMPC2:4"),
+         ("pmos", "reference", "XMCM"),
+         ("nmos", "VSS", "~7.5/1 XMNU1:2 XMNU2:2 XMNU2:2 XMNU1:2 ~7.5/1 XMNL1 XMNL2 XMNL2 XMNL1 "
+                         "~4/4 XMND XMCS XMRF ~4/4 XMBYP XMIN"),
+         ("pmos", "VDD", "~8/1 XMTAIL:8 XMTAIL:8 XMBD:3 XMTAIL:8 XMTAIL:7 ~8/1 XMBN XMIP"),
+         ("pmos", "tail", "XMCB1 XMCB2")],
+        # input pair, feedback pseudo-resistor and reset switch beside the capacitor array
+        [("pmos", "tail", "~25/0.5 XMIN1:2 XMIN2:2 XMIN2:2 XMIN1:2 XMIN1:2 XMIN2:2 XMIN2:2 XMIN1:2 ~25/0.5"),
+         ("pmos", "summing", "XMFB"),
+         ("nmos", "VSS", "XMRST"),
+         ("array", ["~ ~ ~ ~ ~ ~ ~ ~ ~ ~ ~",
+                    "~ XCIN1 XCIN2 XCIN3 XCIN4 XCIN5 XCIN6 XCIN7 XCIN8 ~ ~",
+                    "~ XCIN9 XCIN10 XCIN11 XCIN12 XCF XCIN13 XCIN14 XCIN15 XCIN16 ~",
+                    "~ XCIN17 XCIN18 XCIN19 XCIN20 XCIN21 XCIN22 XCIN23 XCIN24 XCIN25 ~",
+                    "~ ~ XCIN26 XCIN27 XCIN28 XCIN29 XCIN30 XCIN31 XCIN32 XCIN33 ~",
+                    "~ ~ ~ ~ ~ ~ ~ ~ ~ ~ ~"])],
+    ],
+    # The reference lies next to VSS in every channel and on the spine, and VOUT far from it, because VOUT
+    # coupled into the reference returns amplified by the non-inverting gain of 34: 24 fF from VOUT raised
+    # the gain by 1.1 dB. VOUT takes the outer spine line and the top track of its channels below the inputs,
+    # with RDY and the reset gate at the far side, which keeps its wiring load low for the upper corner. The
+    # summing node and the gate take the top tracks of the last channel and the spine lines nearest the cell,
+    # so that their lines stay short.
+    "order": {"RDY": -10, "reset": -9, "VSS": -8, "reference": -7, "VDD": -6, "IPRE": -5, "tail": -4,
+              "drain_ref": -3, "drain_out": -2, "VOUT": 5, "ENV": 8, "gate": 9, "summing": 10},
+    "spine": ["VOUT", "SPD", "RDY", "reset", "VCM", "IPRE", "drain_out", "drain_ref", "tail", "VDD", "VSS",
+              "reference", "ENV", "gate", "summing"],
+    "short": True,
+}
+
+CELLS = {"ishel_bias": BIAS, "ishel_comparator": COMPARATOR, "ishel_preamp_loop": PREAMP}
 
 
 def build(name, table, folder):
-    cell = Cell(name, ROOT / "ip" / f"{name}.spice")
+    cell = Cell(name, ROOT / "ip" / table.get("netlist", f"{name}.spice"))
     count_fingers(cell, table["rows"])
     art = wire(cell, table["rows"], table["order"], table["spine"], table.get("short", False))
     box = art.bbox()
