@@ -95,3 +95,56 @@ signoff/core.toml carries two planted faults, each a patch in tests/faults/ that
 ![ishel_bias as drawn by `$PYTHON_EXE layout/core.py build/layout --plots doc` (drawn layout, not a simulation)](layout_bias.png)
 
 ![ishel_comparator as drawn by `$PYTHON_EXE layout/core.py build/layout --plots doc` (drawn layout, not a simulation)](layout_comparator.png)
+
+## ishel_preamp_loop
+
+The preamplifier is drawn as its leaf, ishel_preamp_loop, with the OTA's inverting gate on its own pin. The wrapper ishel_preamp joins gate to summing, and the stability bench opens the loop there. The placement table PREAMP reads the cell from ip/ishel_preamp.spice, and the script draws it as build/layout/ishel_preamp_loop.gds with the other two cells.
+
+| row, bottom up | contents |
+|---|---|
+| 1 | MIM plates XCL (6 by 6 um), XCP (27 by 27 um), XCR (10 by 10 um) and XCCM1 to XCCM5 (25 by 25 um) |
+| 2 | cascodes XMPC1 and XMPC2, each in its own n-well on its source (drain_out and drain_ref), four fingers of 7.5 by 0.5 um, then XMCM in a small n-well on reference |
+| 2 | NMOS mirror, bias and switches in one ring: XMNU1 XMNU2 XMNU2 XMNU1 (two fingers of 7.5 by 1 um an island) between dummies, XMNL1 XMNL2 XMNL2 XMNL1 (5 by 10 um), XMND XMCS XMRF between dummies, XMBYP and XMIN |
+| 2 | tail source in a VDD well: XMTAIL in islands of 8, 8, 8 and 7 fingers around the three fingers of XMBD (all 8 by 1 um), dummies at both ends, then XMBN and XMIP |
+| 2 | cascode bias XMCB1 and XMCB2 in a small n-well on tail |
+| 3 | input pair in its own n-well on tail: XMIN1 XMIN2 XMIN2 XMIN1 XMIN1 XMIN2 XMIN2 XMIN1, two fingers of 25 by 0.5 um an island, dummies at both ends |
+| 3 | XMFB in a small n-well on summing, and XMRST in a p-tap ring of its own |
+| 3 | capacitor array of 11 by 6 units of 10 by 10 um at a 12 um pitch, with the 33 Cin units and Cf in the inner 9 by 4 less two opposite corners, and 32 dummies around them |
+
+Matching: the 34 live units of the array stand point-symmetric about its centre, and Cf sits next to the centre, in the second inner row and the fifth inner column, so the centroid of Cin lies 0.18 um from the array's centre. Every live unit has its neighbours at the same pitch, and the ring of dummies gives the edge units the same surroundings as the inner ones. The bottom plates of Cin lie on ENV and are joined in third metal across the gaps, Cf's bottom plate lies alone on VOUT, and the dummies' plates lie on VSS. The summing node therefore carries only top plates, joined by fourth-metal straps, and leaves on fourth metal up the gap beside the top left unit. ENV, VOUT and VSS leave through via2 and second metal under the gaps. A dummy carries fourth metal only where its top plate is tied to VSS, so that no dummy plate faces the live top plates. The input pair and both levels of the self-cascode mirror are common centroid, XMTAIL surrounds XMBD with fingers of one size, and the two cascodes stand side by side.
+
+For the plates to sit this way, the netlist writes each Cin unit and Cf with summing first, because LVS takes the first terminal as the top plate. The kit's model is a capacitor in series with a fraction of an ohm, so the order changes no simulated figure.
+
+The reference lies next to VSS in every channel and on the third-metal lines, and VOUT takes the outer line at the left, because VOUT coupled into the reference returns amplified by the non-inverting gain of 34. In an earlier placement, 24 fF from VOUT to the reference raised the gain by 1.1 dB. The summing node and the gate take the top tracks of the last channel and the two lines nearest the cell, so their lines are 1 to 2 um long.
+
+| port | use |
+|---|---|
+| VDD, VSS | supplies, with VSS also on every dummy plate |
+| ENV | envelope input, on the bottom plates of Cin |
+| VCM | common-mode voltage, low-passed into the reference by XMCM |
+| IPRE | bias current, sunk from the diode XMBD |
+| SPD | labelled line that nothing in the cell touches, as in its netlist |
+| RDY | shorts Cf and the VCM filter while low |
+| VOUT | output, on Cf's bottom plate |
+| summing | top plates of Cin and Cf, XMFB and XMRST |
+| gate | gate of XMIN1 |
+
+The row on the block alone runs benches/core_preamp.sp. The deck closes the loop by putting one net on summing and gate, sinks an ideal 1.8 nA from IPRE (the 1 kb/s value), holds VCM at 0.5 V and RDY at VDD, drives ENV with 1 mV of AC about 0 V, and loads VOUT with 0.2 pF for the threshold and comparator inputs. It prints VOUT over ENV at 300 Hz, between the lower corner of about 5 Hz and the upper corner. The deck switches off ngspice's transient fallback, so an operating point that does not converge stops the run and prints no figure.
+
+These figures come from the `signoff run signoff/core.toml` on commit 04e16af, which ended SIGNOFF PASS, and from `signoff sim signoff/core.toml core_preamp --corner CORNER` and the same with `--schematic` on that commit. The schematic has no wire loads.
+
+| figure | value |
+|---|---|
+| size | 226.9 by 136.2 um |
+| area | 30,905 um2 |
+| devices matched by LVS (Magic and netgen) | 64, and 10 ports |
+| DRC errors, KLayout deck and Magic full rules | 0 and 0 |
+| extracted wiring capacitance | 1609 fF |
+
+| row | limit | tt | ss | ff | schematic tt | schematic ss | schematic ff |
+|---|---|---|---|---|---|---|---|
+| preamplifier midband gain, 1 kb/s (dB) | 29.5 to 30.5 | 30.16 | 30.14 | 30.15 | 30.17 | 30.15 | 30.16 |
+
+Magic counts the fourth metal over each MIM plate as wiring to the bottom plate, about 9 fF for each unit of the array. That count gives the summing node 285 fF to ENV and 9 fF to VOUT, nearly the same for every unit, so the 33 to 1 ratio holds. The rest of the summing node's wiring is 30 fF (27 fF to VSS), against the 10 fF that the schematic assumed. About half of it lies in the array, and the rest in XMFB's n-well and the summing track. The gate net has 26 fF, most of it between the pair's fingers and their sources and drains. The same count inflates the cell's total, with the plates of XCCM1 to XCCM5 and XCP. VOUT carries 74 fF of wiring.
+
+![ishel_preamp_loop as drawn by `$PYTHON_EXE layout/core.py build/layout --plots doc` (drawn layout, not a simulation)](layout_preamp.png)
