@@ -131,17 +131,4 @@ xout_idle_p2 HOLD idle out_idle VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.121
 xout_idle_n HOLD idle VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xout_arm_n HOLD arm_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* wire loads
-cw_high high VSS 2f
-cw_low low VSS 2f
-cw_low_b low_b VSS 2f
-cw_qual qual VSS 2f
-cw_qual_done qual_done VSS 2f
-cw_ramp ramp VSS 2f
-cw_done done VSS 2f
-cw_idle idle VSS 2f
-cw_active active VSS 2f
-cw_arm_b arm_b VSS 2f
-cw_out_mid out_mid VSS 1f
-cw_out_idle out_idle VSS 1f
 .ends ishel_guard

@@ -516,7 +516,45 @@ COMPARATOR = {
     "short": True,
 }
 
-CELLS = {"ishel_bias": BIAS, "ishel_comparator": COMPARATOR}
+GUARD = {
+    "rows": [
+        # high side of the window, with the gates that it drives
+        [("pmos", "high_tail", "~0.5/1 xhigh_ref_1 xhigh_ref_2 xhigh_in xhigh_ref_3 xhigh_ref_4 ~0.5/1"),
+         ("nmos", "VSS", "xset_high xhold_high xdone_high ~1/2 xhigh_sink_1 xhigh_sink_2! xhigh_diode! xhigh_sink_3 "
+                         "xhigh_sink_4! ~1/2")],
+        # IGUARD units, the diodes spread along the row
+        [("pmos", "VDD", "~0.5/4 xhigh_tail xdiode_1 xhold_sense xhold_source xdiode_2 xqual_sense xqual_source xdiode_3 "
+                         "xlow_load xlow_tail xdiode_4 ~0.5/4")],
+        # timers
+        [("cap", "xqual_cap"), ("cap", "xhold_cap"),
+         ("nmos", "VSS", "xqual_reset xqual_arm xhold_low xqual_done_reset xqual_done_arm xdone_low xarm_n"),
+         ("pmos", "VDD", "xqual_switch xhold_arm xdone_arm xarm_p")],
+        # low side of the window and its gain stage
+        [("nmos", "VSS", "xlow_gain ~1/2 xlow_sink_1 xlow_sink_2! xlow_diode_2 xlow_diode_1 xlow_sink_3 xlow_sink_4! ~1/2"),
+         ("pmos", "low_tail", "~0.5/1 xlow_ref_1 xlow_ref_2 xlow_ref_3 xlow_ref_4 xlow_ref_5 xlow_ref_6 xlow_ref_7 xlow_ref_8 "
+                              "xlow_in xlow_ref_9 xlow_ref_10 xlow_ref_11 xlow_ref_12 xlow_ref_13 xlow_ref_14 xlow_ref_15 "
+                              "xlow_ref_16 ~0.5/1")],
+        # hold latch pull-downs and the output gate
+        [("nmos", "VSS", "xset_low xclear_done xclear_arm xlatch_idle_n xlatch_active_n xout_idle_n:2 xout_arm_n"),
+         ("pmos", "VDD", "xout_arm_p xout_idle_p1 xout_idle_p2")],
+        # hold latch pull-ups and their limiters
+        [("pmos", "VDD", "xlimit_idle_1 xlimit_idle_2 xlimit_idle_3 xlatch_idle_p xlatch_active_p xlimit_active_3 "
+                         "xlimit_active_2 xlimit_active_1")],
+    ],
+    # The window's outputs, the mirror gates and the timer nodes move at a unit's current, so every fF on them
+    # delays the guard. Each side of the window keeps its output, mirror gate and the gates that it drives in its
+    # own row, with VSS between the output and the mirror gate, because coupling between them slows the mirror's
+    # release. The latch nodes and HOLD lie at the far side of every channel and at the left of the spine.
+    "order": {"high": -12, "low": -12, "high_ref_1": -11, "high_ref_2": -11, "high_ref_3": -11, "low_diode": -11,
+              "high_tail": -10.8, "VSS": -10.5, "high_mirror": -10, "low_mirror": -10, "qual": -9, "qual_feed": -8.5,
+              "low_tail": -8, "low_b": -7, "ramp": -6, "done": -5, "IGUARD": -4.5, "ARM": -4.5, "qual_done": -4,
+              "VOUT": -3.5, "VCM": -3.4, "idle": 8, "VDD": 9, "active": 10, "HOLD": 11},
+    "spine": ["HOLD", "active", "idle", "ARM", "arm_b", "IGUARD", "VDD", "VCM", "VOUT", "VSS", "done", "ramp", "low_tail",
+              "qual_feed", "qual", "low_b", "qual_done", "high_tail"],
+    "short": True,
+}
+
+CELLS = {"ishel_bias": BIAS, "ishel_comparator": COMPARATOR, "ishel_guard": GUARD}
 
 
 def build(name, table, folder):
