@@ -544,11 +544,12 @@ GUARD = {
     # The window's outputs, the mirror gates and the timer nodes move at a unit's current, so every fF on them
     # delays the guard. Each side of the window keeps its output, mirror gate and the gates that it drives in its
     # own row, with VSS between the output and the mirror gate, because coupling between them slows the mirror's
-    # release. The latch nodes and HOLD lie at the far side of every channel and at the left of the spine.
+    # release. ramp runs beside high_mirror, so its fall at a high-side fire helps that release. The latch nodes and
+    # HOLD lie at the far side of every channel and at the left of the spine.
     "order": {"high": -12, "low": -12, "high_ref_1": -11, "high_ref_2": -11, "high_ref_3": -11, "low_diode": -11,
               "high_tail": -10.8, "VSS": -10.5, "high_mirror": -10, "low_mirror": -10, "qual": -9, "qual_feed": -8.5,
               "low_tail": -8, "low_b": -7, "ramp": -6, "done": -5, "IGUARD": -4.5, "ARM": -4.5, "qual_done": -4,
-              "VOUT": -3.5, "VCM": -3.4, "idle": 8, "VDD": 9, "active": 10, "HOLD": 11},
+              "VOUT": -5.8, "VCM": -5.7, "idle": 8, "VDD": 9, "active": 10, "HOLD": 11},
     "spine": ["HOLD", "active", "idle", "ARM", "arm_b", "IGUARD", "VDD", "VCM", "VOUT", "VSS", "done", "ramp", "low_tail",
               "qual_feed", "qual", "low_b", "qual_done", "high_tail"],
     "short": True,
