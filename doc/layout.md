@@ -95,3 +95,69 @@ signoff/core.toml carries two planted faults, each a patch in tests/faults/ that
 ![ishel_bias as drawn by `$PYTHON_EXE layout/core.py build/layout --plots doc` (drawn layout, not a simulation)](layout_bias.png)
 
 ![ishel_comparator as drawn by `$PYTHON_EXE layout/core.py build/layout --plots doc` (drawn layout, not a simulation)](layout_comparator.png)
+
+## ishel_guard
+
+The guard is drawn in six rows. Each side of the window has a row of its own, which holds its input pair, its mirror and the gates that its output drives, so that the output node never leaves one channel. The IGUARD units lie in the row above the high side, the timers and the low side above them, and the latch and the output gate take the top two rows.
+
+| row, bottom up | contents |
+|---|---|
+| 1 | high side: the PMOS pair in its own n-well on high_tail, xhigh_ref_1 xhigh_ref_2 xhigh_in xhigh_ref_3 xhigh_ref_4 with a dummy at each end, then NMOS xset_high xhold_high xdone_high and the mirror xhigh_sink_1 xhigh_sink_2 xhigh_diode xhigh_sink_3 xhigh_sink_4 between dummies |
+| 2 | the eleven IGUARD units in one VDD well with a dummy at each end: xhigh_tail xdiode_1 xhold_sense xhold_source xdiode_2 xqual_sense xqual_source xdiode_3 xlow_load xlow_tail xdiode_4 |
+| 3 | MIM plates xqual_cap (6.5 by 6.5 um) and xhold_cap (8 by 8 um), NMOS xqual_reset xqual_arm xhold_low xqual_done_reset xqual_done_arm xdone_low xarm_n, PMOS xqual_switch xhold_arm xdone_arm xarm_p |
+| 4 | low side: NMOS xlow_gain and the mirror xlow_sink_1 xlow_sink_2 xlow_diode_2 xlow_diode_1 xlow_sink_3 xlow_sink_4 between dummies, then the PMOS pair in its own n-well on low_tail, xlow_ref_1 to xlow_ref_8, xlow_in and xlow_ref_9 to xlow_ref_16, with a dummy at each end |
+| 5 | latch pull-downs and output gate: NMOS xset_low xclear_done xclear_arm xlatch_idle_n xlatch_active_n xout_idle_n (two fingers of 1 um) xout_arm_n, PMOS xout_arm_p xout_idle_p1 xout_idle_p2 |
+| 6 | latch pull-ups: PMOS xlimit_idle_1 to xlimit_idle_3, xlatch_idle_p, xlatch_active_p and xlimit_active_3 to xlimit_active_1 |
+
+Matching: both window pairs are in common centroid, and all their units are 0.5 by 1 um. The input device stands in the middle of its n-well, with half of its reference units on each side (two on the high side, eight on the low side). Each mirror has its own NMOS ring, with the diode unit (high side) or the two diode units in series (low side) in the middle and two sinks on each side, all 1 by 2 um. The second and fourth sinks are flipped, so that the first two and the last two sinks face each other with their drains. The eleven IGUARD units (0.5 by 4 um) share one ring, and the four diode units stand at the second, fifth, eighth and last place, which puts their centroid near the middle of the row. Both timer capacitors have their bottom plates (metal 3) on VSS and their top plates on qual and ramp.
+
+The window's outputs, the mirror gates and the timer nodes are charged by one unit's current (62.5 pA at 1 kb/s), so every fF of wiring on them lengthens the guard's delays. That is why high and high_mirror stay inside row 1 and low and low_mirror inside row 4. In both channels a VSS track runs between the output and the mirror gate, because coupling between them slows the mirror's release (3.3 fF between high and high_mirror added about 150 us to the high side's delay at tt in an earlier placement). ramp runs beside high_mirror in row 1, where its fall at a high-side fire helps that release. The latch nodes idle and active and HOLD run at the far side of every channel and on the left of the third-metal lines, with ARM, arm_b, IGUARD, VDD and VCM between them and VOUT. The extraction puts less than 0.6 fF between any of them and VOUT, VCM or a tail.
+
+| port | direction | function |
+|---|---|---|
+| VDD, VSS | supply | |
+| VOUT | input | preamplifier output, watched against the window |
+| VCM | input | the window's centre |
+| IGUARD | input | bias current into a four-unit PMOS diode, 0.25 nA at 1 kb/s and 2.5 nA at 10 kb/s |
+| ARM | input | low clears the latch, holds HOLD low and keeps both timers idle |
+| HOLD | output | high for the hold pulse |
+
+Each port is labelled on its third-metal line at the top edge.
+
+The figures below come from the `signoff run signoff/core.toml` of commit 492fbf1, which ended SIGNOFF PASS, on the extracted layout (capacitance only). The schematic columns come from `signoff sim signoff/core.toml core_guard --schematic --corner CORNER` runs of the same commit, without wire loads.
+
+| figure | ishel_guard |
+|---|---|
+| size | 90.5 by 68.5 um |
+| area | 6,194 um2 |
+| devices matched by LVS (Magic and netgen) | 79, and 7 ports |
+| DRC errors, KLayout deck | 0 |
+| DRC errors, Magic full rules | 0 |
+| extracted wiring capacitance | 541 fF |
+
+The bench core_guard holds VCM at 0.5 V, sinks an ideal 0.25 nA from IGUARD, raises ARM 0.2 ms after the start and ramps VOUT up from VCM at 20 mV/ms from 2 ms on. It prints VOUT minus VCM at the instant when HOLD crosses half the supply. The bench deselects ngspice's transient operating point, so a failed operating point stops the run without a figure.
+
+| row | limit | tt | ss | ff | schematic tt | schematic ss | schematic ff |
+|---|---|---|---|---|---|---|---|
+| guard upper window edge (mV) | 80 to 250 | 125.81 | 128.40 | 130.76 | 125.36 | 126.60 | 132.62 |
+
+The wiring moves the edge by less than 2 mV on this slow ramp, but it lengthens the guard's delays. The nets that set them carry the following wiring in the same extraction, where the schematic estimated 2 fF on each net that had a wire load.
+
+| net | extracted wiring (fF) | net | extracted wiring (fF) |
+|---|---|---|---|
+| high | 7.6 | qual | 27.3 |
+| high_mirror | 14.3 | qual_feed | 24.1 |
+| high_tail | 19.1 | qual_done | 28.9 |
+| low | 9.9 | ramp | 39.5 |
+| low_mirror | 31.4 | done | 38.3 |
+| low_tail | 71.4 | low_b | 31.8 |
+
+The tails include their n-wells, and qual and ramp include about 5 fF from the edges of their capacitor's plates, which the kit's model does not carry. The whole-chain guard bench was also run on this layout at commit 492fbf1, through a copy of signoff/ishel.toml in which the guard's [[cell]] gains `layout = "build/layout/ishel_guard.gds"` and `parasitics = "c"`. Every guard row was met at tt, ss and ff. The schematic columns below come from the same bench with the guard's netlist of commit a3e0643, which still holds its wire loads.
+
+| guard bench, 1 kb/s | limit | tt | ss | ff | schematic tt | schematic ss | schematic ff |
+|---|---|---|---|---|---|---|---|
+| high-side delay (us) | at most 500 | 363.6 | 479.7 | 270.9 | 266.7 | 333.2 | 205.6 |
+| qualification (bits) | 1.3 to 6 | 4.13 | 5.21 | 3.26 | 2.92 | 3.89 | 2.13 |
+| hold (bits) | 2 to 8 | 5.07 | 6.68 | 3.86 | 3.90 | 5.22 | 2.84 |
+
+![ishel_guard as drawn by `$PYTHON_EXE layout/core.py build/layout --plots doc` (drawn layout, not a simulation)](layout_guard.png)
