@@ -96,8 +96,8 @@ XMPC2 mirror cascode drain_ref drain_ref sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=8
 XCP drain_out drain_ref sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 
 * output load
-* 75 fF centres the upper corner in its window over corners, and lowers the thermal noise with it
-XCL VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+* No load plate. The drawn wiring on VOUT in this block and the threshold (about 110 fF) now sets the
+* upper corner, where a 75 fF plate did before the blocks were drawn.
 
 * self-cascode mirror
 * upper devices 30 times the lower ones hold the lower drains near 3.4 UT

@@ -741,11 +741,12 @@ COMPARATOR = {
 THRESHOLD = {
     "rows": [
         # unit mirror from ITH
-        [("pmos", "VDD", "~0.5/4 XMSB1 XMSB2 XMSB3 XMSB4 XMSB5 XMSB6 XMSB7 XMSB8 XMD1 XMD2 XMD3 XMD4 XMS1 XMR1 XMN1 XMR2 XMS2 "
+        [("pmos", "VDD", "~0.5/4 XMSB1 XMSB2 XMSB3 XMSB4 XMSB5 XMSB6 XMSB7 XMSB8 XMD1 XMD2 XMD3 XMD4 XMS1 XMN1 XMS2 "
                          "XMD5 XMD6 XMD7 XMD8 XMSB9 XMSB10 XMSB11 XMSB12 XMSB13 XMSB14 XMSB15 XMSB16 ~0.5/4")],
-        # C_TH, element and replicas, copy sink and ties, followers, start-up switches
+        # C_TH, element and replicas with their feeds, copy sink and ties, followers, start-up switches
         [("cap", "XCTH"),
          ("dnwell", "VDD", [("copy", "XMRA"), ("VTH", "~1/2 XMA2 XMA1 ~3.2/2"), ("VOUT", "~1/2 XMB1 XMB2 XMRB")]),
+         ("pmos", "VDD", "~0.5/4 XMR2 XMR1 ~0.5/4"),
          ("nmos", "VSS", "XMTIE XMTIEC XMIN ~1/8 XMK1 XMND XMK2 ~1/8"),
          ("pmos", "shift", "~5/4 XMFA:1 XMFB:2 XMFA:1 ~5/4"),
          ("pmos", "VDD", "XMSBSW XMIP")],
@@ -765,8 +766,8 @@ THRESHOLD = {
 PREAMP = {
     "netlist": "ishel_preamp.spice",
     "rows": [
-        # output load, second pole, reset delay and common-mode filter
-        [("clearcap", "XCL"), ("clearcap", "XCP"), ("clearcap", "XCR"), ("clearcap", "XCCM1"),
+        # second pole, reset delay and common-mode filter
+        [("clearcap", "XCP"), ("clearcap", "XCR"), ("clearcap", "XCCM1"),
          ("clearcap", "XCCM2"), ("clearcap", "XCCM3"), ("clearcap", "XCCM4"), ("clearcap", "XCCM5")],
         # cascodes and the common-mode pseudo-resistor, mirror, bias and switches, tail source, cascode bias
         [("pmos", "drain_out", "XMPC1:4"),
