@@ -197,3 +197,31 @@ With the guard in the chain, the direct iteration failed in most whole-chain ben
 ## Model fit cut short by the guard
 
 With the guard in ishel_top, model_3sigma_1k at ss gave 1000 bit errors of 1000 with both trip points 3 sigma high, and 8 with both 3 sigma low (`signoff sim signoff/ishel.toml model_3sigma_1k --corner ss`, commit bd1c326). The model's preamplifier fit drives the envelope up and down by 100 mV to find VOUT's swing. The first step fired the guard's high side, and the hold pulse reset the preamplifier through the next step, so the fitted swing below rest was 26 mV instead of about 530 mV, and the model's 2 mV call could no longer reach a raised upper trip point. The fit deck now wires the chain as ishel_top does but without the guard, with HOLD low. The model leaves the guard out, so its parameters should not carry the guard's resets. Every model row is then met at ss, and in the CI runs at tt, ss and ff.
+
+## Cin and Cf plates reversed in the netlist
+
+The preamplifier's netlist wrote each Cin unit as `ENV summing` and Cf as `VOUT summing`. LVS takes a MIM's first terminal as its top plate and does not let the two change places, so drawn as written all 34 bottom plates, with their capacitance to the substrate, would have loaded the summing node. The units now list summing first. The kit's model is symmetric apart from a fraction of an ohm in series, so no simulated figure moved. The netlist slip planted as fault_preamp had to change with it, because a slip in the netlist alone now fails LVS before any row is simulated.
+
+## Crowded contacts on the larger MIM plates
+
+The capacitor drawer leaves no fourth metal around its outer via3 cuts when the plate's side less 0.6 um is a multiple of the 0.4 um cut pitch. That happens at 25 and 27 um (XCCM1 to XCCM5 and XCP) and gave 1517 errors in the KLayout deck and 43 in Magic's rules. These plates are drawn by a variant that keeps the cut array 0.1 um inside the fourth metal. The bias block's and the comparator's plates do not have such sizes and are drawn as before.
+
+## VOUT coupled into the preamplifier's reference
+
+In the first placement of the preamplifier, the third-metal lines of VOUT and of the reference node lay side by side with 24 fF between them. VOUT coupled into the reference returns through the OTA with the non-inverting gain of 34, and the extracted midband gain on the block alone rose from 31.08 to 31.34 dB against the 30.5 dB limit. The reference now lies next to VSS in every channel and on the spine, and VOUT takes the outer line at the left.
+
+## Drawn VOUT load narrowed the preamplifier's band
+
+The preamplifier's first drawing put 127 fF of wiring on VOUT, because its load plate and the cascodes stood at the far end of their rows. Moving them to the left ends cut it to 74 fF. With the threshold drawn too, whose VOUT p-well adds about 40 fF, the whole chain's upper corners fell by a fifth (2.80 kHz at 1 kb/s and 26.2 kHz at 10 kb/s at tt, against 3.58 and 33.2 on the schematics) and the 10 kb/s delay at ss rose from 18.4 to 20.8 us (benches preamp and delay_10k, commit 8685790). The mismatch delay row had only 3.4 us of margin at ss before, so the 75 fF load plate XCL, which had centred the band on the schematic, is left out and the drawn wiring takes its place. The 10 kb/s delay at ss is then 18.9 us and the upper corner 25.7 kHz. The schematic preamplifier, on which the specification defines the noise row, now has a wider band and gives 40.5 uVrms against the stretch goal of 40, while the extracted chain gives 37.6 uVrms (benches noise and noise_extracted at tt).
+
+## Threshold p-wells parted by too thin a wall
+
+The threshold's first drawing left an n-well wall of 0.8 um between neighbouring isolated p-wells, below the 0.84 um minimum, and KLayout reported 2 and Magic 7 nwell.1 errors. The walls are now 1 um, with 0.3 um from each wall to the rings' implants.
+
+## Threshold lagged VOUT on a large envelope
+
+On the extracted threshold the whole chain missed the 8 mV tracking row with -8.6 mV at tt, where the schematic gave +0.4 mV (bench threshold, commit 8685790). The replica gate gate_vout is charged by one mirror unit of about 31 pA, and its wiring ran from the unit mirror row to the VOUT p-well through a spine line, with 33 fF to VDD, VSS and ITH. On each rise of VOUT the gate then slewed for about a tenth of a millisecond behind it, and the element conducted more on the falls than on the rises. Removing those capacitances from the extracted netlist gave -1.3 mV, while a bootstrap capacitor from gate_vout to VOUT hardly helped (-7.3 mV with 100 fF), because the fixed capacitance still has to be charged by the same unit. The units that feed both replica gates now stand in a small ring beside the p-wells, so gate_vout stays in one channel with about 5 fF to fixed nets, and the row gives -1.67 mV at tt.
+
+## Guard delays grew with the wiring on unit-current nodes
+
+The guard's window outputs, mirror gates and timer nodes are charged by one unit's current (62.5 pA at 1 kb/s). In the guard's first placement, high carried 39 fF and qual 27 fF of wiring where the schematic estimated 2 fF, and the chain's high-side delay rose to 857 us at 1 kb/s and 109 us at 10 kb/s at tt, against 500 and 100, with qualification at 5.4 bits. Each side of the window now has a row of its own with its pair, its mirror and the gates that its output drives, so high and low stay inside one channel, the units row lies next to the high side, and the timer devices sit at the left ends of their rows. Coupling between a window output and its own mirror gate also slowed the mirror's release (3.3 fF between high and high_mirror added about 150 us at tt), so a VSS track now runs between them. The chain's 1 kb/s high-side delay is then 364 us at tt and 480 us at ss, and more margin would need a circuit change.
