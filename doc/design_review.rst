@@ -280,3 +280,14 @@ cases that this revision has closed so far are below.
        nominal 1 kb/s ratio at ff is 6.82. Over 30 mismatch samples at ff, 9 give a ratio below 6
        (lowest 4.79), which is left open.
      - ``model_3sigma_1k``, ``model_3sigma_10k``, ``hysteresis`` and ``mismatch_10k``
+   * - E5
+     - Once the preamplifier is drawn, the noise row, which the specification defines on the
+       schematic, would report an extracted figure, and the stability bench, which opens the loop
+       between the summing node and the OTA's gate, would find no such pins on a drawn cell.
+     - a row measured on the wrong basis or unable to run
+     - The drawn leaf is ishel_preamp_loop, with summing and gate as separate pins, and the wrapper
+       ishel_preamp in the top level joins them. The noise row runs on the schematic preamplifier
+       with the other blocks extracted, and a second bench prints the figure of the whole extracted
+       chain beside it, with no row.
+     - ``stability`` (loop opened at the gate pin of the drawn leaf), ``noise`` (the row, schematic
+       preamplifier) and ``noise_extracted`` (the extracted figure)

@@ -31,6 +31,7 @@ SPINE_W = 400
 SPINE_GAP = 2000      # rows to the first spine line, more than the 1.34 um of MIM plates to other met3
 ISLAND_GAP = 600      # between diffusion islands of one ring
 BLOCK_GAP = 1800      # between rings, wells and capacitors (nwell.2a is 1.27 um)
+DEEP_GAP = 4200       # deep n-well block to an n-well beside it: 4.5 um (nwell.7) less the block's 0.4 um n-well rim
 RING = 410            # tap ring: 0.17 licon with 0.12 on each side (licon.7)
 RING_SIDE = 700       # ring to diffusion, left and right
 RING_FOOT = 600       # ring to diffusion, below
@@ -626,10 +627,14 @@ def wire(cell, rows, order, spine_order, short=False):
         x, row_art = 0, Art()
         drawn = [draw_block(cell, block) for block in row]
         height = max(one.bbox().height() for one in drawn)
-        for one in drawn:
+        for n, one in enumerate(drawn):
             box = one.bbox()
             row_art.add(one, x - box.left, y + height - box.top)
             x += box.width() + BLOCK_GAP
+            # wider gap between a deep n-well and a PMOS ring
+            pair = {block[0] for block in row[n:n + 2]}
+            if pair == {"dnwell", "pmos"}:
+                x += DEEP_GAP - BLOCK_GAP
         art.add(row_art)
         top = row_art.bbox().top
         nets = []
