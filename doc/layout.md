@@ -1,13 +1,13 @@
 # ISHEL drawn core
 
-This guide tells you what the drawn analog core holds, how its devices are matched, and how you rebuild and check it. The core is two cells, ishel_bias and ishel_comparator, drawn from raw sky130A layers by one klayout.db script. The script takes every size and net from the cells' netlists and places the devices from a placement table, one for each cell.
+This guide tells you what the drawn analog core holds, how its devices are matched, and how you rebuild and check it. The core is five cells, ishel_bias, ishel_comparator, ishel_preamp_loop, ishel_threshold and ishel_guard, drawn from raw sky130A layers by one klayout.db script. The script takes every size and net from the cells' netlists and places the devices from a placement table, one for each cell. Every whole-chain bench of signoff/ishel.toml simulates all five as extracted, and the top level ishel_top, which is not drawn yet, adds only the estimated loads of the nets between them.
 
 ## Building and checking
 
-You need the Python that has the klayout module in `PYTHON_EXE`, the `signoff` command and the SKY130 kit under `$PDK_ROOT`. Draw both cells, then run the whole check:
+You need the Python that has the klayout module in `PYTHON_EXE`, the `signoff` command and the SKY130 kit under `$PDK_ROOT`. Draw the five cells, then run the whole check:
 
 ```
-make layout                       # build/layout/ishel_bias.gds and ishel_comparator.gds
+make layout                       # build/layout/CELL.gds for each of the five cells
 signoff run signoff/core.toml     # DRC in KLayout and Magic, LVS, extraction, the block rows
 ```
 
@@ -50,18 +50,36 @@ The input pair and the loads stand in adjacent rows, so first_p and first_n run 
 
 ## Ports
 
-Both cells keep the ports of their subcircuits, labelled on third metal at the top edge.
+Every cell keeps the ports of its subcircuit, labelled on third metal at the top edge. The sections of the three later cells below say what each port does.
 
 | cell | ports, left to right in the subcircuit line |
 |---|---|
 | ishel_bias | VDD VSS SPD HOLD VCM IPRE ICMP ITH IGUARD ARM RDY |
 | ishel_comparator | VDD VSS INP INN ICMP SPD RDY DATA |
+| ishel_preamp_loop | VDD VSS ENV VCM IPRE SPD RDY VOUT summing gate |
+| ishel_threshold | VDD VSS VOUT ITH RDY VTH |
+| ishel_guard | VDD VSS VOUT VCM IGUARD ARM HOLD |
 
-SPD of the comparator is a labelled line that nothing in the cell touches, as in its netlist.
+SPD of the comparator and of the preamplifier is a labelled line that nothing in the cell touches, as in its netlist.
+
+## The five cells
+
+These figures come from the `signoff run -j 2 signoff/core.toml` of commit c2d6efd after `make layout`, which ended SIGNOFF PASS with zero errors in the KLayout deck and in Magic's full rules and an LVS match of every cell. The areas are signoff's area figures, and the wiring is the sum of every capacitor in the extracted netlist (capacitance only).
+
+| cell | size (um) | area (um2) | devices | extracted wiring (fF) |
+|---|---|---|---|---|
+| ishel_bias | 322.6 by 86.5 | 27,911 | 69 | 1215 |
+| ishel_comparator | 81.2 by 59.2 | 4,806 | 41 | 346 |
+| ishel_preamp_loop | 226.9 by 135.6 | 30,769 | 63 | 1596 |
+| ishel_threshold | 211.5 by 50.8 | 10,750 | 46 | 648 |
+| ishel_guard | 90.5 by 68.5 | 6,194 | 79 | 541 |
+| sum | | 80,430 | 298 | 4346 |
+
+The preamplifier's and the threshold's totals hold the fourth-metal straps over their MIM plates, which Magic counts as wiring to the bottom plate (see their sections). The sum is that of the cells alone, without the wiring between them that a drawn top level will add.
 
 ## Results
 
-These figures come from the `signoff run signoff/core.toml` of one `.ci/run` on a clean clone of commit 58594f4, on the extracted layout (capacitance only), which ended SIGNOFF PASS. The areas are signoff's area figures.
+These figures come from the `signoff run -j 2 signoff/core.toml` of commit c2d6efd, on the extracted layout (capacitance only), which ended SIGNOFF PASS. They are the same as in the `.ci/run` of commit 58594f4, where the two cells were first drawn. The areas are signoff's area figures.
 
 | figure | ishel_bias | ishel_comparator |
 |---|---|---|
@@ -102,16 +120,17 @@ The threshold cell has two rows. The unit mirror fills the bottom row alone, and
 
 | row, bottom up | contents |
 |---|---|
-| 1 | PMOS unit mirror in one VDD ring, 29 units of 0.5 by 4 um with a dummy at each end: XMSB1 to XMSB8, XMD1 to XMD4, XMS1 XMR1 XMN1 XMR2 XMS2, XMD5 to XMD8, XMSB9 to XMSB16 |
+| 1 | PMOS unit mirror in one VDD ring, 27 units of 0.5 by 4 um with a dummy at each end: XMSB1 to XMSB8, XMD1 to XMD4, XMS1 XMN1 XMS2, XMD5 to XMD8, XMSB9 to XMSB16 |
 | 2 | XCTH, 32 by 32 um, bottom plate (third metal) on VSS and top plate on VTH |
 | 2 | one deep n-well on VDD with three isolated p-wells: copy (XMRA), VTH (XMA2 XMA1 between dummies of 1/2 and 3.2/2) and VOUT (a 1/2 dummy, XMB1 XMB2, then XMRB) |
+| 2 | the replica feeds XMR2 and XMR1, mirror units of 0.5 by 4 um, in a VDD ring between two dummies, 4.2 um from the deep n-well |
 | 2 | NMOS ring on VSS: the ties XMTIE and XMTIEC, XMIN, then XMK1 XMND XMK2 between dummies of 1/8 |
 | 2 | the followers in their own n-well on shift: XMFA XMFB XMFB XMFA in 5 um fingers, with a 5/4 dummy at each end |
 | 2 | PMOS ring on VDD: XMSBSW and XMIP |
 
-Each isolated p-well has its own p-tap ring on its body net. The n-well fills the deep n-well around the three rings, so each p-well is a hole in the n-well, parted from its neighbours by a 1 um n-well wall that reaches down to the deep n-well. The n-well reaches 0.4 um beyond the deep n-well edge and at least 1.5 um inside it, and carries an n-tap ring on VDD. Magic extracts every element and replica body on its own ring's net, as LVS confirms. All three p-wells share one deep n-well because three would need the 6.3 um deep n-well spacing and two more n-tap rings, and would move the replicas away from the element. Other n-wells must stay 4.5 um from the deep n-well (nwell.7), so the NMOS ring stands between it and the PMOS rings.
+Each isolated p-well has its own p-tap ring on its body net. The n-well fills the deep n-well around the three rings, so each p-well is a hole in the n-well, parted from its neighbours by a 1 um n-well wall that reaches down to the deep n-well. The n-well reaches 0.4 um beyond the deep n-well edge and at least 1.5 um inside it, and carries an n-tap ring on VDD. Magic extracts every element and replica body on its own ring's net, as LVS confirms. All three p-wells share one deep n-well because three would need the 6.3 um deep n-well spacing and two more n-tap rings, and would move the replicas away from the element. Other n-wells must stay 4.5 um from the deep n-well (nwell.7), which the KLayout deck does not check and Magic does, so the script leaves 4.2 um between the deep n-well block, whose n-well reaches 0.4 um beyond it, and the ring of the replica feeds.
 
-Matching: every finger has the width of its schematic device, because narrow devices carry less current per um and split fingers would simulate differently. The two branches are alike, with each 1 by 2 um half in its own finger and every finger in the same orientation. XMA2 and XMB1 have a 1/2 dummy on their left, and XMA1 and XMB2 have a device about 3.3 um wide on their right (the 3.2/2 dummy or XMRB). The replicas XMRA and XMRB have the halves' 2 um length and stand at the two outer ends of the element, and XMRB keeps the 6% of extra width that the netlist gives it. In the mirror row, XMR1 and XMR2 sit at the centre beside XMN1, with XMS1 and XMS2 and then the diodes on both sides, so the units that set the branch currents share the diodes' centroid. The precharge units XMSB take the ends, since they carry current only while RDY is low. The followers are interdigitated on one centroid, and the copy sink stands as XMK1 XMND XMK2.
+Matching: every finger has the width of its schematic device, because narrow devices carry less current per um and split fingers would simulate differently. The two branches are alike, with each 1 by 2 um half in its own finger and every finger in the same orientation. XMA2 and XMB1 have a 1/2 dummy on their left, and XMA1 and XMB2 have a device about 3.3 um wide on their right (the 3.2/2 dummy or XMRB). The replicas XMRA and XMRB have the halves' 2 um length and stand at the two outer ends of the element, and XMRB keeps the 6% of extra width that the netlist gives it. In the mirror row, XMS1 and XMS2 sit at the centre on both sides of XMN1, with the diodes beside them. The replica feeds XMR1 and XMR2 charge the replica gates with one unit's current (about 31 pA at 1 kb/s), so they stand in their own ring beside the p-wells rather than in the mirror row: gate_vout then stays in one channel, with about 5 fF to fixed nets where the spine line from the mirror row had given it 33 fF. With that line, the chain's 8 mV tracking row gave -8.6 mV at tt against a limit of 2 mV (see the design notes). Their gates share the mirror's ITH line, and they are matched to the diodes only by size. The precharge units XMSB take the ends, since they carry current only while RDY is low. The followers are interdigitated on one centroid, and the copy sink stands as XMK1 XMND XMK2.
 
 In every channel and on the third-metal lines, gate_vth runs beside VTH and copy, and gate_vout beside VOUT, with VDD between the two groups. Without that supply the two replica gates had 11 fF between them, which let VOUT's swing reach gate_vth. Where no supply runs, ITH lies between gate_vout and nbias, because a kick on ITH moves both branches alike. RDY and reset run at the far side of the channel from VTH.
 
@@ -130,31 +149,32 @@ The row measures the threshold's time constant on the cell alone. An ideal sink 
 
 | row | limit | tt | ss | ff | schematic tt | schematic ss | schematic ff |
 |---|---|---|---|---|---|---|---|
-| threshold time constant (ms) | 4 to 16 | 9.16 | 10.55 | 7.90 | 8.64 | 10.02 | 7.34 |
+| threshold time constant (ms) | 4 to 16 | 9.17 | 10.56 | 7.91 | 8.64 | 10.02 | 7.34 |
 
-The extracted columns come from `signoff sim signoff/core.toml core_threshold --corner CORNER`, and the schematic columns from the same runs with `--schematic`, both on commit c16e84b. The extracted cell is 5 to 8% slower. Because the sink is ideal, the spread over corners is only the threshold's own. The chain's time constant with the bias block's current is wider (8.38, 13 and 5.15 ms in the datasheet). At ss, lowering gmin from 1e-15 to 1e-18 moves the figure from 10.545 to 10.544 ms, so gmin does not set it.
+The extracted columns come from the `signoff run -j 2 signoff/core.toml` of commit c2d6efd, and the schematic columns from `signoff sim signoff/core.toml core_threshold --schematic --corner CORNER` on the same commit. The extracted cell is 5 to 8% slower. Because the sink is ideal, the spread over corners is only the threshold's own. The chain's time constant with the bias block's current is wider (8.38, 13 and 5.15 ms in the datasheet). At ss, lowering gmin from 1e-15 to 1e-18 moves the figure from 10.545 to 10.544 ms, so gmin does not set it.
 
-The size and wiring come from the `signoff run -j 2 signoff/core.toml` of commit c16e84b after `make layout` in an empty build folder, which ended SIGNOFF PASS with zero errors in the KLayout deck and in Magic's full rules, and an LVS match of 46 devices and 6 ports.
+The size and wiring come from the same run of commit c2d6efd, which ended SIGNOFF PASS with zero errors in the KLayout deck and in Magic's full rules, and an LVS match of 46 devices and 6 ports.
 
 | figure | ishel_threshold |
 |---|---|
-| size | 186.2 by 51.4 um |
-| area | 9,576 um2 |
-| extracted wiring capacitance | 652 fF |
-| VTH | 140 fF |
-| gate_vth, gate_vout | 32 fF, 46 fF |
-| copy, middle | 27 fF, 8 fF |
+| size | 211.5 by 50.8 um |
+| area | 10,750 um2 |
+| extracted wiring capacitance | 648 fF |
+| VTH | 143 fF |
+| gate_vth, gate_vout | 18 fF, 13 fF |
+| copy, middle | 32 fF, 8 fF |
+| VOUT | 44 fF |
 
-Note that 87 fF of VTH's wiring is the fourth-metal strap of C_TH over its own bottom plate, which Magic counts as overlap beside the MIM device (a lone XCTH extracts the same 87 fF between its plates). The MIM's top plate lies between those two metals, so this share is pessimistic, and it makes C_TH about 4% larger in the extracted runs. The rest of VTH's wiring is about 53 fF, of which 21 fF is to VDD through its p-well and its third-metal line. Magic extracts no junction diode for the isolated p-wells, so their leakage into VTH (about 0.08 pA at 70 C, accepted in the design review) is not in the figures.
+Note that 87 fF of VTH's wiring is the fourth-metal strap of C_TH over its own bottom plate, which Magic counts as overlap beside the MIM device (a lone XCTH extracts the same 87 fF between its plates). The MIM's top plate lies between those two metals, so this share is pessimistic, and it makes C_TH about 4% larger in the extracted runs. The rest of VTH's wiring is about 56 fF, of which 23 fF is to VDD through its p-well and its third-metal line. Of gate_vout's 13 fF, 5.7 fF is to VOUT itself, which the replica follows, and 2.5 fF to ITH. Magic extracts no junction diode for the isolated p-wells, so their leakage into VTH (about 0.08 pA at 70 C, accepted in the design review) is not in the figures.
 
 ![ishel_threshold as drawn by `$PYTHON_EXE layout/core.py build/layout --plots doc` (drawn layout, not a simulation)](layout_threshold.png)
 ## ishel_preamp_loop
 
-The preamplifier is drawn as its leaf, ishel_preamp_loop, with the OTA's inverting gate on its own pin. The wrapper ishel_preamp joins gate to summing, and the stability bench opens the loop there. The placement table PREAMP reads the cell from ip/ishel_preamp.spice, and the script draws it as build/layout/ishel_preamp_loop.gds with the other two cells.
+The preamplifier is drawn as its leaf, ishel_preamp_loop, with the OTA's inverting gate on its own pin. The wrapper ishel_preamp joins gate to summing, and the stability bench opens the loop there. The placement table PREAMP reads the cell from ip/ishel_preamp.spice, and the script draws it as build/layout/ishel_preamp_loop.gds with the other cells.
 
 | row, bottom up | contents |
 |---|---|
-| 1 | MIM plates XCL (6 by 6 um), XCP (27 by 27 um), XCR (10 by 10 um) and XCCM1 to XCCM5 (25 by 25 um) |
+| 1 | MIM plates XCP (27 by 27 um), XCR (10 by 10 um) and XCCM1 to XCCM5 (25 by 25 um) |
 | 2 | cascodes XMPC1 and XMPC2, each in its own n-well on its source (drain_out and drain_ref), four fingers of 7.5 by 0.5 um, then XMCM in a small n-well on reference |
 | 2 | NMOS mirror, bias and switches in one ring: XMNU1 XMNU2 XMNU2 XMNU1 (two fingers of 7.5 by 1 um an island) between dummies, XMNL1 XMNL2 XMNL2 XMNL1 (5 by 10 um), XMND XMCS XMRF between dummies, XMBYP and XMIN |
 | 2 | tail source in a VDD well: XMTAIL in islands of 8, 8, 8 and 7 fingers around the three fingers of XMBD (all 8 by 1 um), dummies at both ends, then XMBN and XMIP |
@@ -183,21 +203,23 @@ The reference lies next to VSS in every channel and on the third-metal lines, an
 
 The row on the block alone runs benches/core_preamp.sp. The deck closes the loop by putting one net on summing and gate, sinks an ideal 1.8 nA from IPRE (the 1 kb/s value), holds VCM at 0.5 V and RDY at VDD, drives ENV with 1 mV of AC about 0 V, and loads VOUT with 0.2 pF for the threshold and comparator inputs. It prints VOUT over ENV at 300 Hz, between the lower corner of about 5 Hz and the upper corner. The deck switches off ngspice's transient fallback, so an operating point that does not converge stops the run and prints no figure.
 
-These figures come from the `signoff run signoff/core.toml` on commit 04e16af, which ended SIGNOFF PASS, and from `signoff sim signoff/core.toml core_preamp --corner CORNER` and the same with `--schematic` on that commit. The schematic has no wire loads.
+These figures come from the `signoff run -j 2 signoff/core.toml` of commit c2d6efd, which ended SIGNOFF PASS, and from `signoff sim signoff/core.toml core_preamp --schematic --corner CORNER` on that commit. The schematic has no wire loads.
 
 | figure | value |
 |---|---|
-| size | 226.9 by 136.2 um |
-| area | 30,905 um2 |
-| devices matched by LVS (Magic and netgen) | 64, and 10 ports |
+| size | 226.9 by 135.6 um |
+| area | 30,769 um2 |
+| devices matched by LVS (Magic and netgen) | 63, and 10 ports |
 | DRC errors, KLayout deck and Magic full rules | 0 and 0 |
-| extracted wiring capacitance | 1609 fF |
+| extracted wiring capacitance | 1596 fF |
 
 | row | limit | tt | ss | ff | schematic tt | schematic ss | schematic ff |
 |---|---|---|---|---|---|---|---|
-| preamplifier midband gain, 1 kb/s (dB) | 29.5 to 30.5 | 30.16 | 30.14 | 30.15 | 30.17 | 30.15 | 30.16 |
+| preamplifier midband gain, 1 kb/s (dB) | 29.5 to 30.5 | 30.17 | 30.16 | 30.16 | 30.18 | 30.17 | 30.18 |
 
-Magic counts the fourth metal over each MIM plate as wiring to the bottom plate, about 9 fF for each unit of the array. That count gives the summing node 285 fF to ENV and 9 fF to VOUT, nearly the same for every unit, so the 33 to 1 ratio holds. The rest of the summing node's wiring is 30 fF (27 fF to VSS), against the 10 fF that the schematic assumed. About half of it lies in the array, and the rest in XMFB's n-well and the summing track. The gate net has 26 fF, most of it between the pair's fingers and their sources and drains. The same count inflates the cell's total, with the plates of XCCM1 to XCCM5 and XCP. VOUT carries 74 fF of wiring.
+Magic counts the fourth metal over each MIM plate as wiring to the bottom plate, about 9 fF for each unit of the array. That count gives the summing node 285 fF to ENV and 9 fF to VOUT, nearly the same for every unit, so the 33 to 1 ratio holds. The rest of the summing node's wiring is 30 fF (27 fF to VSS), against the 10 fF that the schematic assumed. About half of it lies in the array, and the rest in XMFB's n-well and the summing track. The gate net has 26 fF, most of it between the pair's fingers and their sources and drains. The same count inflates the cell's total, with the plates of XCCM1 to XCCM5 and XCP (most of the reference node's 380 fF). VOUT carries 64 fF of wiring, 23 fF of it to VSS.
+
+The cell has no load plate on VOUT. The schematic's 75 fF plate XCL centred the upper corner, but the drawn wiring on VOUT in this cell and in the threshold (about 110 fF in all) narrowed the extracted chain's band by a fifth with the plate in place, so the plate is left out and the wiring takes its place (see the design notes).
 
 ![ishel_preamp_loop as drawn by `$PYTHON_EXE layout/core.py build/layout --plots doc` (drawn layout, not a simulation)](layout_preamp.png)
 ## ishel_guard
