@@ -12,15 +12,22 @@ XMD7 ITH ITH VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58
 XMD8 ITH ITH VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMS1 shift ITH VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMS2 shift ITH VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* replica feeds, two units each
+* One unit slewed the replica gates behind VOUT's edges through their drawn wiring, and VTH lagged
+* an 8 mV envelope by 1.8 mV at tt. Two units cut that to 1.4 mV.
 XMR1 gate_vth ITH VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMR2 gate_vout ITH VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMR1B gate_vth ITH VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMR2B gate_vout ITH VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMN1 nbias ITH VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* sink for the copy node, two units
+* sink for the copy node, three units
 * 1/8 long to keep the sink ratio close despite unequal drain voltages
 XMND nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMK1 copy nbias VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMK2 copy nbias VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMK3 copy nbias VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * buffered copy of VTH
 * matched followers at equal current: up by one source-gate drop, down by the same
@@ -31,9 +38,12 @@ XMFB copy copy shift shift sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.
 * width sets the element current, a small-signal tau of about 8 bit times with C_TH
 * The follower pair does not split its units exactly, so copy sits about 5 mV below VTH and would
 * leave the VTH branch about 6% weaker than the VOUT branch. XMRB is 6% wider than XMRA to match it.
-* XMRB returns its unit into VOUT, which the OTA absorbs.
+* Each replica is two devices at one unit each, to match the two-unit feeds.
+* XMRB and XMRB2 return their units into VOUT, which the OTA absorbs.
 XMRA gate_vth gate_vth copy copy sky130_fd_pr__nfet_01v8 w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98
 XMRB gate_vout gate_vout VOUT VOUT sky130_fd_pr__nfet_01v8 w=3.4 l=2 ad=0.986 as=0.986 pd=7.38 ps=7.38
+XMRA2 gate_vth gate_vth copy copy sky130_fd_pr__nfet_01v8 w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98
+XMRB2 gate_vout gate_vout VOUT VOUT sky130_fd_pr__nfet_01v8 w=3.4 l=2 ad=0.986 as=0.986 pd=7.38 ps=7.38
 
 * element, two branches in parallel
 * Each branch has its gate and p-well referred to one end, so it conducts as exp(V/UT) - 1 one way and

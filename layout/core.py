@@ -750,9 +750,9 @@ THRESHOLD = {
                          "XMD5 XMD6 XMD7 XMD8 XMSB9 XMSB10 XMSB11 XMSB12 XMSB13 XMSB14 XMSB15 XMSB16 ~0.5/4")],
         # C_TH, element and replicas with their feeds, copy sink and ties, followers, start-up switches
         [("cap", "XCTH"),
-         ("dnwell", "VDD", [("copy", "XMRA"), ("VTH", "~1/2 XMA2 XMA1 ~3.2/2"), ("VOUT", "~1/2 XMB1 XMB2 XMRB")]),
-         ("pmos", "VDD", "~0.5/4 XMR2 XMR1 ~0.5/4"),
-         ("nmos", "VSS", "XMTIE XMTIEC XMIN ~1/8 XMK1 XMND XMK2 ~1/8"),
+         ("dnwell", "VDD", [("copy", "XMRA XMRA2"), ("VTH", "~1/2 XMA2 XMA1 ~3.2/2"), ("VOUT", "~1/2 XMB1 XMB2 XMRB XMRB2")]),
+         ("pmos", "VDD", "~0.5/4 XMR2B XMR2 XMR1 XMR1B ~0.5/4"),
+         ("nmos", "VSS", "XMTIE XMTIEC XMIN ~1/8 XMK1 XMND XMK2 XMK3 ~1/8"),
          ("pmos", "shift", "~5/4 XMFA:1 XMFB:2 XMFA:1 ~5/4"),
          ("pmos", "VDD", "XMSBSW XMIP")],
     ],
