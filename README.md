@@ -91,11 +91,30 @@ CI runs `bash .ci/run`, which installs the packages, builds the stimuli and the 
 
 `make build` writes the stimuli, draws the core and compiles the behavioural model in model/ with OpenVAF into build/model. The model benches (model_1k, model_10k, model_delay, model_3sigma_1k and model_3sigma_10k) fit the model to block simulations at each corner and then run it, so they need that build.
 
-The chain holds no digital logic, so the project has no OpenROAD flow, no logic bench and no logic fault. Its four planted faults are in tests/faults/: fault_comparator and fault_layout in signoff/core.toml, and in signoff/ishel.toml fault_preamp, which fails a model row, and fault_guard, which leaves out the guard's qualification capacitor and fails the guard bench's qualification row.
+The chain holds no digital logic, so the project has no OpenROAD flow, no logic bench and no logic fault. Its four planted faults are in tests/faults/.
+
+| fault | configuration | slip | caught by |
+|---|---|---|---|
+| fault_layout | signoff/core.toml | every drawn gate contact loses its mcon | lvs |
+| fault_comparator | signoff/core.toml | the cross-coupled pair's gates tied to their own drains | row comparator_hysteresis |
+| fault_preamp | signoff/ishel.toml | a second feedback unit in parallel with Cf, in the netlist and in the capacitor array, so the gain falls by 6 dB | row preamp_gain_1k |
+| fault_guard | signoff/ishel.toml | the guard's qualification capacitor left out | row guard_qualification_1k |
 
 `make hysteresis-samples` runs outside CI, for about 40 minutes on three cores. It runs the hysteresis bench on 30 fixed-seed mismatch samples at ff and writes doc/hysteresis_samples.md, with every sample that misses the ratio of 6 or gives no figure.
 
 `make crossings` runs outside CI. It runs each block's shortest bench at the crossings of the supply and temperature ranges, one at a time, and writes doc/crossings.md. `make layout` draws the core into build/layout, which `make build` also does, and needs the Python that has the klayout module in `PYTHON_EXE`.
+
+## Views
+
+| view | where | state |
+|---|---|---|
+| schematics | ip/, one hand-written SPICE subcircuit a block, and ishel_top | all five blocks and the top level |
+| layout | build/layout/CELL.gds, drawn by `make layout` from layout/core.py (GDS is not committed) | the five blocks; doc/layout.md |
+| extracted netlists | `signoff extract signoff/core.toml CELL` writes build/extracted/CELL.spice (capacitance only) | the five blocks |
+| behavioural model | model/ishel_model.va, compiled by `make model` | the whole chain without the guard |
+| datasheet | doc/datasheet.md | the whole chain |
+
+The IP has no drawn top level yet. ishel_top joins the five blocks in a netlist with estimated loads on the nets between them, so there is no GDS, LEF or extracted netlist of the whole macro, and the wiring between the blocks is an estimate.
 
 ## Layout of the repository
 
@@ -104,7 +123,7 @@ The chain holds no digital logic, so the project has no OpenROAD flow, no logic 
 | ip/ | one block a file, and ishel_top |
 | benches/ | one ngspice deck per row, and the configurations of the make targets outside CI |
 | ishel/ | Python measurements: waveform reading, Manchester calls and bit judging, figures, bench post scripts, and the model benches with their parameter fits |
-| layout/ | the klayout.db script that draws the core |
+| layout/ | the klayout.db script that draws the five blocks |
 | model/ | the Verilog-A behavioural model of the chain |
 | signoff/ | the sign-off configurations (the chain and the drawn core), the copy of the locked limits and the list of open items |
 | tests/ | pytest cases on known waveforms; tests/cases/ holds the envelope stimuli that `python3 -m ishel.stimulus` generates and excerpts of ngspice logs, and tests/faults/ the planted faults |

@@ -220,7 +220,7 @@ The threshold's first drawing left an n-well wall of 0.8 um between neighbouring
 
 ## Threshold lagged VOUT on a large envelope
 
-On the extracted threshold the whole chain missed the 8 mV tracking row with -8.6 mV at tt, where the schematic gave +0.4 mV (bench threshold, commit 8685790). The replica gate gate_vout is charged by one mirror unit of about 31 pA, and its wiring ran from the unit mirror row to the VOUT p-well through a spine line, with 33 fF to VDD, VSS and ITH. On each rise of VOUT the gate then slewed for about a tenth of a millisecond behind it, and the element conducted more on the falls than on the rises. Removing those capacitances from the extracted netlist gave -1.3 mV, while a bootstrap capacitor from gate_vout to VOUT hardly helped (-7.3 mV with 100 fF), because the fixed capacitance still has to be charged by the same unit. The units that feed both replica gates now stand in a small ring beside the p-wells, so gate_vout stays in one channel with about 5 fF to fixed nets, and the row gives -1.67, -1.31 and -1.76 mV at tt, ss and ff (`signoff sim signoff/ishel.toml threshold --corner CORNER`, commit cae73e2, every block extracted). The first drawing of that ring stood 1.8 um from the deep n-well, and Magic reported two nwell.7 errors (4.5 um from a deep n-well to another n-well) that the KLayout deck does not check. The placement now keeps 4.2 um between a deep n-well block and a PMOS ring beside it.
+On the extracted threshold the whole chain missed the 8 mV tracking row with -8.6 mV at tt, where the schematic gave +0.4 mV (bench threshold, commit 8685790). The replica gate gate_vout is charged by one mirror unit of about 31 pA, and its wiring ran from the unit mirror row to the VOUT p-well through a spine line, with 33 fF to VDD, VSS and ITH. On each rise of VOUT the gate then slewed for about a tenth of a millisecond behind it, and the element conducted more on the falls than on the rises. Removing those capacitances from the extracted netlist gave -1.3 mV, while a bootstrap capacitor from gate_vout to VOUT hardly helped (-7.3 mV with 100 fF), because the fixed capacitance still has to be charged by the same unit. The units that feed both replica gates now stand in a small ring beside the p-wells, so gate_vout stays in one channel with about 5 fF to fixed nets, and the row gives -1.67, -1.31 and -1.76 mV at tt, ss and ff (`signoff sim signoff/ishel.toml threshold --corner CORNER`, commit cae73e2, every block extracted). The first drawing of that ring stood 1.8 um from the deep n-well, and Magic reported two nwell.7 errors (4.5 um from a deep n-well to another n-well) that the KLayout deck does not check. The placement now keeps 4.2 um between a deep n-well block and a PMOS ring beside it. With the ring moved that far out, the full run of commit c2d6efd gave -1.85, -1.36 and -1.80 mV at tt, ss and ff, 0.15 mV inside the limit. Each replica gate is now fed by two units and each replica is two devices, with a third sink on the copy node, so the gates slew twice as fast for the same wiring; the row then gives -1.37, -0.84 and -1.18 mV, and the 2 mV row 0.55, 1.09 and -0.67 mV (bench threshold at each corner on a copy of the project with the change, every block extracted). The change costs two units of ITH, about 62 pA at 1 kb/s and 0.6 nA at 10 kb/s, and 1,300 um2.
 
 ## Guard delays grew with the wiring on unit-current nodes
 
