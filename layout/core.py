@@ -352,6 +352,17 @@ def resistors(cell, tokens):
     return art
 
 
+def plate_exit(art, x, top, net):
+    """From a fourth-metal strip that ends 2.1 um above top: via3, a third-metal island, via2, met2 and via1 to a stub."""
+    art.box("m3", x - 300, top + 1400, x + 300, top + 2100)
+    art.centred("via3", x, top + 1900, 200, 200)
+    art.centred("via2", x, top + 1600, 200, 200)
+    art.box("m2", x - 185, top + 1415, x + 185, top + 2460)
+    art.centred("via", x, top + 2300, 150, 150)
+    art.centred("m1", x, top + 2300, PAD, PAD)
+    art.stub(x, net, top + 2140)
+
+
 def capacitor(cell, name):
     """A MIM capacitor: its top plate through via3 and met4 to a stub above it, its bottom plate to a stub at its left."""
     device = cell.device(name)
@@ -367,13 +378,7 @@ def capacitor(cell, name):
     # top plate: met4 strip up, via3 to a met3 island, via2, met2, via1
     xc = w // 2
     art.box("m4", xc - 300, l - 200, xc + 300, l + 2100)
-    art.box("m3", xc - 300, l + 1400, xc + 300, l + 2100)
-    art.centred("via3", xc, l + 1900, 200, 200)
-    art.centred("via2", xc, l + 1600, 200, 200)
-    art.box("m2", xc - 185, l + 1415, xc + 185, l + 2460)
-    art.centred("via", xc, l + 2300, 150, 150)
-    art.centred("m1", xc, l + 2300, PAD, PAD)
-    art.stub(xc, top_net, l + 2140)
+    plate_exit(art, xc, l, top_net)
     # bottom plate: met3 tab at the left, via2, met2, via1
     art.box("m3", -1600, -200, -200, 400)
     art.centred("via2", -1100, 100, 200, 200)
@@ -579,13 +584,7 @@ def capacitor_array(cell, grid):
     xs = x - UNIT_GAP // 2
     art.box("m4", xs - 300, y + l // 2 - STRAP // 2, x + UNIT_INSET, y + l // 2 + STRAP // 2)
     art.box("m4", xs - 300, y + l // 2 - STRAP // 2, xs + 300, top + 2100)
-    art.box("m3", xs - 300, top + 1400, xs + 300, top + 2100)
-    art.centred("via3", xs, top + 1900, 200, 200)
-    art.centred("via2", xs, top + 1600, 200, 200)
-    art.box("m2", xs - 185, top + 1415, xs + 185, top + 2460)
-    art.centred("via", xs, top + 2300, 150, 150)
-    art.centred("m1", xs, top + 2300, PAD, PAD)
-    art.stub(xs, top_net, top + 2140)
+    plate_exit(art, xs, top, top_net)
 
     # bottom-plate nets: via2 in the margin at the left of the first unit, met2 up the gap
     for net, (r, c) in bottom_exits.items():

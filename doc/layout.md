@@ -64,22 +64,22 @@ SPD of the comparator and of the preamplifier is a labelled line that nothing in
 
 ## The five cells
 
-These figures come from the `signoff run -j 2 signoff/core.toml` of commit c2d6efd after `make layout`, which ended SIGNOFF PASS with zero errors in the KLayout deck and in Magic's full rules and an LVS match of every cell. The areas are signoff's area figures, and the wiring is the sum of every capacitor in the extracted netlist (capacitance only).
+These figures come from the `signoff run -j 2 signoff/core.toml` of commit ef3f6e7 in the `.ci/run` on a clean clone, which ended SIGNOFF PASS with zero errors in the KLayout deck and in Magic's full rules and an LVS match of every cell. The areas are signoff's area figures, and the wiring is the sum of every capacitor in the extracted netlist (capacitance only).
 
 | cell | size (um) | area (um2) | devices | extracted wiring (fF) |
 |---|---|---|---|---|
 | ishel_bias | 322.6 by 86.5 | 27,911 | 69 | 1215 |
 | ishel_comparator | 81.2 by 59.2 | 4,806 | 41 | 346 |
 | ishel_preamp_loop | 226.9 by 135.6 | 30,769 | 63 | 1596 |
-| ishel_threshold | 211.5 by 50.8 | 10,750 | 46 | 648 |
+| ishel_threshold | 237.4 by 50.8 | 12,067 | 51 | 705 |
 | ishel_guard | 90.5 by 68.5 | 6,194 | 79 | 541 |
-| sum | | 80,430 | 298 | 4346 |
+| sum | | 81,747 | 303 | 4403 |
 
 The preamplifier's and the threshold's totals hold the fourth-metal straps over their MIM plates, which Magic counts as wiring to the bottom plate (see their sections). The sum is that of the cells alone, without the wiring between them that a drawn top level will add.
 
 ## Results
 
-These figures come from the `signoff run -j 2 signoff/core.toml` of commit c2d6efd, on the extracted layout (capacitance only), which ended SIGNOFF PASS. They are the same as in the `.ci/run` of commit 58594f4, where the two cells were first drawn. The areas are signoff's area figures.
+These figures come from the `signoff run signoff/core.toml` of the `.ci/run` on a clean clone of commit ef3f6e7, on the extracted layout (capacitance only), which ended SIGNOFF PASS. They are the same as in the `.ci/run` of commit 58594f4, where the two cells were first drawn. The areas are signoff's area figures.
 
 | figure | ishel_bias | ishel_comparator |
 |---|---|---|
@@ -122,15 +122,15 @@ The threshold cell has two rows. The unit mirror fills the bottom row alone, and
 |---|---|
 | 1 | PMOS unit mirror in one VDD ring, 27 units of 0.5 by 4 um with a dummy at each end: XMSB1 to XMSB8, XMD1 to XMD4, XMS1 XMN1 XMS2, XMD5 to XMD8, XMSB9 to XMSB16 |
 | 2 | XCTH, 32 by 32 um, bottom plate (third metal) on VSS and top plate on VTH |
-| 2 | one deep n-well on VDD with three isolated p-wells: copy (XMRA), VTH (XMA2 XMA1 between dummies of 1/2 and 3.2/2) and VOUT (a 1/2 dummy, XMB1 XMB2, then XMRB) |
-| 2 | the replica feeds XMR2 and XMR1, mirror units of 0.5 by 4 um, in a VDD ring between two dummies, 4.2 um from the deep n-well |
-| 2 | NMOS ring on VSS: the ties XMTIE and XMTIEC, XMIN, then XMK1 XMND XMK2 between dummies of 1/8 |
+| 2 | one deep n-well on VDD with three isolated p-wells: copy (XMRA XMRA2), VTH (XMA2 XMA1 between dummies of 1/2 and 3.2/2) and VOUT (a 1/2 dummy, XMB1 XMB2, then XMRB XMRB2) |
+| 2 | the replica feeds XMR2B XMR2 XMR1 XMR1B, mirror units of 0.5 by 4 um, in a VDD ring between two dummies, 4.2 um from the deep n-well |
+| 2 | NMOS ring on VSS: the ties XMTIE and XMTIEC, XMIN, then XMK1 XMND XMK2 XMK3 between dummies of 1/8 |
 | 2 | the followers in their own n-well on shift: XMFA XMFB XMFB XMFA in 5 um fingers, with a 5/4 dummy at each end |
 | 2 | PMOS ring on VDD: XMSBSW and XMIP |
 
 Each isolated p-well has its own p-tap ring on its body net. The n-well fills the deep n-well around the three rings, so each p-well is a hole in the n-well, parted from its neighbours by a 1 um n-well wall that reaches down to the deep n-well. The n-well reaches 0.4 um beyond the deep n-well edge and at least 1.5 um inside it, and carries an n-tap ring on VDD. Magic extracts every element and replica body on its own ring's net, as LVS confirms. All three p-wells share one deep n-well because three would need the 6.3 um deep n-well spacing and two more n-tap rings, and would move the replicas away from the element. Other n-wells must stay 4.5 um from the deep n-well (nwell.7), which the KLayout deck does not check and Magic does, so the script leaves 4.2 um between the deep n-well block, whose n-well reaches 0.4 um beyond it, and the ring of the replica feeds.
 
-Matching: every finger has the width of its schematic device, because narrow devices carry less current per um and split fingers would simulate differently. The two branches are alike, with each 1 by 2 um half in its own finger and every finger in the same orientation. XMA2 and XMB1 have a 1/2 dummy on their left, and XMA1 and XMB2 have a device about 3.3 um wide on their right (the 3.2/2 dummy or XMRB). The replicas XMRA and XMRB have the halves' 2 um length and stand at the two outer ends of the element, and XMRB keeps the 6% of extra width that the netlist gives it. In the mirror row, XMS1 and XMS2 sit at the centre on both sides of XMN1, with the diodes beside them. The replica feeds XMR1 and XMR2 charge the replica gates with one unit's current (about 31 pA at 1 kb/s), so they stand in their own ring beside the p-wells rather than in the mirror row: gate_vout then stays in one channel, with about 5 fF to fixed nets where the spine line from the mirror row had given it 33 fF. With that line, the chain's 8 mV tracking row gave -8.6 mV at tt against a limit of 2 mV (see the design notes). Their gates share the mirror's ITH line, and they are matched to the diodes only by size. The precharge units XMSB take the ends, since they carry current only while RDY is low. The followers are interdigitated on one centroid, and the copy sink stands as XMK1 XMND XMK2.
+Matching: every finger has the width of its schematic device, because narrow devices carry less current per um and split fingers would simulate differently. The two branches are alike, with each 1 by 2 um half in its own finger and every finger in the same orientation. XMA2 and XMB1 have a 1/2 dummy on their left, and XMA1 and XMB2 have a device about 3.3 um wide on their right (the 3.2/2 dummy or XMRB). The replicas, two devices each, have the halves' 2 um length and stand at the two outer ends of the element, and XMRB and XMRB2 keep the 6% of extra width that the netlist gives them. In the mirror row, XMS1 and XMS2 sit at the centre on both sides of XMN1, with the diodes beside them. The replica feeds charge the replica gates with two units' current (about 62 pA at 1 kb/s), so they stand in their own ring beside the p-wells rather than in the mirror row: gate_vout then stays in one channel, with about 8 fF to fixed nets where the spine line from the mirror row had given it 33 fF. With that line and one unit a feed, the chain's 8 mV tracking row gave -8.6 mV at tt against a limit of 2 mV (see the design notes). The feeds' gates share the mirror's ITH line, and they are matched to the diodes only by size. The precharge units XMSB take the ends, since they carry current only while RDY is low. The followers are interdigitated on one centroid, and the copy sink stands as XMK1 XMND XMK2.
 
 In every channel and on the third-metal lines, gate_vth runs beside VTH and copy, and gate_vout beside VOUT, with VDD between the two groups. Without that supply the two replica gates had 11 fF between them, which let VOUT's swing reach gate_vth. Where no supply runs, ITH lies between gate_vout and nbias, because a kick on ITH moves both branches alike. RDY and reset run at the far side of the channel from VTH.
 
@@ -149,23 +149,23 @@ The row measures the threshold's time constant on the cell alone. An ideal sink 
 
 | row | limit | tt | ss | ff | schematic tt | schematic ss | schematic ff |
 |---|---|---|---|---|---|---|---|
-| threshold time constant (ms) | 4 to 16 | 9.17 | 10.56 | 7.91 | 8.64 | 10.02 | 7.34 |
+| threshold time constant (ms) | 4 to 16 | 9.47 | 10.87 | 8.19 | 8.91 | 10.31 | 7.59 |
 
-The extracted columns come from the `signoff run -j 2 signoff/core.toml` of commit c2d6efd, and the schematic columns from `signoff sim signoff/core.toml core_threshold --schematic --corner CORNER` on the same commit. The extracted cell is 5 to 8% slower. Because the sink is ideal, the spread over corners is only the threshold's own. The chain's time constant with the bias block's current is wider (8.38, 13 and 5.15 ms in the datasheet). At ss, lowering gmin from 1e-15 to 1e-18 moves the figure from 10.545 to 10.544 ms, so gmin does not set it.
+The extracted columns come from the `signoff run signoff/core.toml` of the `.ci/run` on a clean clone of commit ef3f6e7, and the schematic columns from `signoff sim signoff/core.toml core_threshold --schematic --corner CORNER` on the same commit. The extracted cell is 5 to 8% slower. With one unit a feed, both columns were about 3% faster (9.17 and 8.64 ms at tt), and no cause of the change was isolated. Because the sink is ideal, the spread over corners is only the threshold's own. The chain's time constant with the bias block's current is wider (8.38, 13 and 5.15 ms in the datasheet). At ss, lowering gmin from 1e-15 to 1e-18 moves the figure from 10.545 to 10.544 ms, so gmin does not set it.
 
-The size and wiring come from the same run of commit c2d6efd, which ended SIGNOFF PASS with zero errors in the KLayout deck and in Magic's full rules, and an LVS match of 46 devices and 6 ports.
+The size and wiring come from the same run, which ended SIGNOFF PASS with zero errors in the KLayout deck and in Magic's full rules, and an LVS match of 51 devices and 6 ports.
 
 | figure | ishel_threshold |
 |---|---|
-| size | 211.5 by 50.8 um |
-| area | 10,750 um2 |
-| extracted wiring capacitance | 648 fF |
-| VTH | 143 fF |
-| gate_vth, gate_vout | 18 fF, 13 fF |
-| copy, middle | 32 fF, 8 fF |
-| VOUT | 44 fF |
+| size | 237.4 by 50.8 um |
+| area | 12,067 um2 |
+| extracted wiring capacitance | 705 fF |
+| VTH | 147 fF |
+| gate_vth, gate_vout | 24 fF, 19 fF |
+| copy, middle | 40 fF, 8 fF |
+| VOUT | 52 fF |
 
-Note that 87 fF of VTH's wiring is the fourth-metal strap of C_TH over its own bottom plate, which Magic counts as overlap beside the MIM device (a lone XCTH extracts the same 87 fF between its plates). The MIM's top plate lies between those two metals, so this share is pessimistic, and it makes C_TH about 4% larger in the extracted runs. The rest of VTH's wiring is about 56 fF, of which 23 fF is to VDD through its p-well and its third-metal line. Of gate_vout's 13 fF, 5.7 fF is to VOUT itself, which the replica follows, and 2.5 fF to ITH. Magic extracts no junction diode for the isolated p-wells, so their leakage into VTH (about 0.08 pA at 70 C, accepted in the design review) is not in the figures.
+Note that 87 fF of VTH's wiring is the fourth-metal strap of C_TH over its own bottom plate, which Magic counts as overlap beside the MIM device (a lone XCTH extracts the same 87 fF between its plates). The MIM's top plate lies between those two metals, so this share is pessimistic, and it makes C_TH about 4% larger in the extracted runs. The rest of VTH's wiring is about 60 fF, of which 24 fF is to VDD through its p-well and its third-metal line. Of gate_vout's 19 fF, 8.7 fF is to VOUT itself, which the replica follows, and 3.5 fF to ITH. Magic extracts no junction diode for the isolated p-wells, so their leakage into VTH (about 0.08 pA at 70 C, accepted in the design review) is not in the figures.
 
 ![ishel_threshold as drawn by `$PYTHON_EXE layout/core.py build/layout --plots doc` (drawn layout, not a simulation)](layout_threshold.png)
 ## ishel_preamp_loop
@@ -203,7 +203,7 @@ The reference lies next to VSS in every channel and on the third-metal lines, an
 
 The row on the block alone runs benches/core_preamp.sp. The deck closes the loop by putting one net on summing and gate, sinks an ideal 1.8 nA from IPRE (the 1 kb/s value), holds VCM at 0.5 V and RDY at VDD, drives ENV with 1 mV of AC about 0 V, and loads VOUT with 0.2 pF for the threshold and comparator inputs. It prints VOUT over ENV at 300 Hz, between the lower corner of about 5 Hz and the upper corner. The deck switches off ngspice's transient fallback, so an operating point that does not converge stops the run and prints no figure.
 
-These figures come from the `signoff run -j 2 signoff/core.toml` of commit c2d6efd, which ended SIGNOFF PASS, and from `signoff sim signoff/core.toml core_preamp --schematic --corner CORNER` on that commit. The schematic has no wire loads.
+These figures come from the `signoff run signoff/core.toml` of the `.ci/run` on a clean clone of commit ef3f6e7, which ended SIGNOFF PASS, and from `signoff sim signoff/core.toml core_preamp --schematic --corner CORNER` on commit c2d6efd, whose preamplifier is the same. The schematic has no wire loads.
 
 | figure | value |
 |---|---|
@@ -250,7 +250,7 @@ The window's outputs, the mirror gates and the timer nodes are charged by one un
 
 Each port is labelled on its third-metal line at the top edge.
 
-The figures below come from the `signoff run signoff/core.toml` of commit 492fbf1, which ended SIGNOFF PASS, on the extracted layout (capacitance only). The schematic columns come from `signoff sim signoff/core.toml core_guard --schematic --corner CORNER` runs of the same commit, without wire loads.
+The figures below come from the `signoff run signoff/core.toml` of commit 492fbf1, which ended SIGNOFF PASS, on the extracted layout (capacitance only), and the `.ci/run` on a clean clone of commit ef3f6e7 gave the same. The schematic columns come from `signoff sim signoff/core.toml core_guard --schematic --corner CORNER` runs of the same commit, without wire loads.
 
 | figure | ishel_guard |
 |---|---|
