@@ -35,7 +35,10 @@ xhigh_sink_4 high high_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as
 * VCM, 185 mV at tt. At ss and 1 kb/s VOUT takes about 0.3 ms to climb back from its lower limit
 * after an on chip of a 20 mV call, so a trip nearer VCM stays crossed through the half-bit off chips
 * and lets the qualification run on over several chips.
+* two units: the drawn tail carries about 70 fF with the pair's n-well, and one unit slewed it back
+* from VOUT's lower limit too slowly to release the low side within the off chips of a 20 mV call at ss
 xlow_tail low_tail IGUARD VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlow_tail_2 low_tail IGUARD VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * 0.5 um2, a few fF on VOUT
 xlow_in low VOUT low_tail low_tail sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * sixteen units in parallel
@@ -65,9 +68,11 @@ xlow_sink_3 low low_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.
 xlow_sink_4 low low_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * low side gain stage
-* The load is one unit, so the stage draws nothing while low sits at VSS.
+* The load is two units, and the stage draws nothing while low sits at VSS. One unit charged the
+* drawn low_b, about 30 fF, too slowly to reset the qualification within a half-bit off chip at ss.
 xlow_gain low_b low VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlow_load low_b IGUARD VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlow_load_2 low_b IGUARD VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * qualification timer
 * One unit charges the capacitor while VOUT is below the window. The sense device has the unit's

@@ -813,7 +813,7 @@ GUARD = {
                          "xhigh_sink_4! ~1/2")],
         # IGUARD units, the diodes spread along the row
         [("pmos", "VDD", "~0.5/4 xhigh_tail xdiode_1 xhold_sense xhold_source xdiode_2 xqual_sense xqual_source xdiode_3 "
-                         "xlow_load xlow_tail xdiode_4 ~0.5/4")],
+                         "xlow_load xlow_load_2 xlow_tail xlow_tail_2 xdiode_4 ~0.5/4")],
         # timers
         [("cap", "xqual_cap"), ("cap", "xhold_cap"),
          ("nmos", "VSS", "xqual_reset xqual_arm xhold_low xqual_done_reset xqual_done_arm xdone_low xarm_n"),
