@@ -77,10 +77,10 @@ XMND nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58
 
 * cascode gate one long-diode drop below the tail
 * a weak long device sets the pair's drain about 150 mV under the tail at every corner
-* two 0.5/10 in series as one 0.5/20: the kit's single 0.42/20 bin fails its parameter check at ss
-* 0.5 wide: at 0.42 the drawn chain left the sink XMCS 99.6 mV at ff, 10 kb/s
-XMCB1 cascode_mid cascode tail tail sky130_fd_pr__pfet_01v8 w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMCB2 cascode cascode cascode_mid tail sky130_fd_pr__pfet_01v8 w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* two 1/10 in series as one 1/20, since the kit's single 0.42/20 bin fails its parameter check at ss
+* 1 um wide: at 0.42 um the drawn chain left the sink XMCS 99.6 mV at ff and 10 kb/s
+XMCB1 cascode_mid cascode tail tail sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCB2 cascode cascode cascode_mid tail sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMCS cascode nbias VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input pair
