@@ -98,7 +98,7 @@ The chain holds no digital logic, so the project has no OpenROAD flow, no logic 
 | fault_layout | signoff/core.toml | every drawn gate contact loses its mcon | lvs |
 | fault_comparator | signoff/core.toml | the cross-coupled pair's gates tied to their own drains | row comparator_hysteresis |
 | fault_preamp | signoff/ishel.toml | a second feedback unit in parallel with Cf, in the netlist and in the capacitor array, so the gain falls by 6 dB | row preamp_gain_1k |
-| fault_guard | signoff/ishel.toml | the guard's qualification capacitor left out | row guard_qualification_1k |
+| fault_guard | signoff/ishel.toml | the guard's qualification capacitor left out of the netlist and the drawing | row guard_pulses_detect_20mv_1k |
 
 `make hysteresis-samples` runs outside CI, for about 40 minutes on three cores. It runs the hysteresis bench on 30 fixed-seed mismatch samples at ff and writes doc/hysteresis_samples.md, with every sample that misses the ratio of 6 or gives no figure.
 

@@ -225,3 +225,15 @@ On the extracted threshold the whole chain missed the 8 mV tracking row with -8.
 ## Guard delays grew with the wiring on unit-current nodes
 
 The guard's window outputs, mirror gates and timer nodes are charged by one unit's current (62.5 pA at 1 kb/s). In the guard's first placement, high carried 39 fF and qual 27 fF of wiring where the schematic estimated 2 fF, and the chain's high-side delay rose to 857 us at 1 kb/s and 109 us at 10 kb/s at tt, against 500 and 100, with qualification at 5.4 bits. Each side of the window now has a row of its own with its pair, its mirror and the gates that its output drives, so high and low stay inside one channel, the units row lies next to the high side, and the timer devices sit at the left ends of their rows. Coupling between a window output and its own mirror gate also slowed the mirror's release (3.3 fF between high and high_mirror added about 150 us at tt), so a VSS track now runs between them. The chain's 1 kb/s high-side delay is then 364 us at tt and 480 us at ss, and more margin would need a circuit change.
+
+## Guard fired on a 20 mV call at ss
+
+On the extracted chain the 20 mV call rows failed at ss, with 15 bit errors and 2 guard pulses at 1 kb/s and 7 errors and 1 pulse at 10 kb/s (the `.ci/run` of commit ef3f6e7), while tt and ff were clean and the schematic chain had been clean at every corner. A run with the guard's inner nodes saved showed that VOUT came back inside the window within a quarter of a bit time after each on chip, but the low side's output stayed high for three quarters of one, so the qualification timer was never reset in the half-bit off chips and ran on over several on chips. Two unit currents were too small for the drawn wiring. The low side's tail, which carries the pair's n-well, has 71 fF and had to slew back up from VOUT's lower limit on one unit, and the gain stage's output low_b, 32 fF where the schematic estimated 2 fF, rose on one unit too. A second tail unit alone cleared the 10 kb/s call but not the 1 kb/s one, where low_b still took about 0.5 ms to reach the reset's threshold. With a second unit on the tail and on the gain stage's load, both calls are received at ss with no guard pulse (`signoff sim signoff/ishel.toml detect_20mv_1k --corner ss` and the same for 10 kb/s, every block extracted). The load's unit flows only while the low side is tripped, and the tail's unit costs 62.5 pA at 1 kb/s and 0.63 nA at 10 kb/s: the guard bench gives 0.46 and 4.51 nA at tt, against the rows' 3 and 5 nA. Tying the pair's n-well to VDD instead, which cut the tail to 45 fF, also cleared the 1 kb/s call, but lengthened the qualification at ss from 5.21 to 5.94 bit times against the limit of 6, so it was not kept.
+
+## Cascode sink short of headroom at ff
+
+The same run gave the preamplifier's cascode sink XMCS 99.6 mV at ff and 10 kb/s, against the headroom row's 100 mV; the schematic chain had given 103 mV. The sink's drain is the cascode gate, one drop of the long PMOS pair XMCB1 and XMCB2 below the tail. Widening the pair from 0.42 to 0.5 um moved the node by only 0.35 mV, while 1 um moved it by 11 mV at 10 kb/s and not at 1 kb/s (runs of the headroom deck at ff with the widths edited in the extracted netlist). At 1 um the headroom bench gives a smallest VDS of 175, 169 and 108 mV at tt, ss and ff, the pair's drains included.
+
+## fault_guard on the drawn guard
+
+The planted guard fault left the qualification capacitor out of the netlist only. With the guard drawn, the patched netlist no longer matched the layout that the chain simulates, and the guard bench, which reads the guard's inner nodes, could not run under the fault ("no such vector low_b_1k"). The patch now drops the capacitor from the netlist and from the placement table alike, rebuilds the layout, and is caught by the 20 mV call's guard-pulse row, which reads only HOLD.
