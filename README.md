@@ -32,7 +32,7 @@ The preamplifier inverts with a gain of 30 dB, so VOUT falls during an on chip. 
 
 ## Results
 
-The comparator and the bias reference form the drawn core. Its layout is drawn by layout/core.py and checked by `signoff run signoff/core.toml`, and every whole-chain bench simulates the two cells as Magic extracted them (capacitance only), with the preamplifier, the threshold and the guard as schematics with estimated wire loads. The figures below come from the `signoff run signoff/ishel.toml` of one `.ci/run` on a clean clone of commit 58594f4, at tt (1.8 V, 27 C), ss (1.62 V, 0 C) and ff (1.98 V, 70 C). The worst corner is given where a row holds at every corner.
+All five blocks are drawn by layout/core.py and checked by `signoff run signoff/core.toml`, and every whole-chain bench simulates them as Magic extracted them (capacitance only), joined by the top level ishel_top with estimated loads on the nets between the blocks. This is the extracted chain in the table. The noise row alone runs on the schematic preamplifier, on which the specification defines it, with the other four blocks extracted. The figures below come from the `signoff run signoff/ishel.toml` of the `.ci/run` on a clean clone of commit d42be5b, at tt (1.8 V, 27 C), ss (1.62 V, 0 C) and ff (1.98 V, 70 C). The worst corner is given where a row holds at every corner.
 
 | row | limit | figure | where | source |
 |---|---|---|---|---|
@@ -98,7 +98,7 @@ The chain holds no digital logic, so the project has no OpenROAD flow, no logic 
 | fault_layout | signoff/core.toml | every drawn gate contact loses its mcon | lvs |
 | fault_comparator | signoff/core.toml | the cross-coupled pair's gates tied to their own drains | row comparator_hysteresis |
 | fault_preamp | signoff/ishel.toml | a second feedback unit in parallel with Cf, in the netlist and in the capacitor array, so the gain falls by 6 dB | row preamp_gain_1k |
-| fault_guard | signoff/ishel.toml | the guard's qualification capacitor left out of the netlist and the drawing | row guard_pulses_detect_20mv_1k |
+| fault_guard | signoff/ishel.toml | the guard's qualification capacitor left out of the netlist and the drawing | row guard_pulses_detect_20mv_10k |
 
 `make hysteresis-samples` runs outside CI, for about 40 minutes on three cores. It runs the hysteresis bench on 30 fixed-seed mismatch samples at ff and writes doc/hysteresis_samples.md, with every sample that misses the ratio of 6 or gives no figure.
 

@@ -236,4 +236,4 @@ The same run gave the preamplifier's cascode sink XMCS 99.6 mV at ff and 10 kb/s
 
 ## fault_guard on the drawn guard
 
-The planted guard fault left the qualification capacitor out of the netlist only. With the guard drawn, the patched netlist no longer matched the layout that the chain simulates, and the guard bench, which reads the guard's inner nodes, could not run under the fault ("no such vector low_b_1k"). The patch now drops the capacitor from the netlist and from the placement table alike, rebuilds the layout, and is caught by the 20 mV call's guard-pulse row, which reads only HOLD.
+The planted guard fault left the qualification capacitor out of the netlist only. With the guard drawn, the patched netlist no longer matched the layout that the chain simulates, and the guard bench, which reads the guard's inner nodes, could not run under the fault ("no such vector low_b_1k"). The patch now drops the capacitor from the netlist and from the placement table alike, rebuilds the layout, and is caught by the 10 kb/s 20 mV call's guard-pulse row, which reads only HOLD: 3 and 5 pulses at tt and ss, none at ff (`signoff sim signoff/ishel.toml detect_20mv_10k` on a patched copy). The 1 kb/s call's row was tried first, but under the fault DATA gave fewer than two edges at tt, so that bench's post stopped without a figure and signoff could not count the row as failed (the `.ci/run` of commit d42be5b).
