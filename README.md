@@ -1,6 +1,6 @@
 # ISHEL
 
-ISHEL is a nanowatt wake-up receiver baseband on SKY130. It takes the envelope of an on-off-keyed, Manchester-coded wake-up call from a passive detector and slices it into the digital chip stream DATA for an address correlator. A 2 mV-peak envelope is sliced without error at 47 nA (1 kb/s) or 382 nA (10 kb/s), and a guard block resets the chain when an interferer appears or ends, so that a call riding on a 20 mV interferer is still received. The pin SPD selects 1 kb/s (low) or 10 kb/s (high). Every block is a hand-written transistor-level SPICE subcircuit on nfet_01v8, pfet_01v8, res_xhigh_po and cap_mim_m3_1.
+ISHEL is a nanowatt wake-up receiver baseband on SKY130. It takes the envelope of an on-off-keyed, Manchester-coded wake-up call from a passive detector and slices it into the digital chip stream DATA for an address correlator. A 2 mV-peak envelope is sliced without error at 48 nA (1 kb/s) or 393 nA (10 kb/s), and a guard block resets the chain when an interferer appears or ends, so that a call riding on a 20 mV interferer is still received. The pin SPD selects 1 kb/s (low) or 10 kb/s (high). Every block is a hand-written transistor-level SPICE subcircuit on nfet_01v8, pfet_01v8, res_xhigh_po and cap_mim_m3_1.
 
 ```
            100k                 ishel_preamp               ishel_threshold
@@ -32,44 +32,48 @@ The preamplifier inverts with a gain of 30 dB, so VOUT falls during an on chip. 
 
 ## Results
 
-All five blocks are drawn by layout/core.py and checked by `signoff run signoff/core.toml`, and every whole-chain bench simulates them as Magic extracted them (capacitance only), joined by the top level ishel_top with estimated loads on the nets between the blocks. This is the extracted chain in the table. The noise row alone runs on the schematic preamplifier, on which the specification defines it, with the other four blocks extracted. The figures below come from the `signoff run signoff/ishel.toml` of the `.ci/run` on a clean clone of commit d42be5b, at tt (1.8 V, 27 C), ss (1.62 V, 0 C) and ff (1.98 V, 70 C). The worst corner is given where a row holds at every corner.
+All five blocks are drawn by layout/core.py and checked by `signoff run signoff/core.toml`, and every whole-chain bench simulates them as Magic extracted them (capacitance only), joined by the top level ishel_top with estimated loads on the nets between the blocks. This is the extracted chain in the table. The noise row alone runs on the schematic preamplifier, on which the specification defines it, with the other four blocks extracted. The figures below come from the `signoff run signoff/ishel.toml` of the `.ci/run` on a clean clone of commit eef1086, at tt (1.8 V, 27 C), ss (1.62 V, 0 C) and ff (1.98 V, 70 C). The worst corner is given where a row holds at every corner.
 
 | row | limit | figure | where | source |
 |---|---|---|---|---|
-| function, 16-bit word at 2 mV, both speeds | 0 errors | 0 | tt, ss, ff | extracted core |
-| detection, 32 bits at 2 mV, 1 kb/s and 10 kb/s | 0 errors | 0 | tt, ss, ff | extracted core |
-| detection, 32 bits at 20 mV, 1 kb/s and 10 kb/s | 0 errors | 0 | tt, ss, ff | extracted core |
-| detection, 32 bits at 1 mV, 1 kb/s (stretch) | 0 errors | 0 | tt, ss, ff | extracted core |
-| DATA edges beyond one for each envelope edge, every call and step | 0 | 0 | tt, ss, ff | extracted core |
-| silent input, 1 kb/s and 10 kb/s | 0 edges | 0 | tt, ss, ff | extracted core |
-| power-up in silence, DATA edges after RDY rises, both speeds | 0 | 0 | tt, ss, ff | extracted core |
-| SPD change in silence, DATA edges, then a call at the new speed | 0 edges, 0 errors | 0, 0 | tt, ss, ff | extracted core |
-| 10 ms ramp of SPD in silence, each way, DATA edges, then a call at the new speed | 0 edges, 0 errors | 0, 0 | tt, ss, ff | extracted core |
-| 32-bit call at 2 mV on a 20 mV interferer, from 16 bit times after its step, both speeds | 0 errors | 0 | tt, ss, ff | extracted core, schematic guard |
-| DATA edges in 40 bit times after the 20 mV interferer ends, both speeds | 0 | 0 | tt, ss, ff | extracted core, schematic guard |
-| guard pulses on a 20 mV call, in silence, at power-up and at SPD changes and ramps | 0 | 0 | tt, ss, ff | extracted core, schematic guard |
-| guard qualification of a low VOUT, both speeds | 1.3 to 6 bit times | 2.13 to 3.88 | tt, ss, ff | schematic guard, extracted bias |
-| guard supply current, 1 kb/s and 10 kb/s | 3 nA and 5 nA | 0.39 nA and 3.87 nA | tt | schematic guard, extracted bias |
-| call and silence at 10 kb/s, 30 mismatch samples | 0 errors, 0 edges | 0, 0 | tt, ss | extracted core |
-| propagation delay, 10 kb/s, every one of 30 mismatch samples | 25 us | 21.6 us | worst at ss | extracted core |
-| propagation delay, 1 kb/s | 250 us | 175 us | worst at ss | extracted core |
-| propagation delay, 10 kb/s | 25 us | 18.4 us | worst at ss | extracted core |
-| supply current, 1 kb/s | 60 nA | 46.8 nA | tt | extracted core |
-| supply current, 10 kb/s | 400 nA | 382 nA | tt | extracted core |
-| input-referred noise, 1 kb/s | 60 uVrms (stretch 40) | 39.97 uVrms | tt | schematic preamplifier, extracted core |
-| comparator offset, mean plus 3 sigma, 30 samples | 12 mV | 9.3 mV | tt | extracted comparator |
-| hysteresis over input noise, 1 kb/s | at least 6 | 6.8 | worst at ff | extracted comparator |
-| hysteresis over input noise, 10 kb/s | at least 6 | 9.3 | worst at ff | extracted comparator |
-| start-up to within 10% of final current | 1 ms | 0.20 ms | worst at ss | extracted bias |
-| preamplifier phase margin, 1 kb/s and 10 kb/s | 60 deg | 78.8 deg | worst at ss | schematic |
-| threshold tracking, 2 mV and 8 mV calls | within 2 mV | 0.89 mV | worst at ss | schematic threshold, extracted core |
-| model, 1000 bits at 2 mV, both speeds | 0 errors | 0 | tt, ss, ff | model fitted to the extracted core |
-| model, 1000 silent bit times, both speeds | 0 edges | 0 | tt, ss, ff | model fitted to the extracted core |
-| model delay against the transistors', 2 mV step, 10 kb/s | 20% | 9.5% | worst at tt | model and extracted core |
-| model delay against the transistors', 1 mV step, 10 kb/s | 20% | 10.5% | worst at ss | model and extracted core |
-| model records at both 3-sigma trip points, both speeds | 0 errors, 0 edges | 0, 0 | tt, ss, ff | model fitted to the extracted core |
+| function, 16-bit word at 2 mV, both speeds | 0 errors | 0 | tt, ss, ff | extracted chain |
+| detection, 32 bits at 2 mV, 1 kb/s and 10 kb/s | 0 errors | 0 | tt, ss, ff | extracted chain |
+| detection, 32 bits at 20 mV, 1 kb/s and 10 kb/s | 0 errors | 0 | tt, ss, ff | extracted chain |
+| detection, 32 bits at 1 mV, 1 kb/s (stretch) | 0 errors | 0 | tt, ss, ff | extracted chain |
+| DATA edges beyond one for each envelope edge, every call and step | 0 | 0 | tt, ss, ff | extracted chain |
+| silent input, 1 kb/s and 10 kb/s | 0 edges | 0 | tt, ss, ff | extracted chain |
+| power-up in silence, DATA edges after RDY rises, both speeds | 0 | 0 | tt, ss, ff | extracted chain |
+| SPD change in silence, DATA edges, then a call at the new speed | 0 edges, 0 errors | 0, 0 | tt, ss, ff | extracted chain |
+| 10 ms ramp of SPD in silence, each way, DATA edges, then a call at the new speed | 0 edges, 0 errors | 0, 0 | tt, ss, ff | extracted chain |
+| 32-bit call at 2 mV on a 20 mV interferer, from 16 bit times after its step, both speeds | 0 errors | 0 | tt, ss, ff | extracted chain |
+| DATA edges in 40 bit times after the 20 mV interferer ends, both speeds | 0 | 0 | tt, ss, ff | extracted chain |
+| guard pulses on a 20 mV call, in silence, at power-up and at SPD changes and ramps | 0 | 0 | tt, ss, ff | extracted chain |
+| guard qualification of a low VOUT, both speeds | 1.3 to 6 bit times | 3.13 to 5.20 | tt, ss, ff | extracted bias and guard |
+| guard rise to HOLD, 1 kb/s | 500 us | 478 us | worst at ss | extracted bias and guard |
+| guard supply current, 1 kb/s and 10 kb/s | 3 nA and 5 nA | 0.46 nA and 4.51 nA | tt | extracted chain |
+| call and silence at 10 kb/s, 30 mismatch samples | 0 errors, 0 edges | 0, 0 | tt, ss | extracted chain |
+| propagation delay, 10 kb/s, every one of 30 mismatch samples | 25 us | 23.5 us | worst at ss | extracted chain |
+| propagation delay, 1 kb/s | 250 us | 179 us | worst at ss | extracted chain |
+| propagation delay, 10 kb/s | 25 us | 19.0 us | worst at ss | extracted chain |
+| supply current, 1 kb/s | 60 nA | 48.0 nA | tt | extracted chain |
+| supply current, 10 kb/s | 400 nA | 393 nA | tt | extracted chain |
+| input-referred noise, 1 kb/s | 60 uVrms (stretch 40) | 39.88 uVrms | tt | schematic preamplifier, the other blocks extracted |
+| input-referred noise, 1 kb/s, project row | 60 uVrms | 37.16 uVrms | tt | extracted chain |
+| comparator offset, mean plus 3 sigma, 30 samples | 12 mV | 9.4 mV | tt | extracted comparator and bias |
+| hysteresis over input noise, 1 kb/s | at least 6 | 7.5 | worst at ff | extracted chain |
+| hysteresis over input noise, 10 kb/s | at least 6 | 10.0 | worst at ff | extracted chain |
+| smallest VDS of a tail or sink | 100 mV | 108 mV | worst at ff | extracted chain |
+| start-up to within 10% of final current | 1 ms | 0.20 ms | worst at ss | extracted bias and preamplifier |
+| preamplifier midband gain, 1 kb/s and 10 kb/s | 29.5 to 30.5 dB | 29.88 to 29.98 dB | tt, ss, ff | extracted chain |
+| preamplifier phase margin, 1 kb/s and 10 kb/s | 60 deg | 79.0 deg | worst at ss | extracted chain |
+| threshold tracking, 2 mV and 8 mV calls | within 2 mV | 1.39 mV | worst at tt | extracted chain |
+| model, 1000 bits at 2 mV, both speeds | 0 errors | 0 | tt, ss, ff | model fitted to the extracted chain |
+| model, 1000 silent bit times, both speeds | 0 edges | 0 | tt, ss, ff | model fitted to the extracted chain |
+| model delay against the transistors', 2 mV step, 10 kb/s | 20% | 12.9% | worst at tt | model and extracted chain |
+| model delay against the transistors', 1 mV step, 10 kb/s | 20% | 13.2% | worst at ss | model and extracted chain |
+| model records at both 3-sigma trip points, both speeds | 0 errors, 0 edges | 0, 0 | tt, ss, ff | model fitted to the extracted chain |
 
-The comparator's offset row includes a designed skew of about +4.5 mV of its trip points, which keeps DATA low in silence. The guard and its rows are the project's own, beyond the specification, and so are the interferer, SPD ramp and guard-pulse rows. The guard is a schematic, as are the preamplifier and the threshold. In that run both configurations ended with SIGNOFF PASS: signoff/core.toml (DRC, LVS, extraction, its two rows and its two planted faults) and signoff/ishel.toml (all 111 row items, and the planted preamplifier and guard faults). signoff/pending lists one item of the project's own, which no sign-off check fails: the 1 kb/s hysteresis ratio falls below 6 in 9 of 30 mismatch samples at ff (doc/hysteresis_samples.md, recorded on the bias block before the SPD trigger was added). Every bench seeks its operating point by Newton iteration with up to 5000 steps and nodesets on the comparator's silent state and the guard's idle latch and timers. In that run 145 of 171 runs reached it directly and the rest by gmin stepping (doc/design_notes.md), and every post fails when ngspice falls back to a transient operating point. The datasheet in doc/datasheet.md gives the block figures, the guard's operation and the model's parameters, doc/layout.md the drawn core, doc/crossings.md the runs at the crossings of the supply and temperature ranges, and doc/hysteresis_samples.md the 1 kb/s hysteresis ratio over 30 mismatch samples at ff.
+The comparator's offset row includes a designed skew of about +4.5 mV of its trip points, which keeps DATA low in silence. The guard and its rows are the project's own, beyond the specification, and so are the interferer, SPD ramp and guard-pulse rows. The extracted chain's noise row is the project's own too. In that run both configurations ended with SIGNOFF PASS: signoff/core.toml (DRC, LVS, extraction, its five block rows and its two planted faults) and signoff/ishel.toml (all 112 row items, and the planted preamplifier and guard faults). signoff/pending lists one item of the project's own, which no sign-off check fails: the 1 kb/s hysteresis ratio falls below 6 in 9 of 30 mismatch samples at ff (doc/hysteresis_samples.md, recorded on the bias block before the SPD trigger was added). Every bench seeks its operating point by Newton iteration with up to 5000 steps and nodesets on the comparator's silent state and the guard's idle latch and timers. In that run 145 of the 175 runs whose posts note it reached it directly and the other 30 by gmin stepping (doc/design_notes.md), and every post fails when ngspice falls back to a transient operating point. The datasheet in doc/datasheet.md gives the block figures, the guard's operation and the model's parameters, doc/layout.md the drawn core, doc/crossings.md the runs at the crossings of the supply and temperature ranges, and doc/hysteresis_samples.md the 1 kb/s hysteresis ratio over 30 mismatch samples at ff.
 
 ## Use
 
@@ -87,7 +91,7 @@ make test
 make signoff
 ```
 
-CI runs `bash .ci/run`, which installs the packages, builds the stimuli and the layout, runs `make test`, runs `signoff run` on each configuration in signoff/ and prints signoff/pending. It took 36 minutes on 8 cores in the run above, which shared the machine with a `make crossings` run, and 35 minutes on an otherwise idle machine in a later run on commit 2c3dcbf, which gave the same figures. That is against 15 minutes before the guard and the SPD trigger were added, and misses the 25 minutes that the project aims at. Each whole-chain run costs more, because the guard and the trigger add about 100 devices to the chain: bench detect_10k at tt took 47.7 s on the chain before them, 55.5 s with the new bias block alone and 73.3 s with the guard too (single runs side by side on this machine). Expect CI to run much longer on a machine with fewer cores.
+CI runs `bash .ci/run`, which installs the packages, builds the stimuli and the layout, runs `make test`, runs `signoff run` on each configuration in signoff/ and prints signoff/pending. It took 39 minutes on 8 cores in the run above, against 35 minutes on the schematic chain (commit 2c3dcbf) and 15 minutes before the guard and the SPD trigger were added, and it misses the 30 minutes that the project aims at. The five extracted blocks carry 917 wiring capacitors, and the spec check alone took 37 minutes of the run. Each whole-chain run costs more, because the guard and the trigger add about 100 devices to the chain: bench detect_10k at tt took 47.7 s on the chain before them, 55.5 s with the new bias block alone and 73.3 s with the guard too (single runs side by side on this machine). Expect CI to run much longer on a machine with fewer cores.
 
 `make build` writes the stimuli, draws the core and compiles the behavioural model in model/ with OpenVAF into build/model. The model benches (model_1k, model_10k, model_delay, model_3sigma_1k and model_3sigma_10k) fit the model to block simulations at each corner and then run it, so they need that build.
 

@@ -64,22 +64,22 @@ SPD of the comparator and of the preamplifier is a labelled line that nothing in
 
 ## The five cells
 
-These figures come from the `signoff run -j 2 signoff/core.toml` of commit ef3f6e7 in the `.ci/run` on a clean clone, which ended SIGNOFF PASS with zero errors in the KLayout deck and in Magic's full rules and an LVS match of every cell. The areas are signoff's area figures, and the wiring is the sum of every capacitor in the extracted netlist (capacitance only).
+These figures come from the `signoff run signoff/core.toml` of the `.ci/run` on a clean clone of commit eef1086, which ended SIGNOFF PASS with zero errors in the KLayout deck and in Magic's full rules and an LVS match of every cell. The areas are signoff's area figures, and the wiring is the sum of every capacitor in the extracted netlist (capacitance only).
 
 | cell | size (um) | area (um2) | devices | extracted wiring (fF) |
 |---|---|---|---|---|
 | ishel_bias | 322.6 by 86.5 | 27,911 | 69 | 1215 |
 | ishel_comparator | 81.2 by 59.2 | 4,806 | 41 | 346 |
-| ishel_preamp_loop | 226.9 by 135.6 | 30,769 | 63 | 1596 |
+| ishel_preamp_loop | 226.9 by 135.6 | 30,769 | 63 | 1598 |
 | ishel_threshold | 237.4 by 50.8 | 12,067 | 51 | 705 |
-| ishel_guard | 90.5 by 68.5 | 6,194 | 79 | 541 |
-| sum | | 81,747 | 303 | 4403 |
+| ishel_guard | 95.5 by 68.5 | 6,536 | 81 | 554 |
+| sum | | 82,089 | 305 | 4417 |
 
 The preamplifier's and the threshold's totals hold the fourth-metal straps over their MIM plates, which Magic counts as wiring to the bottom plate (see their sections). The sum is that of the cells alone, without the wiring between them that a drawn top level will add.
 
 ## Results
 
-These figures come from the `signoff run signoff/core.toml` of the `.ci/run` on a clean clone of commit ef3f6e7, on the extracted layout (capacitance only), which ended SIGNOFF PASS. They are the same as in the `.ci/run` of commit 58594f4, where the two cells were first drawn. The areas are signoff's area figures.
+These figures come from the `signoff run signoff/core.toml` of the `.ci/run` on a clean clone of commit eef1086, on the extracted layout (capacitance only), which ended SIGNOFF PASS. They are the same as in the `.ci/run` of commit 58594f4, where the two cells were first drawn. The areas are signoff's area figures.
 
 | figure | ishel_bias | ishel_comparator |
 |---|---|---|
@@ -151,7 +151,7 @@ The row measures the threshold's time constant on the cell alone. An ideal sink 
 |---|---|---|---|---|---|---|---|
 | threshold time constant (ms) | 4 to 16 | 9.47 | 10.87 | 8.19 | 8.91 | 10.31 | 7.59 |
 
-The extracted columns come from the `signoff run signoff/core.toml` of the `.ci/run` on a clean clone of commit ef3f6e7, and the schematic columns from `signoff sim signoff/core.toml core_threshold --schematic --corner CORNER` on the same commit. The extracted cell is 5 to 8% slower. With one unit a feed, both columns were about 3% faster (9.17 and 8.64 ms at tt), and no cause of the change was isolated. Because the sink is ideal, the spread over corners is only the threshold's own. The chain's time constant with the bias block's current is wider (8.38, 13 and 5.15 ms in the datasheet). At ss, lowering gmin from 1e-15 to 1e-18 moves the figure from 10.545 to 10.544 ms, so gmin does not set it.
+The extracted columns come from the `signoff run signoff/core.toml` of the `.ci/run` on a clean clone of commit eef1086, and the schematic columns from `signoff sim signoff/core.toml core_threshold --schematic --corner CORNER` on commit ef3f6e7, whose threshold is the same. The extracted cell is 5 to 8% slower. With one unit a feed, both columns were about 3% faster (9.17 and 8.64 ms at tt), and no cause of the change was isolated. Because the sink is ideal, the spread over corners is only the threshold's own. The chain's time constant with the bias block's current spreads wider (9.19, 14.2 and 5.71 ms in the datasheet's model parameters). At ss, lowering gmin from 1e-15 to 1e-18 moved the figure from 10.545 to 10.544 ms on the one-unit feeds (commit c16e84b), so gmin does not set it.
 
 The size and wiring come from the same run, which ended SIGNOFF PASS with zero errors in the KLayout deck and in Magic's full rules, and an LVS match of 51 devices and 6 ports.
 
@@ -203,7 +203,7 @@ The reference lies next to VSS in every channel and on the third-metal lines, an
 
 The row on the block alone runs benches/core_preamp.sp. The deck closes the loop by putting one net on summing and gate, sinks an ideal 1.8 nA from IPRE (the 1 kb/s value), holds VCM at 0.5 V and RDY at VDD, drives ENV with 1 mV of AC about 0 V, and loads VOUT with 0.2 pF for the threshold and comparator inputs. It prints VOUT over ENV at 300 Hz, between the lower corner of about 5 Hz and the upper corner. The deck switches off ngspice's transient fallback, so an operating point that does not converge stops the run and prints no figure.
 
-These figures come from the `signoff run signoff/core.toml` of the `.ci/run` on a clean clone of commit ef3f6e7, which ended SIGNOFF PASS, and from `signoff sim signoff/core.toml core_preamp --schematic --corner CORNER` on commit c2d6efd, whose preamplifier is the same. The schematic has no wire loads.
+These figures come from the `signoff run signoff/core.toml` of the `.ci/run` on a clean clone of commit eef1086, which ended SIGNOFF PASS, and from `signoff sim signoff/core.toml core_preamp --schematic --corner CORNER` on that commit. The schematic has no wire loads.
 
 | figure | value |
 |---|---|
@@ -211,11 +211,11 @@ These figures come from the `signoff run signoff/core.toml` of the `.ci/run` on 
 | area | 30,769 um2 |
 | devices matched by LVS (Magic and netgen) | 63, and 10 ports |
 | DRC errors, KLayout deck and Magic full rules | 0 and 0 |
-| extracted wiring capacitance | 1596 fF |
+| extracted wiring capacitance | 1598 fF |
 
 | row | limit | tt | ss | ff | schematic tt | schematic ss | schematic ff |
 |---|---|---|---|---|---|---|---|
-| preamplifier midband gain, 1 kb/s (dB) | 29.5 to 30.5 | 30.17 | 30.16 | 30.16 | 30.18 | 30.17 | 30.18 |
+| preamplifier midband gain, 1 kb/s (dB) | 29.5 to 30.5 | 30.17 | 30.17 | 30.16 | 30.19 | 30.18 | 30.18 |
 
 Magic counts the fourth metal over each MIM plate as wiring to the bottom plate, about 9 fF for each unit of the array. That count gives the summing node 285 fF to ENV and 9 fF to VOUT, nearly the same for every unit, so the 33 to 1 ratio holds. The rest of the summing node's wiring is 30 fF (27 fF to VSS), against the 10 fF that the schematic assumed. About half of it lies in the array, and the rest in XMFB's n-well and the summing track. The gate net has 26 fF, most of it between the pair's fingers and their sources and drains. The same count inflates the cell's total, with the plates of XCCM1 to XCCM5 and XCP (most of the reference node's 380 fF). VOUT carries 64 fF of wiring, 23 fF of it to VSS.
 
@@ -229,15 +229,15 @@ The guard is drawn in six rows. Each side of the window has a row of its own, wh
 | row, bottom up | contents |
 |---|---|
 | 1 | high side: the PMOS pair in its own n-well on high_tail, xhigh_ref_1 xhigh_ref_2 xhigh_in xhigh_ref_3 xhigh_ref_4 with a dummy at each end, then NMOS xset_high xhold_high xdone_high and the mirror xhigh_sink_1 xhigh_sink_2 xhigh_diode xhigh_sink_3 xhigh_sink_4 between dummies |
-| 2 | the eleven IGUARD units in one VDD well with a dummy at each end: xhigh_tail xdiode_1 xhold_sense xhold_source xdiode_2 xqual_sense xqual_source xdiode_3 xlow_load xlow_tail xdiode_4 |
+| 2 | the thirteen IGUARD units in one VDD well with a dummy at each end: xhigh_tail xdiode_1 xhold_sense xhold_source xdiode_2 xqual_sense xqual_source xdiode_3 xlow_load xlow_load_2 xlow_tail xlow_tail_2 xdiode_4 |
 | 3 | MIM plates xqual_cap (6.5 by 6.5 um) and xhold_cap (8 by 8 um), NMOS xqual_reset xqual_arm xhold_low xqual_done_reset xqual_done_arm xdone_low xarm_n, PMOS xqual_switch xhold_arm xdone_arm xarm_p |
 | 4 | low side: NMOS xlow_gain and the mirror xlow_sink_1 xlow_sink_2 xlow_diode_2 xlow_diode_1 xlow_sink_3 xlow_sink_4 between dummies, then the PMOS pair in its own n-well on low_tail, xlow_ref_1 to xlow_ref_8, xlow_in and xlow_ref_9 to xlow_ref_16, with a dummy at each end |
 | 5 | latch pull-downs and output gate: NMOS xset_low xclear_done xclear_arm xlatch_idle_n xlatch_active_n xout_idle_n (two fingers of 1 um) xout_arm_n, PMOS xout_arm_p xout_idle_p1 xout_idle_p2 |
 | 6 | latch pull-ups: PMOS xlimit_idle_1 to xlimit_idle_3, xlatch_idle_p, xlatch_active_p and xlimit_active_3 to xlimit_active_1 |
 
-Matching: both window pairs are in common centroid, and all their units are 0.5 by 1 um. The input device stands in the middle of its n-well, with half of its reference units on each side (two on the high side, eight on the low side). Each mirror has its own NMOS ring, with the diode unit (high side) or the two diode units in series (low side) in the middle and two sinks on each side, all 1 by 2 um. The second and fourth sinks are flipped, so that the first two and the last two sinks face each other with their drains. The eleven IGUARD units (0.5 by 4 um) share one ring, and the four diode units stand at the second, fifth, eighth and last place, which puts their centroid near the middle of the row. Both timer capacitors have their bottom plates (metal 3) on VSS and their top plates on qual and ramp.
+Matching: both window pairs are in common centroid, and all their units are 0.5 by 1 um. The input device stands in the middle of its n-well, with half of its reference units on each side (two on the high side, eight on the low side). Each mirror has its own NMOS ring, with the diode unit (high side) or the two diode units in series (low side) in the middle and two sinks on each side, all 1 by 2 um. The second and fourth sinks are flipped, so that the first two and the last two sinks face each other with their drains. The thirteen IGUARD units (0.5 by 4 um) share one ring, and the four diode units stand at the second, fifth, eighth and last place, which puts their centroid at the middle of the row. Both timer capacitors have their bottom plates (metal 3) on VSS and their top plates on qual and ramp.
 
-The window's outputs, the mirror gates and the timer nodes are charged by one unit's current (62.5 pA at 1 kb/s), so every fF of wiring on them lengthens the guard's delays. That is why high and high_mirror stay inside row 1 and low and low_mirror inside row 4. In both channels a VSS track runs between the output and the mirror gate, because coupling between them slows the mirror's release (3.3 fF between high and high_mirror added about 150 us to the high side's delay at tt in an earlier placement). ramp runs beside high_mirror in row 1, where its fall at a high-side fire helps that release. The latch nodes idle and active and HOLD run at the far side of every channel and on the left of the third-metal lines, with ARM, arm_b, IGUARD, VDD and VCM between them and VOUT. The extraction puts less than 0.6 fF between any of them and VOUT, VCM or a tail.
+The window's outputs, the mirror gates and the timer nodes are charged by one unit's current (62.5 pA at 1 kb/s), so every fF of wiring on them lengthens the guard's delays. The low side's tail and its gain stage's load are two units each, because their drawn nets, low_tail with the pair's n-well and low_b, which runs from row 4 to the timers in row 3, slewed too slowly on one unit to release the low side within the off chips of a 20 mV call at ss (see the design notes). That is why high and high_mirror stay inside row 1 and low and low_mirror inside row 4. In both channels a VSS track runs between the output and the mirror gate, because coupling between them slows the mirror's release (3.3 fF between high and high_mirror added about 150 us to the high side's delay at tt in an earlier placement). ramp runs beside high_mirror in row 1, where its fall at a high-side fire helps that release. The latch nodes idle and active and HOLD run at the far side of every channel and on the left of the third-metal lines, with ARM, arm_b, IGUARD, VDD and VCM between them and VOUT. The extraction puts less than 0.6 fF between any of them and VOUT, VCM or a tail.
 
 | port | direction | function |
 |---|---|---|
@@ -250,22 +250,22 @@ The window's outputs, the mirror gates and the timer nodes are charged by one un
 
 Each port is labelled on its third-metal line at the top edge.
 
-The figures below come from the `signoff run signoff/core.toml` of commit 492fbf1, which ended SIGNOFF PASS, on the extracted layout (capacitance only), and the `.ci/run` on a clean clone of commit ef3f6e7 gave the same. The schematic columns come from `signoff sim signoff/core.toml core_guard --schematic --corner CORNER` runs of the same commit, without wire loads.
+The figures below come from the `signoff run signoff/core.toml` of the `.ci/run` on a clean clone of commit eef1086, which ended SIGNOFF PASS, on the extracted layout (capacitance only). The schematic columns come from `signoff sim signoff/core.toml core_guard --schematic --corner CORNER` runs of the same commit, without wire loads.
 
 | figure | ishel_guard |
 |---|---|
-| size | 90.5 by 68.5 um |
-| area | 6,194 um2 |
-| devices matched by LVS (Magic and netgen) | 79, and 7 ports |
+| size | 95.5 by 68.5 um |
+| area | 6,536 um2 |
+| devices matched by LVS (Magic and netgen) | 81, and 7 ports |
 | DRC errors, KLayout deck | 0 |
 | DRC errors, Magic full rules | 0 |
-| extracted wiring capacitance | 541 fF |
+| extracted wiring capacitance | 554 fF |
 
 The bench core_guard holds VCM at 0.5 V, sinks an ideal 0.25 nA from IGUARD, raises ARM 0.2 ms after the start and ramps VOUT up from VCM at 20 mV/ms from 2 ms on. It prints VOUT minus VCM at the instant when HOLD crosses half the supply. The bench deselects ngspice's transient operating point, so a failed operating point stops the run without a figure.
 
 | row | limit | tt | ss | ff | schematic tt | schematic ss | schematic ff |
 |---|---|---|---|---|---|---|---|
-| guard upper window edge (mV) | 80 to 250 | 125.81 | 128.40 | 130.76 | 125.36 | 126.60 | 132.62 |
+| guard upper window edge (mV) | 80 to 250 | 125.82 | 128.37 | 130.75 | 125.36 | 126.60 | 132.62 |
 
 The wiring moves the edge by less than 2 mV on this slow ramp, but it lengthens the guard's delays. The nets that set them carry the following wiring in the same extraction, where the schematic estimated 2 fF on each net that had a wire load.
 
@@ -276,14 +276,14 @@ The wiring moves the edge by less than 2 mV on this slow ramp, but it lengthens 
 | high_tail | 19.1 | qual_done | 28.9 |
 | low | 9.9 | ramp | 39.5 |
 | low_mirror | 31.4 | done | 38.3 |
-| low_tail | 71.4 | low_b | 31.8 |
+| low_tail | 73.3 | low_b | 33.4 |
 
-The tails include their n-wells, and qual and ramp include about 5 fF from the edges of their capacitor's plates, which the kit's model does not carry. The whole-chain guard bench was also run on this layout at commit 492fbf1, through a copy of signoff/ishel.toml in which the guard's [[cell]] gains `layout = "build/layout/ishel_guard.gds"` and `parasitics = "c"`. Every guard row was met at tt, ss and ff. The schematic columns below come from the same bench with the guard's netlist of commit a3e0643, which still holds its wire loads.
+The tails include their n-wells, and qual and ramp include about 5 fF from the edges of their capacitor's plates, which the kit's model does not carry. The whole-chain guard bench of the same `.ci/run` gives the figures below on the extracted guard and bias block, and every guard row was met at tt, ss and ff. The schematic columns come from the same bench with the guard's netlist of commit a3e0643, which held one unit on the low side's tail and load and estimated wire loads.
 
 | guard bench, 1 kb/s | limit | tt | ss | ff | schematic tt | schematic ss | schematic ff |
 |---|---|---|---|---|---|---|---|
-| high-side delay (us) | at most 500 | 363.6 | 479.7 | 270.9 | 266.7 | 333.2 | 205.6 |
-| qualification (bits) | 1.3 to 6 | 4.13 | 5.21 | 3.26 | 2.92 | 3.89 | 2.13 |
+| high-side delay (us) | at most 500 | 363.8 | 478.4 | 271.0 | 266.7 | 333.2 | 205.6 |
+| qualification (bits) | 1.3 to 6 | 4.06 | 5.20 | 3.13 | 2.92 | 3.89 | 2.13 |
 | hold (bits) | 2 to 8 | 5.07 | 6.68 | 3.86 | 3.90 | 5.22 | 2.84 |
 
 ![ishel_guard as drawn by `$PYTHON_EXE layout/core.py build/layout --plots doc` (drawn layout, not a simulation)](layout_guard.png)
