@@ -99,7 +99,7 @@ The block rows run on the extracted cells, each alone with ideal bench sources. 
 | comparator lower trip point (mV) | | -2.89 | -3.39 | -2.19 | -1.75 | -2.19 | -1.05 |
 | bias IPRE current (nA) | 1.3 to 3.5 | 1.871 | 1.500 | 2.439 | 1.871 | 1.500 | 2.442 |
 
-The extracted wiring moves the comparator's trip points down by 1.2 to 1.6 mV and narrows its hysteresis by 3 to 4%. Its heaviest signal wiring is on tail, first_n and first_p (61, 32 and 31 fF to all other nets). The first stage's two outputs were 45 and 44 fF before the input pair and the loads were placed in adjacent rows with short third-metal lines, and that wiring sets most of the 10 kb/s delay (18.4 us at ss on the extracted core). The net rs has about 110 fF to VSS in the extraction, most of it its own n-well, which the schematic does not hold.
+The extracted wiring moves the comparator's trip points down by 1.2 to 1.6 mV and narrows its hysteresis by 3 to 4%. Its heaviest signal wiring is on tail, first_n and first_p (61, 32 and 31 fF to all other nets). The first stage's two outputs were 45 and 44 fF before the input pair and the loads were placed in adjacent rows with short third-metal lines, and that wiring sets most of the 10 kb/s delay (19.0 us at ss on the extracted chain, in the delay_10k bench of the same CI run). The net rs has about 110 fF to VSS in the extraction, most of it its own n-well, which the schematic does not hold.
 
 ## Planted faults
 
